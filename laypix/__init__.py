@@ -1,0 +1,1 @@
+"""laygo2 layout primitives for IHP SG13G2"""

@@ -1,0 +1,27 @@
+"""Build every swept cell"""
+
+import argparse
+import os
+import sys
+
+from laypix.export import write_gds
+from laypix.primitives import swept
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the GDS and schematic netlist of every swept cell")
+    parser.add_argument("--out", default="build", help="build folder")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    args = parser.parse_args(argv)
+    names = args.cells or swept.names()
+    for name in names:
+        built = swept.build(name)
+        gds = write_gds(built.cell.design, os.path.join(args.out, "gds", f"{name}.gds"))
+        os.makedirs(os.path.join(args.out, "netlist"), exist_ok=True)
+        built.schematic.write(os.path.join(args.out, "netlist", f"{name}.spice"))
+        print(f"built {name}: {gds}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

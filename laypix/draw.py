@@ -1,0 +1,111 @@
+"""Drawing on a laygo2 design"""
+
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin, Rect
+
+from laypix.tech import GRID, KitError, ParameterError, rules
+
+
+def _box(box):
+    x0, y0, x1, y1 = (int(v) for v in box)
+    if x0 > x1:
+        x0, x1 = x1, x0
+    if y0 > y1:
+        y0, y1 = y1, y0
+    for v in (x0, y0, x1, y1):
+        if v % GRID:
+            raise KitError(f"shape {box} is off the {GRID} nm grid")
+    return x0, y0, x1, y1
+
+
+class Cell:
+    """A laygo2 design with the helpers the primitives share."""
+
+    def __init__(self, name):
+        self.name = name
+        self.design = Design(name=name, libname="laypix")
+        self.count = 0
+        self.ports = []
+
+    def _name(self, prefix):
+        self.count += 1
+        return f"{prefix}{self.count}"
+
+    def rect(self, layer, box, net=None):
+        x0, y0, x1, y1 = _box(box)
+        self.design.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"], name=self._name("r"), netname=net))
+        return (x0, y0, x1, y1)
+
+    def place(self, template, params, xy, name):
+        """An instance of a transistor template with its PCell origin at xy."""
+        instance = template.generate(name=name, params=params, transform="R0")
+        template.geometry(params)
+        x, y = (int(v) for v in xy)
+        if x % GRID or y % GRID:
+            raise KitError(f"instance {name} at {xy} is off the {GRID} nm grid")
+        instance.xy = np.array([x, y])
+        instance.params = dict(params)
+        self.design.append(instance)
+        return instance
+
+    def via1(self, x, y, net=None):
+        """Via1 centred at x, y with Metal1 and Metal2 enclosure."""
+        r = rules()
+        half = r["V1_a"] // 2
+        cut = (x - half, y - half, x + half, y + half)
+        self.rect("Via1", cut)
+        self.rect("Metal1", (cut[0] - r["V1_c"], cut[1] - r["V1_c1"], cut[2] + r["V1_c"], cut[3] + r["V1_c1"]), net)
+        self.rect("Metal2", (cut[0] - r["V1_c1"], cut[1] - r["Vn_c"] - GRID, cut[2] + r["V1_c1"], cut[3] + r["Vn_c"] + GRID), net)
+
+    def via2(self, x, y, net=None):
+        """Via2 centred at x, y with Metal2 and Metal3 enclosure."""
+        r = rules()
+        half = r["Vn_a"] // 2
+        cut = (x - half, y - half, x + half, y + half)
+        self.rect("Via2", cut)
+        self.rect("Metal2", (cut[0] - r["Vn_c"] - GRID, cut[1] - r["Vn_c1"], cut[2] + r["Vn_c"] + GRID, cut[3] + r["Vn_c1"]), net)
+        self.rect("Metal3", (cut[0] - r["Vn_c1"], cut[1] - r["Vn_c"] - GRID, cut[2] + r["Vn_c1"], cut[3] + r["Vn_c"] + GRID), net)
+
+    def port(self, name, layer, box):
+        """A port: its pin shape and, on export, its label in the top cell."""
+        if name in self.ports:
+            raise ParameterError(f"{self.name}: port {name} is drawn twice")
+        x0, y0, x1, y1 = _box(box)
+        self.design.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "pin"], name=name, netname=name))
+        self.ports.append(name)
+
+    def shapes(self, layer):
+        """Boxes drawn on a layer by the cell itself."""
+        return [tuple(int(v) for v in r.xy.flatten()) for r in self.design.rects.values() if r.layer[0] == layer]
+
+    def instance_boxes(self, layer):
+        """Boxes of a layer inside the placed PCells, in cell coordinates."""
+        from laypix.tech import LAYERS, templates
+
+        found = []
+        for instance in self.design.instances.values():
+            template = templates()[instance.cellname]
+            params = {k: instance.params[k] for k in ("w", "l")}
+            geometry = template.geometry(params)
+            x, y = (int(v) for v in instance.xy)
+            for b in geometry.shapes.get(LAYERS[layer], []):
+                found.append((b[0] + x, b[1] + y, b[2] + x, b[3] + y))
+        return found
+
+    def extent(self):
+        """Bounding box of everything drawn so far, PCells included."""
+        from laypix.tech import templates
+
+        boxes = []
+        for rect in self.design.rects.values():
+            boxes.append(tuple(int(v) for v in rect.xy.flatten()))
+        for instance in self.design.instances.values():
+            template = templates()[instance.cellname]
+            bbox = template.geometry({k: instance.params[k] for k in ("w", "l")}).bbox
+            x, y = (int(v) for v in instance.xy)
+            boxes.append((bbox[0][0] + x, bbox[0][1] + y, bbox[1][0] + x, bbox[1][1] + y))
+        if not boxes:
+            raise ParameterError(f"{self.name} is empty")
+        array = np.array(boxes)
+        return (int(array[:, 0].min()), int(array[:, 1].min()), int(array[:, 2].max()), int(array[:, 3].max()))

@@ -1,0 +1,42 @@
+"""SPICE subcircuit writer"""
+
+import re
+
+from laypix.tech import ParameterError
+
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+
+
+class Subcircuit:
+    """Kit devices of one cell, with the cell's ports, written as a .subckt."""
+
+    def __init__(self, name, ports):
+        for word in [name, *ports]:
+            if not NAME.match(word):
+                raise ParameterError(f"{word!r} is not a SPICE name")
+        if len(set(ports)) != len(ports):
+            raise ParameterError(f"{name}: a port is listed twice in {ports}")
+        self.name = name
+        self.ports = list(ports)
+        self.lines = []
+
+    def mosfet(self, name, d, g, s, b, model, w_nm, l_nm, m=1):
+        """A transistor of the kit; w is one finger's width, m the number of fingers."""
+        if m < 1 or int(m) != m:
+            raise ParameterError(f"{self.name}.{name}: m must be a positive whole number, got {m}")
+        if not model.startswith("sg13_"):
+            raise ParameterError(f"{self.name}.{name}: {model} is not a kit transistor")
+        self.lines.append(f"X{name} {d} {g} {s} {b} {model} w={w_nm / 1000:.3f}u l={l_nm / 1000:.3f}u ng=1 m={int(m)}")
+
+    def text(self):
+        nets = {net for line in self.lines for net in line.split()[1:5]}
+        missing = [p for p in self.ports if p not in nets]
+        if missing:
+            raise ParameterError(f"{self.name}: ports {missing} reach no device")
+        body = "\n".join(self.lines)
+        return f"* {self.name}, written by laypix.netlist\n.subckt {self.name} {' '.join(self.ports)}\n{body}\n.ends {self.name}\n"
+
+    def write(self, path):
+        with open(path, "w") as handle:
+            handle.write(self.text())
+        return path

@@ -1,0 +1,324 @@
+"""SG13G2 technology for laygo2"""
+
+import functools
+import json
+import os
+import sys
+
+import numpy as np
+from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
+from laygo2.object.grid.core import CircularMapping, CircularMappingArray
+from laygo2.object.physical import Pin
+from laygo2.object.template import NativeInstanceTemplate, ParameterizedInstanceTemplate
+
+KIT = "ihp-sg13g2"
+LIBRARY = "SG13_dev"
+
+# GDS layer and datatype of every layer the library draws
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+    "TEXT": (63, 0),
+}
+
+# Placement grid of the kit, in nm, the unit of every coordinate here
+GRID = 5
+
+MOS_CELLS = ("nmos", "pmos", "nmosHV", "pmosHV")
+
+
+class KitError(RuntimeError):
+    """The process kit or its PCell library can't be used."""
+
+
+class ParameterError(ValueError):
+    """A generator was given a size or option it can't draw."""
+
+
+def kit_root(kit=KIT):
+    """Folder of the kit under PDK_ROOT."""
+    if kit != KIT:
+        raise KitError(f"unknown kit {kit!r}: laypix draws for {KIT} only")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the SG13G2 PCells can't be found")
+    path = os.path.join(root, kit)
+    if not os.path.isdir(path):
+        raise KitError(f"kit {kit!r} not found under PDK_ROOT ({path})")
+    return path
+
+
+@functools.lru_cache(maxsize=None)
+def kit_library(kit=KIT):
+    """The kit's SG13_dev PCell library, loaded into this Python."""
+    python = os.path.join(kit_root(kit), "libs.tech", "klayout", "python")
+    for path in (os.path.join(python, "pycell4klayout-api", "source", "python"), python):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    import klayout.db as db
+
+    # Load the library once; it registers itself by name
+    library = db.Library.library_by_name(LIBRARY)
+    if library is None:
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        except Exception as error:
+            raise KitError(f"the {LIBRARY} PCell library did not load: {error}") from error
+        library = db.Library.library_by_name(LIBRARY)
+    if library is None:
+        raise KitError(f"the {LIBRARY} PCell library did not register")
+    return library
+
+
+@functools.lru_cache(maxsize=None)
+def rules(kit=KIT):
+    """Design rule values of the kit's PyCell technology, lengths in nm (areas in um2 read 1000 times too large)."""
+    path = os.path.join(kit_root(kit), "libs.tech", "klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+    with open(path) as handle:
+        params = json.load(handle)["techParams"]
+    values = {}
+    for key, value in params.items():
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            values[key] = int(round(value * 1000))
+    return values
+
+
+def snap(value, grid=GRID):
+    """Round a length in nm to the placement grid."""
+    return int(grid * round(value / grid))
+
+
+def finger_width(w_um):
+    """Finger width in nm, rounded to 10 nm under 0.3 um and to the grid above."""
+    if not isinstance(w_um, (int, float)) or w_um != w_um:
+        raise ParameterError(f"finger width must be a number, got {w_um!r}")
+    if w_um <= 0:
+        raise ParameterError(f"finger width must be positive, got {w_um} um")
+    nm = w_um * 1000
+    # Round half up: 0.155 um becomes 0.16 um, not 0.15 um
+    step = 10 if nm < 300 else GRID
+    return int(step * np.floor(nm / step + 0.5 + 1e-9))
+
+
+def channel_length(l_um):
+    """Channel length in nm, on the grid."""
+    if not isinstance(l_um, (int, float)) or l_um != l_um:
+        raise ParameterError(f"channel length must be a number, got {l_um!r}")
+    if l_um <= 0:
+        raise ParameterError(f"channel length must be positive, got {l_um} um")
+    return snap(l_um * 1000)
+
+
+def um(nm):
+    """A length in nm as a PCell parameter string."""
+    return f"{nm / 1000:.3f}u"
+
+
+class _Geometry:
+    """Shapes of one PCell variant, flattened, in nm."""
+
+    def __init__(self, cellname, params):
+        import klayout.db as db
+
+        kit_library()
+        layout = db.Layout()
+        layout.dbu = 0.001
+        layout.technology_name = "sg13g2"
+        cell = layout.create_cell(cellname, LIBRARY, params)
+        if cell is None:
+            raise KitError(f"{LIBRARY} has no PCell {cellname!r}")
+        box = cell.bbox()
+        self.bbox = np.array([[box.left, box.bottom], [box.right, box.top]])
+        self.shapes = {}
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            boxes = []
+            for found in cell.begin_shapes_rec(index):
+                shape = found.shape()
+                if shape.is_text():
+                    continue
+                b = shape.bbox().transformed(found.trans())
+                boxes.append((b.left, b.bottom, b.right, b.top))
+            if boxes:
+                self.shapes[(info.layer, info.datatype)] = sorted(boxes)
+
+    def boxes(self, layer):
+        return self.shapes.get(LAYERS[layer], [])
+
+
+@functools.lru_cache(maxsize=None)
+def pcell_minimum(cellname):
+    """Minimum W and L in nm, as the PCell declares them."""
+    declaration = kit_library().layout().pcell_declaration(cellname)
+    if declaration is None:
+        raise KitError(f"{LIBRARY} has no PCell {cellname!r}")
+    defaults = {p.name: p.default for p in declaration.get_parameters()}
+    return tuple(snap(float(defaults[key].rstrip("u")) * 1000) for key in ("Wmin", "Lmin"))
+
+
+@functools.lru_cache(maxsize=256)
+def pcell_geometry(cellname, items):
+    return _Geometry(cellname, dict(items))
+
+
+class MosTemplate(ParameterizedInstanceTemplate):
+    """One finger of an SG13_dev transistor, with the gate contact the PCell doesn't draw.
+
+    Parameters are w and l in nm. The instance origin is the PCell's, the lower left of Activ.
+    """
+
+    def __init__(self, cellname):
+        if cellname not in MOS_CELLS:
+            raise ParameterError(f"no transistor PCell {cellname!r} in {LIBRARY}")
+        self.hv = cellname.endswith("HV")
+        self.polarity = "p" if cellname.startswith("p") else "n"
+        super().__init__(LIBRARY, cellname, bbox_func=self._bbox_of, pins_func=self._pins_of)
+
+    def model(self):
+        return f"sg13_{'hv' if self.hv else 'lv'}_{self.polarity}mos"
+
+    def pcell_params(self, params):
+        w, l = self.checked(params)
+        return {"w": um(w), "l": um(l), "ng": 1, "m": 1}
+
+    def checked(self, params):
+        w = int(params["w"])
+        l = int(params["l"])
+        w_min, l_min = pcell_minimum(self.cellname)
+        if w < w_min:
+            raise ParameterError(f"{self.cellname}: W {w / 1000} um is under the kit's minimum {w_min / 1000} um")
+        if l < l_min:
+            raise ParameterError(f"{self.cellname}: L {l / 1000} um is under the kit's minimum {l_min / 1000} um")
+        if w % GRID or l % GRID:
+            raise ParameterError(f"{self.cellname}: W and L must be on the {GRID} nm grid")
+        return w, l
+
+    def geometry(self, params):
+        items = tuple(sorted(self.pcell_params(params).items()))
+        geometry = pcell_geometry(self.cellname, items)
+        self._require_contacts(geometry, params)
+        return geometry
+
+    def _require_contacts(self, geometry, params):
+        # The PCell draws no source or drain contact at some widths and raises nothing
+        contacts = geometry.boxes("Cont")
+        gates = geometry.boxes("GatPoly")
+        x_gate = gates[0][0]
+        left = [c for c in contacts if c[2] <= x_gate]
+        right = [c for c in contacts if c[0] >= gates[0][2]]
+        if not left or not right:
+            raise ParameterError(
+                f"{self.cellname} W {params['w'] / 1000} um L {params['l'] / 1000} um: the PCell draws no "
+                "source or drain contact at this width"
+            )
+
+    def _bbox_of(self, params):
+        return self.geometry(params).bbox
+
+    def _pins_of(self, params):
+        geometry = self.geometry(params)
+        strips = geometry.boxes("Metal1")
+        strips = sorted({b for b in strips}, key=lambda b: b[0])
+        left = strips[0]
+        right = strips[-1]
+        gate = geometry.boxes("GatPoly")[0]
+        pins = {
+            "sd0": Pin(xy=np.array([[left[0], left[1]], [left[2], left[3]]]), layer=["Metal1", "pin"], netname="sd0"),
+            "sd1": Pin(xy=np.array([[right[0], right[1]], [right[2], right[3]]]), layer=["Metal1", "pin"], netname="sd1"),
+            "g": Pin(xy=np.array([[gate[0], gate[1]], [gate[2], gate[3]]]), layer=["GatPoly", "pin"], netname="g"),
+        }
+        return pins
+
+    def gate_contact(self, params):
+        """Poly pad, contact and Metal1 pad below the finger, as (layer, box) in instance coordinates."""
+        geometry = self.geometry(params)
+        r = rules()
+        gate = geometry.boxes("GatPoly")[0]
+        centre = (gate[0] + gate[2]) // 2
+        poly_bottom = gate[1]
+        cont = r["Cnt_a"]
+        enclosure = r["Cnt_d"]
+        pad = cont + 2 * enclosure
+        half = snap(pad / 2)
+        pad_box = (centre - half, poly_bottom - pad, centre + half, poly_bottom)
+        cy = poly_bottom - pad // 2
+        cont_box = (centre - cont // 2, cy - cont // 2, centre + cont // 2, cy + cont // 2)
+        metal_half = max(r["M1_a"], r["V1_a"] + 2 * r["V1_c"]) // 2
+        metal_box = (centre - metal_half, cont_box[1] - r["M1_c1"], centre + metal_half, cont_box[3] + r["M1_c1"])
+        return [("GatPoly", pad_box), ("Cont", cont_box), ("Metal1", metal_box)]
+
+
+@functools.lru_cache(maxsize=None)
+def templates():
+    """Transistor templates by PCell name."""
+    return {name: MosTemplate(name) for name in MOS_CELLS}
+
+
+def template(polarity, flavour):
+    """Template of an n or p device of the lv or hv flavour."""
+    if polarity not in ("n", "p"):
+        raise ParameterError(f"device type must be 'n' or 'p', got {polarity!r}")
+    if flavour not in ("lv", "hv"):
+        raise ParameterError(f"flavour must be 'lv' or 'hv', got {flavour!r}")
+    return templates()[f"{polarity}mos" + ("HV" if flavour == "hv" else "")]
+
+
+def placement_grid():
+    """Placement grid of 5 nm in both directions."""
+    gx = OneDimGrid(name="gx", scope=[0, GRID], elements=[0])
+    gy = OneDimGrid(name="gy", scope=[0, GRID], elements=[0])
+    return PlacementGrid(name="placement", vgrid=gx, hgrid=gy)
+
+
+def _via_template(name):
+    return NativeInstanceTemplate(libname="laypix_vias", cellname=name)
+
+
+def routing_grid(lower, upper):
+    """Routing grid at the kit's minimum pitch: lower metal vertical, upper horizontal."""
+    r = rules()
+    metals = {"Metal1": (r["M1_a"], r["M1_b"]), "Metal2": (r["Mn_a"], r["Mn_b"]), "Metal3": (r["Mn_a"], r["Mn_b"])}
+    if lower not in metals or upper not in metals:
+        raise ParameterError(f"routing is on Metal1 to Metal3, not {lower} and {upper}")
+    # Pitch holds a via with its enclosure beside a minimum wire
+    via = r["V1_a"] + 2 * r["V1_c1"]
+    vpitch = snap(max(sum(metals[lower]), (via + metals[lower][0]) // 2 + metals[lower][1]))
+    hpitch = snap(max(sum(metals[upper]), (via + metals[upper][0]) // 2 + metals[upper][1]))
+    gx = OneDimGrid(name=f"{lower}_x", scope=[0, vpitch], elements=[0])
+    gy = OneDimGrid(name=f"{upper}_y", scope=[0, hpitch], elements=[0])
+    via_name = {"Metal1": "via1", "Metal2": "via2"}[lower]
+    return RoutingGrid(
+        name=f"{lower}_{upper}",
+        vgrid=gx,
+        hgrid=gy,
+        vwidth=CircularMapping([metals[lower][0]]),
+        hwidth=CircularMapping([metals[upper][0]]),
+        vextension=CircularMapping([r["V1_c1"]]),
+        hextension=CircularMapping([r["Vn_c1"]]),
+        vlayer=CircularMapping([[lower, "drawing"]], dtype=object),
+        hlayer=CircularMapping([[upper, "drawing"]], dtype=object),
+        pin_vlayer=CircularMapping([[lower, "pin"]], dtype=object),
+        pin_hlayer=CircularMapping([[upper, "pin"]], dtype=object),
+        viamap=CircularMappingArray(elements=np.array([[_via_template(via_name)]]), dtype=object),
+        primary_grid="horizontal",
+    )
+
+
+def routing_grids():
+    """Metal1/Metal2 and Metal2/Metal3 routing grids."""
+    return {"Metal1_Metal2": routing_grid("Metal1", "Metal2"), "Metal2_Metal3": routing_grid("Metal2", "Metal3")}
