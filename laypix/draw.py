@@ -56,7 +56,7 @@ class Cell:
         cut = (x - half, y - half, x + half, y + half)
         self.rect("Via1", cut)
         self.rect("Metal1", (cut[0] - r["V1_c"], cut[1] - r["V1_c1"], cut[2] + r["V1_c"], cut[3] + r["V1_c1"]), net)
-        self.rect("Metal2", (cut[0] - r["V1_c1"], cut[1] - r["Vn_c"] - GRID, cut[2] + r["V1_c1"], cut[3] + r["Vn_c"] + GRID), net)
+        self.rect("Metal2", (cut[0] - r["V1_c1"], cut[1] - r["Vn_c"], cut[2] + r["V1_c1"], cut[3] + r["Vn_c"]), net)
 
     def via2(self, x, y, net=None):
         """Via2 centred at x, y with Metal2 and Metal3 enclosure."""
@@ -64,8 +64,8 @@ class Cell:
         half = r["Vn_a"] // 2
         cut = (x - half, y - half, x + half, y + half)
         self.rect("Via2", cut)
-        self.rect("Metal2", (cut[0] - r["Vn_c"] - GRID, cut[1] - r["Vn_c1"], cut[2] + r["Vn_c"] + GRID, cut[3] + r["Vn_c1"]), net)
-        self.rect("Metal3", (cut[0] - r["Vn_c1"], cut[1] - r["Vn_c"] - GRID, cut[2] + r["Vn_c1"], cut[3] + r["Vn_c"] + GRID), net)
+        self.rect("Metal2", (cut[0] - r["Vn_c"], cut[1] - r["Vn_c1"], cut[2] + r["Vn_c"], cut[3] + r["Vn_c1"]), net)
+        self.rect("Metal3", (cut[0] - r["Vn_c1"], cut[1] - r["Vn_c"], cut[2] + r["Vn_c1"], cut[3] + r["Vn_c"]), net)
 
     def port(self, name, layer, box):
         """A port: its pin shape and, on export, its label in the top cell."""

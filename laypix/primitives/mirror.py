@@ -4,7 +4,7 @@ from laypix.draw import Cell
 from laypix.netlist import Subcircuit
 from laypix.primitives import Built
 from laypix.primitives.ring import draw_ring
-from laypix.tech import GRID, ParameterError, channel_length, finger_width, rules, snap, template
+from laypix.tech import GRID, ParameterError, channel_length, finger_width, routing_grid, rules, snap, template
 
 PORTS = ["in", "out", "s", "b"]
 
@@ -57,10 +57,11 @@ def mirror(name, polarity="n", flavour="lv", w=1.0, l=1.0, fingers=1, ratio=1, d
     gate_shapes = tmpl.gate_contact(params)
     pad = dict(gate_shapes)["Metal1"]
 
-    # Tracks above the row: sources, then outputs
+    # Tracks above the row on the Metal2 routing grid: sources, then outputs
+    pitch_m2 = int(routing_grid("Metal1", "Metal2")[0, 1][1])
     via_half = r["V1_a"] // 2 + r["V1_c1"]
-    track_s = snap(height + r["M1_b"] + via_half)
-    track_out = track_s + snap(r["V1_a"] + 2 * r["Vn_c1"] + r["Mn_b"])
+    track_s = pitch_m2 * -(-(height + r["M1_b"] + via_half) // pitch_m2)
+    track_out = track_s + pitch_m2
     drops, source_xs, out_xs, gate_pads = [], [], [], []
     middle = (len(order) - 1) / 2
 
@@ -101,7 +102,7 @@ def mirror(name, polarity="n", flavour="lv", w=1.0, l=1.0, fingers=1, ratio=1, d
     cell.port("in", "Metal1", in_bar)
 
     # Metal2 tracks for sources and outputs
-    track_half = r["V1_a"] // 2 + r["Vn_c"] + GRID
+    track_half = r["V1_a"] // 2 + r["Vn_c"]
     reach = r["V1_a"] // 2 + r["V1_c1"]
     for net, y, xs in (("s", track_s, source_xs), ("out", track_out, out_xs)):
         track = (min(xs) - reach, y - track_half, max(xs) + reach, y + track_half)

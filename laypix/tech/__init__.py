@@ -295,10 +295,8 @@ def routing_grid(lower, upper):
     metals = {"Metal1": (r["M1_a"], r["M1_b"]), "Metal2": (r["Mn_a"], r["Mn_b"]), "Metal3": (r["Mn_a"], r["Mn_b"])}
     if lower not in metals or upper not in metals:
         raise ParameterError(f"routing is on Metal1 to Metal3, not {lower} and {upper}")
-    # Pitch holds a via with its enclosure beside a minimum wire
-    via = r["V1_a"] + 2 * r["V1_c1"]
-    vpitch = snap(max(sum(metals[lower]), (via + metals[lower][0]) // 2 + metals[lower][1]))
-    hpitch = snap(max(sum(metals[upper]), (via + metals[upper][0]) // 2 + metals[upper][1]))
+    vpitch = sum(metals[lower])
+    hpitch = sum(metals[upper])
     gx = OneDimGrid(name=f"{lower}_x", scope=[0, vpitch], elements=[0])
     gy = OneDimGrid(name=f"{upper}_y", scope=[0, hpitch], elements=[0])
     via_name = {"Metal1": "via1", "Metal2": "via2"}[lower]

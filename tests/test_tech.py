@@ -1,0 +1,119 @@
+"""SG13G2 technology"""
+
+import os
+
+import klayout.db as db
+import pytest
+
+from laypix import tech
+from laypix.tech import KitError, ParameterError
+
+
+def pcell_bbox(cellname, w, l):
+    tech.kit_library()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(cellname, tech.LIBRARY, {"w": w, "l": l, "ng": 1, "m": 1})
+    box = cell.bbox()
+    return [[box.left, box.bottom], [box.right, box.top]]
+
+
+@pytest.mark.parametrize("cellname,w,l", [
+    ("nmos", 1000, 130), ("pmos", 2000, 500), ("nmosHV", 1000, 450), ("pmosHV", 600, 400),
+])
+def test_template_bbox_is_the_pcells(cellname, w, l):
+    template = tech.templates()[cellname]
+    found = template.bbox({"w": w, "l": l}).tolist()
+    expected = pcell_bbox(cellname, f"{w / 1000:.3f}u", f"{l / 1000:.3f}u")
+    print(cellname, found, expected)
+    assert found == expected
+
+
+def test_template_pins_are_the_pcells_strips():
+    template = tech.templates()["nmos"]
+    pins = template.pins({"w": 1000, "l": 130})
+    assert pins["sd0"].xy.tolist() == [[70, 0], [230, 1000]]
+    assert pins["sd1"].xy.tolist() == [[580, 0], [740, 1000]]
+    assert list(pins["g"].layer) == ["GatPoly", "pin"]
+
+
+def test_width_rounding():
+    assert tech.finger_width(0.155) == 160
+    assert tech.finger_width(0.16) == 160
+    assert tech.finger_width(0.254) == 250
+    assert tech.finger_width(1.0) == 1000
+    assert tech.finger_width(0.3025) == 305
+
+
+def test_unrounded_width_without_contacts_is_refused():
+    template = tech.templates()["nmos"]
+    with pytest.raises(ParameterError, match="no source or drain contact"):
+        template.geometry({"w": 155, "l": 130})
+
+
+def test_rounded_width_is_accepted():
+    template = tech.templates()["nmos"]
+    geometry = template.geometry({"w": tech.finger_width(0.16), "l": 130})
+    assert len(geometry.boxes("Cont")) == 2
+
+
+@pytest.mark.parametrize("cellname", ["nmos", "pmos"])
+def test_every_width_under_0u3_draws_contacts_once_rounded(cellname):
+    template = tech.templates()[cellname]
+    for step in range(31):
+        w = tech.finger_width((150 + 5 * step) / 1000)
+        print(cellname, f"{150 + 5 * step} nm ->", w)
+        template.geometry({"w": w, "l": 130})
+
+
+def test_wrong_kit_name_fails():
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        tech.kit_root("nokit")
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+        tech.kit_root()
+
+
+def test_pdk_root_without_the_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="not found under PDK_ROOT"):
+        tech.kit_root()
+
+
+@pytest.mark.parametrize("w", [-1.0, 0.0, float("nan"), "1u", None])
+def test_garbled_width_fails(w):
+    with pytest.raises(ParameterError):
+        tech.finger_width(w)
+
+
+def test_under_minimum_sizes_fail():
+    with pytest.raises(ParameterError, match="under the kit's minimum"):
+        tech.templates()["nmos"].geometry({"w": 100, "l": 130})
+    with pytest.raises(ParameterError, match="under the kit's minimum"):
+        tech.templates()["nmosHV"].geometry({"w": 1000, "l": 130})
+
+
+def test_unknown_device_type_fails():
+    with pytest.raises(ParameterError, match="device type"):
+        tech.template("x", "lv")
+    with pytest.raises(ParameterError, match="flavour"):
+        tech.template("n", "mv")
+
+
+def test_grids():
+    grid = tech.placement_grid()
+    assert grid[1, 1].tolist() == [5, 5]
+    routing = tech.routing_grids()
+    assert set(routing) == {"Metal1_Metal2", "Metal2_Metal3"}
+    m12 = routing["Metal1_Metal2"]
+    assert m12.vlayer[0][0] == "Metal1" and m12.hlayer[0][0] == "Metal2"
+    assert m12[1, 1].tolist() == [340, 410]
+
+
+def test_rules_are_the_kits():
+    r = tech.rules()
+    assert r["M1_a"] == 160 and r["V1_a"] == 190 and r["Cnt_a"] == 160
+    assert os.environ.get("PDK_ROOT")
