@@ -4,7 +4,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
-from laypix.tech import GRID, KitError, ParameterError, rules
+from laypix.tech import GRID, ParameterError, rules
 
 
 def _box(box):
@@ -15,7 +15,7 @@ def _box(box):
         y0, y1 = y1, y0
     for v in (x0, y0, x1, y1):
         if v % GRID:
-            raise KitError(f"shape {box} is off the {GRID} nm grid")
+            raise ParameterError(f"shape {box} is off the {GRID} nm grid")
     return x0, y0, x1, y1
 
 
@@ -43,7 +43,7 @@ class Cell:
         template.geometry(params)
         x, y = (int(v) for v in xy)
         if x % GRID or y % GRID:
-            raise KitError(f"instance {name} at {xy} is off the {GRID} nm grid")
+            raise ParameterError(f"instance {name} at {xy} is off the {GRID} nm grid")
         instance.xy = np.array([x, y])
         instance.params = dict(params)
         self.design.append(instance)

@@ -17,10 +17,11 @@ MIRRORS = {
     "mirror_phv_r4_f1": dict(polarity="p", flavour="hv", w=1.0, l=1.0, fingers=1, ratio=4),
 }
 
-# Rings alone around a small device, one of each well type and flavour
+# Rings alone around a small device, one of each well type and flavour; the lv ones at
+# the narrowest finger, 0.16 um, so that LVS sees a device the PCell draws contacts for
 RINGS = {
-    "ring_p_nlv": dict(polarity="n", flavour="lv", w=0.5, l=0.13),
-    "ring_n_plv": dict(polarity="p", flavour="lv", w=0.5, l=0.13),
+    "ring_p_nlv": dict(polarity="n", flavour="lv", w=0.16, l=0.13),
+    "ring_n_plv": dict(polarity="p", flavour="lv", w=0.16, l=0.13),
     "ring_p_nhv": dict(polarity="n", flavour="hv", w=0.5, l=0.45),
     "ring_n_phv": dict(polarity="p", flavour="hv", w=0.5, l=0.4),
 }
