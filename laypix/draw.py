@@ -58,15 +58,6 @@ class Cell:
         self.rect("Metal1", (cut[0] - r["V1_c"], cut[1] - r["V1_c1"], cut[2] + r["V1_c"], cut[3] + r["V1_c1"]), net)
         self.rect("Metal2", (cut[0] - r["V1_c1"], cut[1] - r["Vn_c"], cut[2] + r["V1_c1"], cut[3] + r["Vn_c"]), net)
 
-    def via2(self, x, y, net=None):
-        """Via2 centred at x, y with Metal2 and Metal3 enclosure."""
-        r = rules()
-        half = r["Vn_a"] // 2
-        cut = (x - half, y - half, x + half, y + half)
-        self.rect("Via2", cut)
-        self.rect("Metal2", (cut[0] - r["Vn_c"], cut[1] - r["Vn_c1"], cut[2] + r["Vn_c"], cut[3] + r["Vn_c1"]), net)
-        self.rect("Metal3", (cut[0] - r["Vn_c1"], cut[1] - r["Vn_c"], cut[2] + r["Vn_c1"], cut[3] + r["Vn_c"]), net)
-
     def port(self, name, layer, box):
         """A port: its pin shape and, on export, its label in the top cell."""
         if name in self.ports:
@@ -74,10 +65,6 @@ class Cell:
         x0, y0, x1, y1 = _box(box)
         self.design.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "pin"], name=name, netname=name))
         self.ports.append(name)
-
-    def shapes(self, layer):
-        """Boxes drawn on a layer by the cell itself."""
-        return [tuple(int(v) for v in r.xy.flatten()) for r in self.design.rects.values() if r.layer[0] == layer]
 
     def instance_boxes(self, layer):
         """Boxes of a layer inside the placed PCells, in cell coordinates."""

@@ -13,7 +13,3 @@ class Built:
     cell: Cell
     schematic: Subcircuit
     params: dict
-
-    @property
-    def name(self):
-        return self.cell.name
