@@ -3,14 +3,18 @@
 VENV ?= .venv
 PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CONFIGS = signoff/primitives.toml
+SOURCES = $(shell find laypix -name '*.py')
 
 .PHONY: all layouts test signoff clean
 
 all: layouts
 
-# Write every swept cell's GDS and schematic netlist into build/
-layouts:
+# Write every swept cell's GDS and schematic netlist into build/, again only when a generator changes
+layouts: build/layouts.stamp
+
+build/layouts.stamp: $(SOURCES)
 	$(PYTHON) -m laypix.build --out build
+	touch $@
 
 test: layouts
 	$(PYTHON) -m pytest tests

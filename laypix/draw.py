@@ -4,7 +4,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
-from laypix.tech import GRID, ParameterError, rules
+from laypix.tech import GRID, LAYERS, ParameterError, rules, templates
 
 
 def _box(box):
@@ -68,8 +68,6 @@ class Cell:
 
     def instance_boxes(self, layer):
         """Boxes of a layer inside the placed PCells, in cell coordinates."""
-        from laypix.tech import LAYERS, templates
-
         found = []
         for instance in self.design.instances.values():
             template = templates()[instance.cellname]
@@ -80,10 +78,15 @@ class Cell:
                 found.append((b[0] + x, b[1] + y, b[2] + x, b[3] + y))
         return found
 
+    def cover(self, layer):
+        """One rectangle of a layer over all of it that the placed PCells draw."""
+        boxes = self.instance_boxes(layer)
+        if not boxes:
+            raise ParameterError(f"{self.name}: no placed device draws {layer}")
+        return self.rect(layer, (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes)))
+
     def extent(self):
         """Bounding box of everything drawn so far, PCells included."""
-        from laypix.tech import templates
-
         boxes = []
         for rect in self.design.rects.values():
             boxes.append(tuple(int(v) for v in rect.xy.flatten()))

@@ -111,8 +111,7 @@ def mirror(name, polarity="n", flavour="lv", w=1.0, l=1.0, fingers=1, ratio=1, d
 
     # Thick oxide over the whole row for hv devices
     if tmpl.hv:
-        boxes = cell.instance_boxes("ThickGateOx")
-        cell.rect("ThickGateOx", (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes)))
+        cell.cover("ThickGateOx")
 
     # Guard ring of the bulk's type, dummies tied to it
     _, hole = draw_ring(cell, "p" if polarity == "n" else "n", cell.extent(), contacts=ring_contacts, port="b")

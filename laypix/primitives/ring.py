@@ -1,6 +1,9 @@
 """Guard rings"""
 
-from laypix.tech import GRID, ParameterError, rules, snap
+from laypix.draw import Cell
+from laypix.netlist import Subcircuit
+from laypix.primitives import Built
+from laypix.tech import GRID, ParameterError, channel_length, finger_width, rules, snap, template
 
 KINDS = ("p", "n")
 
@@ -91,11 +94,6 @@ def _length_for_area(width, area_um2):
 
 def ringed_device(name, polarity="n", flavour="lv", w=1.0, l=0.5, contacts=1):
     """A lone transistor in the ring of its bulk's type; ports d, g, s and ring."""
-    from laypix.draw import Cell
-    from laypix.netlist import Subcircuit
-    from laypix.primitives import Built
-    from laypix.tech import channel_length, finger_width, template
-
     tmpl = template(polarity, flavour)
     params = {"w": finger_width(w), "l": channel_length(l)}
     cell = Cell(name)
@@ -118,8 +116,7 @@ def ringed_device(name, polarity="n", flavour="lv", w=1.0, l=0.5, contacts=1):
 
     # Thick oxide and ring
     if tmpl.hv:
-        boxes = cell.instance_boxes("ThickGateOx")
-        cell.rect("ThickGateOx", boxes[0])
+        cell.cover("ThickGateOx")
     draw_ring(cell, "p" if polarity == "n" else "n", cell.extent(), contacts=contacts, port="ring")
 
     sub = Subcircuit(name, ["d", "g", "s", "ring"])
