@@ -1,10 +1,16 @@
 """Drawing on a laygo2 design"""
 
+import math
+
 import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
 from laypix.tech import GRID, LAYERS, ParameterError, rules, templates
+
+# Metals from bottom to top, and the cut above each
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
 
 
 def _box(box):
@@ -57,6 +63,41 @@ class Cell:
         self.rect("Via1", cut)
         self.rect("Metal1", (cut[0] - r["V1_c"], cut[1] - r["V1_c1"], cut[2] + r["V1_c"], cut[3] + r["V1_c1"]), net)
         self.rect("Metal2", (cut[0] - r["V1_c1"], cut[1] - r["Vn_c"], cut[2] + r["V1_c1"], cut[3] + r["Vn_c"]), net)
+
+    def via_stack(self, x, y, bottom="Metal1", top="Metal2", net=None):
+        """Stacked vias centred at x, y from one metal up to another, each metal a square pad.
+
+        Every pad meets its metal's minimum width and area, so a stack can land on a wire or stand alone.
+        Returns the pad box of each metal.
+        """
+        if bottom not in METALS or top not in METALS or METALS.index(bottom) >= METALS.index(top):
+            raise ParameterError(f"no via stack from {bottom} up to {top}")
+        low, high = METALS.index(bottom), METALS.index(top)
+        r = rules()
+        cut = {"Via1": r["V1_a"], "Via2": r["Vn_a"], "Via3": r["Vn_a"], "Via4": r["Vn_a"], "TopVia1": r["TV1_a"]}
+        below = {"Via1": r["V1_c1"], "Via2": r["Vn_c1"], "Via3": r["Vn_c1"], "Via4": r["Vn_c1"], "TopVia1": r["TV1_c"]}
+        above = {"Via1": r["Vn_c1"], "Via2": r["Vn_c1"], "Via3": r["Vn_c1"], "Via4": r["Vn_c1"], "TopVia1": r["TV1_d"]}
+        # Minimum width and area (areas in the table read 1000 times too large, so nm2 / 1000)
+        width = {"Metal1": (r["M1_a"], r["M1_d"]), "TopMetal1": (r["TM1_a"], 0)}
+        pads = {}
+        for level in range(low, high + 1):
+            metal = METALS[level]
+            need = 0
+            if level > low:
+                via = CUTS[level - 1]
+                need = max(need, cut[via] + 2 * above[via])
+            if level < high:
+                via = CUTS[level]
+                need = max(need, cut[via] + 2 * below[via])
+            least, area = width.get(metal, (r["Mn_a"], r["Mn_d"]))
+            side = max(need, least, math.ceil(math.sqrt(area * 1000)))
+            half = 2 * GRID * -(-side // (2 * GRID)) // 2
+            pads[metal] = self.rect(metal, (x - half, y - half, x + half, y + half), net)
+        for level in range(low, high):
+            via = CUTS[level]
+            half = cut[via] // 2
+            self.rect(via, (x - half, y - half, x + half, y + half))
+        return pads
 
     def port(self, name, layer, box):
         """A port: its pin shape and, on export, its label in the top cell."""

@@ -19,18 +19,35 @@ class Subcircuit:
         self.name = name
         self.ports = list(ports)
         self.lines = []
+        self.nets = set()
+
+    def _count(self, name, m):
+        if isinstance(m, bool) or m < 1 or int(m) != m:
+            raise ParameterError(f"{self.name}.{name}: m must be a positive whole number, got {m}")
+        return int(m)
 
     def mosfet(self, name, d, g, s, b, model, w_nm, l_nm, m=1):
         """A transistor of the kit; w is one finger's width, m the number of fingers."""
-        if m < 1 or int(m) != m:
-            raise ParameterError(f"{self.name}.{name}: m must be a positive whole number, got {m}")
+        m = self._count(name, m)
         if not model.startswith("sg13_"):
             raise ParameterError(f"{self.name}.{name}: {model} is not a kit transistor")
-        self.lines.append(f"X{name} {d} {g} {s} {b} {model} w={w_nm / 1000:.3f}u l={l_nm / 1000:.3f}u ng=1 m={int(m)}")
+        self.lines.append(f"X{name} {d} {g} {s} {b} {model} w={w_nm / 1000:.3f}u l={l_nm / 1000:.3f}u ng=1 m={m}")
+        self.nets.update((d, g, s, b))
+
+    def capacitor(self, name, top, bottom, w_nm, l_nm, m=1):
+        """A cap_cmim of w x l; the top plate comes first."""
+        m = self._count(name, m)
+        self.lines.append(f"XC{name} {top} {bottom} cap_cmim w={w_nm / 1000:.3f}u l={l_nm / 1000:.3f}u m={m}")
+        self.nets.update((top, bottom))
+
+    def resistor(self, name, a, b, bulk, w_nm, l_nm, m=1):
+        """A straight rppd of w x l between a and b over the substrate net bulk."""
+        m = self._count(name, m)
+        self.lines.append(f"XR{name} {a} {b} {bulk} rppd w={w_nm / 1000:.3f}u l={l_nm / 1000:.3f}u m={m} b=0")
+        self.nets.update((a, b, bulk))
 
     def text(self):
-        nets = {net for line in self.lines for net in line.split()[1:5]}
-        missing = [p for p in self.ports if p not in nets]
+        missing = [p for p in self.ports if p not in self.nets]
         if missing:
             raise ParameterError(f"{self.name}: ports {missing} reach no device")
         body = "\n".join(self.lines)

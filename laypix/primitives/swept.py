@@ -1,7 +1,7 @@
 """Swept set of release 1"""
 
-from laypix.primitives.mirror import mirror
-from laypix.primitives.ring import ringed_device
+import importlib
+
 
 # Mirrors: 1:1 and 1:3 at two fingers, 1:4 and 1:8 at one, n and p, lv and hv
 MIRRORS = {
@@ -27,14 +27,51 @@ RINGS = {
 }
 
 
+# Common-centroid pairs: fingers per device, half of them in each row
+PAIRS = {
+    "pair_nlv_w1_f2": dict(polarity="n", flavour="lv", w=1.0, l=0.5, fingers=2),
+    "pair_nlv_w2_f4": dict(polarity="n", flavour="lv", w=2.0, l=1.0, fingers=4),
+    "pair_plv_w1_f4": dict(polarity="p", flavour="lv", w=1.0, l=0.5, fingers=4),
+    "pair_nhv_w1_f2": dict(polarity="n", flavour="hv", w=1.0, l=1.0, fingers=2),
+    "pair_phv_w2_f4": dict(polarity="p", flavour="hv", w=2.0, l=1.0, fingers=4),
+}
+
+# Cascode stacks, stages (W, L) in um from the source up; one lone device in its own n-well
+STACKS = {
+    "stack_nlv_s1": dict(polarity="n", flavour="lv", stages=((0.5, 4.0),)),
+    "stack_nlv_s2": dict(polarity="n", flavour="lv", stages=((2.0, 0.5), (2.0, 0.5))),
+    "stack_nlv_s2_taper": dict(polarity="n", flavour="lv", stages=((2.0, 1.0), (1.0, 0.5))),
+    "stack_plv_s2": dict(polarity="p", flavour="lv", stages=((2.0, 2.0), (2.0, 0.5))),
+    "stack_plv_s1_own": dict(polarity="p", flavour="lv", stages=((4.0, 0.3),), well="own"),
+    "stack_nhv_s3": dict(polarity="n", flavour="hv", stages=((1.0, 1.0), (1.0, 1.0), (1.0, 1.0))),
+    "stack_phv_s2": dict(polarity="p", flavour="hv", stages=((1.0, 1.0), (1.0, 0.5))),
+}
+
+# MIM unit arrays, square units of w um
+MIMS = {
+    "mim_w2_r2c2_d": dict(w=2.0, rows=2, columns=2, dummies=True),
+    "mim_w3_r3c3_d": dict(w=3.0, rows=3, columns=3, dummies=True),
+    "mim_w5_r1c4_d": dict(w=5.0, rows=1, columns=4, dummies=True),
+    "mim_w1p8_r1c1": dict(w=1.8, rows=1, columns=1, dummies=False),
+    "mim_w1p8_r1c2": dict(w=1.8, rows=1, columns=2, dummies=False),
+}
+
+FAMILIES = {
+    "mirror": (MIRRORS, "laypix.primitives.mirror", "mirror"),
+    "ring": (RINGS, "laypix.primitives.ring", "ringed_device"),
+    "pair": (PAIRS, "laypix.primitives.pair", "pair"),
+    "stack": (STACKS, "laypix.primitives.stack", "stack"),
+    "mim": (MIMS, "laypix.primitives.mim", "mim"),
+}
+
+
 def build(name):
     """The generated cell of one swept name."""
-    if name in MIRRORS:
-        return mirror(name, **MIRRORS[name])
-    if name in RINGS:
-        return ringed_device(name, **RINGS[name])
+    for sizes, module, function in FAMILIES.values():
+        if name in sizes:
+            return getattr(importlib.import_module(module), function)(name, **sizes[name])
     raise KeyError(f"{name} is not in the swept set")
 
 
 def names():
-    return [*MIRRORS, *RINGS]
+    return [name for sizes, _, _ in FAMILIES.values() for name in sizes]

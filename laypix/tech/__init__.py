@@ -32,8 +32,23 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "MIM": (36, 0),
     "ThickGateOx": (44, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
     "TEXT": (63, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
+    "PolyRes": (128, 0),
+    "Vmim": (129, 0),
 }
 
 # Placement grid of the kit, in nm, the unit of every coordinate here
@@ -263,10 +278,94 @@ class MosTemplate(ParameterizedInstanceTemplate):
         return [("GatPoly", pad_box), ("Cont", cont_box), ("Metal1", metal_box)]
 
 
+class _PassiveTemplate(ParameterizedInstanceTemplate):
+    """A two-plate SG13_dev PCell of width w and length l in nm, with its real bbox and pins."""
+
+    cellname_of = None
+    model_name = None
+
+    def __init__(self):
+        super().__init__(LIBRARY, self.cellname_of, bbox_func=self._bbox_of, pins_func=self._pins_of)
+
+    def model(self):
+        return self.model_name
+
+    def checked(self, params):
+        w = int(params["w"])
+        l = int(params["l"])
+        w_min, l_min = pcell_minimum(self.cellname)
+        if w < w_min or l < l_min:
+            raise ParameterError(
+                f"{self.cellname}: {w / 1000} x {l / 1000} um is under the kit's minimum {w_min / 1000} x {l_min / 1000} um"
+            )
+        if w % GRID or l % GRID:
+            raise ParameterError(f"{self.cellname}: W and L must be on the {GRID} nm grid")
+        return w, l
+
+    def geometry(self, params):
+        items = tuple(sorted(self.pcell_params(params).items()))
+        return pcell_geometry(self.cellname, items)
+
+    def _bbox_of(self, params):
+        return self.geometry(params).bbox
+
+    def _pins_of(self, params):
+        geometry = self.geometry(params)
+        pins = {}
+        for name, (layer, box) in self.terminals(geometry).items():
+            pins[name] = Pin(xy=np.array([[box[0], box[1]], [box[2], box[3]]]), layer=[layer, "pin"], netname=name)
+        return pins
+
+
+class MimTemplate(_PassiveTemplate):
+    """One cap_cmim unit: MIM of w x l nm, bottom plate on Metal5, top plate on TopMetal1.
+
+    The instance origin is the PCell's, the lower left of the MIM layer; Metal5 reaches beyond it.
+    """
+
+    cellname_of = "cmim"
+    model_name = "cap_cmim"
+
+    def pcell_params(self, params):
+        w, l = self.checked(params)
+        return {"w": um(w), "l": um(l), "m": "1"}
+
+    def terminals(self, geometry):
+        return {"top": ("TopMetal1", geometry.boxes("TopMetal1")[0]), "bot": ("Metal5", geometry.boxes("Metal5")[0])}
+
+    def capacitance_ff(self, params):
+        """The kit's model value: 1.5 fF/um2 of area and 0.04 fF/um of edge, at the typical corner."""
+        w, l = self.checked(params)
+        return 1.5 * w * l / 1e6 + 0.04 * 2 * (w + l) / 1000
+
+
+class RppdTemplate(_PassiveTemplate):
+    """One straight rppd resistor of w x l nm, no bends, contact heads on Metal1 at both ends.
+
+    The instance origin is the PCell's, the lower left of the resistor body.
+    """
+
+    cellname_of = "rppd"
+    model_name = "rppd"
+
+    def pcell_params(self, params):
+        w, l = self.checked(params)
+        return {"w": um(w), "l": um(l), "b": "0", "m": "1"}
+
+    def terminals(self, geometry):
+        heads = sorted(geometry.boxes("Metal1"), key=lambda b: b[1])
+        if len(heads) != 2:
+            raise KitError(f"rppd draws {len(heads)} Metal1 heads, not 2")
+        return {"1": ("Metal1", heads[0]), "2": ("Metal1", heads[1])}
+
+
 @functools.lru_cache(maxsize=None)
 def templates():
-    """Transistor templates by PCell name."""
-    return {name: MosTemplate(name) for name in MOS_CELLS}
+    """Templates of every SG13_dev PCell the library places, by PCell name."""
+    found = {name: MosTemplate(name) for name in MOS_CELLS}
+    found["cmim"] = MimTemplate()
+    found["rppd"] = RppdTemplate()
+    return found
 
 
 def template(polarity, flavour):
@@ -276,6 +375,16 @@ def template(polarity, flavour):
     if flavour not in ("lv", "hv"):
         raise ParameterError(f"flavour must be 'lv' or 'hv', got {flavour!r}")
     return templates()[f"{polarity}mos" + ("HV" if flavour == "hv" else "")]
+
+
+def mim_template():
+    """Template of one cap_cmim unit."""
+    return templates()["cmim"]
+
+
+def rppd_template():
+    """Template of one straight rppd resistor."""
+    return templates()["rppd"]
 
 
 def placement_grid():
