@@ -117,3 +117,74 @@ def test_rules_are_the_kits():
     r = tech.rules()
     assert r["M1_a"] == 160 and r["V1_a"] == 190 and r["Cnt_a"] == 160
     assert os.environ.get("PDK_ROOT")
+
+
+# Passive templates
+
+def pcell_shapes(cellname, params):
+    tech.kit_library()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    cell = layout.create_cell(cellname, tech.LIBRARY, params)
+    box = cell.bbox()
+    shapes = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        found = [s.shape().bbox().transformed(s.trans()) for s in cell.begin_shapes_rec(index).each() if not s.shape().is_text()]
+        if found:
+            shapes[(info.layer, info.datatype)] = found
+    return [[box.left, box.bottom], [box.right, box.top]], shapes
+
+
+@pytest.mark.parametrize("w,l", [(1140, 1140), (2000, 2000), (5000, 3000)])
+def test_mim_template_bbox_and_pins_are_the_pcells(w, l):
+    template = tech.mim_template()
+    bbox, shapes = pcell_shapes("cmim", {"w": f"{w / 1000:.3f}u", "l": f"{l / 1000:.3f}u"})
+    found = template.bbox({"w": w, "l": l}).tolist()
+    print("cmim", w, l, found, bbox)
+    assert found == bbox
+
+    # Bottom plate is the Metal5 sheet, top plate the TopMetal1 pad
+    pins = template.pins({"w": w, "l": l})
+    metal5 = shapes[tech.LAYERS["Metal5"]][0]
+    top = shapes[tech.LAYERS["TopMetal1"]][0]
+    assert pins["bot"].xy.tolist() == [[metal5.left, metal5.bottom], [metal5.right, metal5.top]]
+    assert pins["top"].xy.tolist() == [[top.left, top.bottom], [top.right, top.top]]
+    assert list(pins["bot"].layer) == ["Metal5", "pin"] and list(pins["top"].layer) == ["TopMetal1", "pin"]
+    assert template.model() == "cap_cmim"
+
+
+def test_mim_capacitance_is_the_kits_formula():
+    # 7 x 7 um is the PCell's default, whose own C parameter reads 74.6 fF
+    template = tech.mim_template()
+    assert template.capacitance_ff({"w": 7000, "l": 7000}) == pytest.approx(74.6, abs=0.05)
+    assert template.capacitance_ff({"w": 2000, "l": 2000}) == pytest.approx(6.32, abs=1e-9)
+
+
+@pytest.mark.parametrize("w,l", [(500, 2000), (800, 5000)])
+def test_rppd_template_bbox_and_pins_are_the_pcells(w, l):
+    template = tech.rppd_template()
+    bbox, shapes = pcell_shapes("rppd", {"w": f"{w / 1000:.3f}u", "l": f"{l / 1000:.3f}u", "b": "0", "m": "1"})
+    found = template.bbox({"w": w, "l": l}).tolist()
+    print("rppd", w, l, found, bbox)
+    assert found == bbox
+
+    # Terminal 1 is the lower head, 2 the upper, both on the PCell's Metal1
+    pins = template.pins({"w": w, "l": l})
+    heads = sorted(shapes[tech.LAYERS["Metal1"]], key=lambda b: b.bottom)
+    assert pins["1"].xy.tolist() == [[heads[0].left, heads[0].bottom], [heads[0].right, heads[0].top]]
+    assert pins["2"].xy.tolist() == [[heads[1].left, heads[1].bottom], [heads[1].right, heads[1].top]]
+    assert pins["1"].xy[1][1] < 0 and pins["2"].xy[0][1] > l
+    assert template.model() == "rppd"
+
+
+@pytest.mark.parametrize("cellname,w,l", [("cmim", 1130, 2000), ("cmim", 2000, 1135), ("rppd", 450, 2000), ("rppd", 500, 400)])
+def test_passive_under_minimum_fails(cellname, w, l):
+    with pytest.raises(ParameterError, match="under the kit's minimum"):
+        tech.templates()[cellname].geometry({"w": w, "l": l})
+
+
+def test_passive_off_grid_fails():
+    with pytest.raises(ParameterError, match="grid"):
+        tech.mim_template().geometry({"w": 2002, "l": 2000})
