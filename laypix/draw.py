@@ -25,6 +25,30 @@ def _box(box):
     return x0, y0, x1, y1
 
 
+def union(boxes):
+    """Smallest box holding every box."""
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def grow(box, by):
+    """A box grown by a margin on every side."""
+    return (box[0] - by, box[1] - by, box[2] + by, box[3] + by)
+
+
+def length_for_area(width, area_nm2):
+    """Length in nm, on the grid, that gives a wire of this width at least an area."""
+    return GRID * -(-area_nm2 // (width * GRID))
+
+
+def contacts_along(start, stop, size, space):
+    """Centres of a row of cuts, each size wide, spread over start..stop."""
+    pitch = size + space
+    count = max(1, (stop - start - size) // pitch + 1)
+    used = (count - 1) * pitch + size
+    first = start + GRID * round((stop - start - used) / 2 / GRID) + size // 2
+    return [first + i * pitch for i in range(count)]
+
+
 class Cell:
     """A laygo2 design with the helpers the primitives share."""
 

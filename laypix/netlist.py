@@ -10,7 +10,7 @@ NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 class Subcircuit:
     """Kit devices of one cell, with the cell's ports, written as a .subckt."""
 
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, bare=()):
         for word in [name, *ports]:
             if not NAME.match(word):
                 raise ParameterError(f"{word!r} is not a SPICE name")
@@ -20,6 +20,11 @@ class Subcircuit:
         self.ports = list(ports)
         self.lines = []
         self.nets = set()
+
+        # A guard ring's net can be a port with no device on it
+        if set(bare) - set(ports):
+            raise ParameterError(f"{name}: bare ports {sorted(set(bare) - set(ports))} are not ports")
+        self.bare = set(bare)
 
     def _count(self, name, m):
         if isinstance(m, bool) or m < 1 or int(m) != m:
@@ -47,7 +52,7 @@ class Subcircuit:
         self.nets.update((a, b, bulk))
 
     def text(self):
-        missing = [p for p in self.ports if p not in self.nets]
+        missing = [p for p in self.ports if p not in self.nets and p not in self.bare]
         if missing:
             raise ParameterError(f"{self.name}: ports {missing} reach no device")
         body = "\n".join(self.lines)

@@ -70,3 +70,14 @@ def test_port_on_no_device_fails():
 def test_garbled_multiplier_fails(m):
     with pytest.raises(ParameterError, match="m must be a positive whole number"):
         Subcircuit("c", ["a", "b"]).capacitor("0", "a", "b", 2000, 2000, m=m)
+
+
+def test_bare_port_may_reach_no_device():
+    sub = Subcircuit("ringed", ["top", "bot", "b"], bare=["b"])
+    sub.capacitor("0", "top", "bot", 2000, 2000)
+    assert ".subckt ringed top bot b" in sub.text()
+
+
+def test_bare_port_that_is_no_port_fails():
+    with pytest.raises(ParameterError, match=r"bare ports \['x'\] are not ports"):
+        Subcircuit("ringed", ["top", "bot"], bare=["x"])

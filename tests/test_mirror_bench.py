@@ -1,84 +1,20 @@
 """Mirror bench"""
 
-import math
 import os
 import re
 import shutil
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
-
+from benchlib import BenchFailed, GarbledFigure, ROOT, bench_deck, build_netlists, printed, say, simulate, single_values
 from laypix.primitives.swept import MIRRORS
 
-ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "mirror.sp"
 CASES = ROOT / "tests" / "cases" / "mirror_bench"
 LIMIT_PCT = 1.0
 PARAMS = ".param vdd=1.2 vdd_hv=3.3"
-TIMEOUT_S = 300
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|no simulations run|unknown subckt", re.I | re.M)
 FIRST, LAST = list(MIRRORS)[0], list(MIRRORS)[-1]
-
-
-class BenchFailed(Exception):
-    pass
-
-
-class GarbledFigure(Exception):
-    pass
-
-
-def say(text):
-    print(text, flush=True)
-
-
-def ngspice():
-    path = shutil.which("ngspice")
-    assert path, "ngspice is not on PATH"
-    return path
-
-
-def simulate(deck, folder, kit=False):
-    """Output of ngspice -b on a deck text; raises BenchFailed on any ngspice error."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ)
-    environment.pop("SPICE_USERINIT_DIR", None)
-
-    # Copy the kit's init beside the deck, or an empty one so that no other is read
-    if kit:
-        pdk_root = os.environ.get("PDK_ROOT")
-        assert pdk_root, "PDK_ROOT is not set"
-        shutil.copy(Path(pdk_root, "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
-        environment["PDK"] = "ihp-sg13g2"
-    else:
-        (folder / ".spiceinit").write_text("* no kit\n")
-
-    done = subprocess.run([ngspice(), "-b", "deck.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=TIMEOUT_S)
-    output = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(output)
-    found = ERROR.search(output)
-    if done.returncode != 0 or found:
-        raise BenchFailed(f"ngspice exit {done.returncode}: {found[0].strip() if found else 'no error line'}; see {folder / 'ngspice.log'}")
-    return output
-
-
-def printed(text, name):
-    """Every value printed as 'name = number'; a garbled or non-finite value raises GarbledFigure."""
-    values = []
-    for line in text.splitlines():
-        if not re.match(rf"\s*{name}\b", line, re.I):
-            continue
-        match = re.fullmatch(rf"\s*{name}\s*=\s*({NUMBER})\s*", line, re.I)
-        if not match or not math.isfinite(float(match[1])):
-            raise GarbledFigure(line)
-        values.append(float(match[1]))
-    return values
 
 
 def read_bench(text):
@@ -127,18 +63,12 @@ def stand_ins(offsets=None, skip=()):
     return "\n".join(parts)
 
 
-def bench_deck(inserted):
-    """The bench with lines put after its title, as signoff puts models, parameters and cells."""
-    title, body = BENCH.read_text().split("\n", 1)
-    return f"{title}\n{inserted}\n{body}"
-
-
 def well_formed():
     return "".join(f"iout_ua_{name} = {float(expected_current_ua(name))}\nratio_error_pct = 5.63811E-05\n" for name in MIRRORS)
 
 
 def run_ideal(folder, offsets=None, skip=()):
-    return simulate(bench_deck(f"{PARAMS}\n{stand_ins(offsets, skip)}"), folder)
+    return simulate(bench_deck(BENCH, f"{PARAMS}\n{stand_ins(offsets, skip)}"), folder)
 
 
 def expected_current_ua(name, offset=0.0):
@@ -150,14 +80,7 @@ def expected_current_ua(name, offset=0.0):
 def kit_netlists(tmp_path_factory):
     """Schematic netlists of every swept mirror, built into a temporary folder."""
     folder = tmp_path_factory.mktemp("mirror_build")
-    say(f"building {len(MIRRORS)} mirror netlists into {folder}")
-    done = subprocess.run([sys.executable, "-m", "laypix.build", "--out", str(folder), *MIRRORS],
-                          cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
-    assert done.returncode == 0, done.stdout + done.stderr
-    paths = {name: folder / "netlist" / f"{name}.spice" for name in MIRRORS}
-    for path in paths.values():
-        assert path.is_file(), f"{path} was not written"
-    return paths
+    return build_netlists(folder, MIRRORS)
 
 
 @pytest.fixture(scope="module")
@@ -167,11 +90,7 @@ def lone(kit_netlists, tmp_path_factory):
     shutil.copy(kit_netlists["mirror_nlv_r4_f1"], folder)
     say("simulating mirror_nlv_r4_f1 alone at 1 uA, tt, 27 C")
     output = simulate((CASES / "lone_nlv_r4_f1.sp").read_text(), folder, kit=True)
-    result = {}
-    for name in ("lone_iout", "lone_vin", "lone_vout"):
-        values = printed(output, name)
-        assert len(values) == 1, f"{name}: {values}"
-        result[name] = values[0]
+    result = single_values(output, ("lone_iout", "lone_vin", "lone_vout"))
     say(f"  iout {result['lone_iout'] * 1e6:.6f} uA, in {result['lone_vin']:.6f} V, out {result['lone_vout']:.6f} V")
     return result
 
@@ -241,7 +160,7 @@ def test_bench_with_kit_models(tmp_path, kit_netlists, lone):
     say("mirror bench on the schematic netlists at tt, 27 C")
     models = ".lib cornerMOSlv.lib mos_tt\n.lib cornerMOShv.lib mos_tt\n.temp 27"
     includes = "\n".join(f".include {path}" for path in kit_netlists.values())
-    figures = read_bench(simulate(bench_deck(f"{models}\n{PARAMS}\n{includes}"), tmp_path, kit=True))
+    figures = read_bench(simulate(bench_deck(BENCH, f"{models}\n{PARAMS}\n{includes}"), tmp_path, kit=True))
     for name, (iout, error) in figures.items():
         say(f"  {name}: {iout} uA, {error} %")
     assert over_limit(figures) == []

@@ -2,20 +2,11 @@
 
 from laypix.draw import Cell
 from laypix.netlist import Subcircuit
-from laypix.primitives import Built
+from laypix.primitives import Built, whole
 from laypix.primitives.ring import draw_ring
 from laypix.tech import GRID, ParameterError, channel_length, finger_width, routing_grid, rules, snap, template
 
 PORTS = ["in", "out", "s", "b"]
-
-
-def _whole(name, value, low, high=None):
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise ParameterError(f"{name} must be a whole number, got {value!r}")
-    if value < low or (high is not None and value > high):
-        span = f"{low} to {high}" if high is not None else f"at least {low}"
-        raise ParameterError(f"{name} must be {span}, got {value}")
-    return value
 
 
 def sequence(reference, output):
@@ -39,9 +30,9 @@ def sequence(reference, output):
 
 def mirror(name, polarity="n", flavour="lv", w=1.0, l=1.0, fingers=1, ratio=1, dummies=1, ring_contacts=1):
     """Current mirror 1:ratio of unit fingers W x L, reference `in` diode-connected, in its guard ring."""
-    _whole("ratio", ratio, 1, 8)
-    _whole("fingers", fingers, 1)
-    _whole("dummies", dummies, 1)
+    whole("ratio", ratio, 1, 8)
+    whole("fingers", fingers, 1)
+    whole("dummies", dummies, 1)
     tmpl = template(polarity, flavour)
     params = {"w": finger_width(w), "l": channel_length(l)}
     order = ["D"] * dummies + sequence(fingers, ratio * fingers) + ["D"] * dummies

@@ -1,6 +1,6 @@
 """Guard rings"""
 
-from laypix.draw import Cell
+from laypix.draw import Cell, contacts_along, length_for_area
 from laypix.netlist import Subcircuit
 from laypix.primitives import Built
 from laypix.tech import GRID, ParameterError, channel_length, finger_width, rules, snap, template
@@ -22,15 +22,6 @@ def clearance(kind):
     if kind == "p":
         return snap(max(r["pSD_d"], r["TGO_b"], r["Act_b"]) + r["pSD_c1"] + 2 * GRID)
     return snap(max(r["TGO_b"], r["Act_b"], r["NW_d"]) + 2 * GRID)
-
-
-def _contacts_along(start, stop, size, space):
-    """Centres of a row of contacts spread over start..stop, each size wide."""
-    pitch = size + space
-    count = max(1, (stop - start - size) // pitch + 1)
-    used = (count - 1) * pitch + size
-    first = start + snap((stop - start - used) / 2) + size // 2
-    return [first + i * pitch for i in range(count)]
 
 
 def draw_ring(cell, kind, inner, contacts=1, port="ring"):
@@ -64,12 +55,12 @@ def draw_ring(cell, kind, inner, contacts=1, port="ring"):
     size, space, enclosure = r["Cnt_a"], r["Cnt_b1"], r["Cnt_c"]
     for row in range(contacts):
         offset = enclosure + row * (size + r["Cnt_b"]) + size // 2
-        for x in _contacts_along(ax0 + enclosure, ax1 - enclosure, size, space):
+        for x in contacts_along(ax0 + enclosure, ax1 - enclosure, size, space):
             for y in (ay0 + offset, ay1 - offset):
                 cell.rect("Cont", (x - size // 2, y - size // 2, x + size // 2, y + size // 2))
         inner_start = ay0 + width + space
         inner_stop = ay1 - width - space
-        for y in _contacts_along(inner_start, inner_stop, size, space):
+        for y in contacts_along(inner_start, inner_stop, size, space):
             for x in (ax0 + offset, ax1 - offset):
                 cell.rect("Cont", (x - size // 2, y - size // 2, x + size // 2, y + size // 2))
 
@@ -87,11 +78,6 @@ def draw_ring(cell, kind, inner, contacts=1, port="ring"):
     return (ax0, ay0, ax1, ay1), (ax0 + width, ay0 + width, ax1 - width, ay1 - width)
 
 
-def _length_for_area(width, area_um2):
-    """Length in nm, on the grid, that gives a wire of this width an area in um2."""
-    return GRID * -(-round(area_um2 * 1e6) // (width * GRID))
-
-
 def ringed_device(name, polarity="n", flavour="lv", w=1.0, l=0.5, contacts=1):
     """A lone transistor in the ring of its bulk's type; ports d, g, s and ring."""
     tmpl = template(polarity, flavour)
@@ -106,11 +92,11 @@ def ringed_device(name, polarity="n", flavour="lv", w=1.0, l=0.5, contacts=1):
     for layer, box in shapes:
         cell.rect(layer, box)
     pad = dict(shapes)["Metal1"]
-    pad = (pad[0], min(pad[1], pad[3] - _length_for_area(pad[2] - pad[0], r["M1_d"] / 1000)), pad[2], pad[3])
+    pad = (pad[0], min(pad[1], pad[3] - length_for_area(pad[2] - pad[0], r["M1_d"] * 1000)), pad[2], pad[3])
     cell.rect("Metal1", pad, "g")
     cell.port("g", "Metal1", pad)
     for net, strip in zip(("d", "s"), (min(geometry.boxes("Metal1")), max(geometry.boxes("Metal1")))):
-        strip = (strip[0], strip[1], strip[2], max(strip[3], strip[1] + _length_for_area(strip[2] - strip[0], r["M1_d"] / 1000)))
+        strip = (strip[0], strip[1], strip[2], max(strip[3], strip[1] + length_for_area(strip[2] - strip[0], r["M1_d"] * 1000)))
         cell.rect("Metal1", strip, net)
         cell.port(net, "Metal1", strip)
 
