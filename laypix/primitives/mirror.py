@@ -2,9 +2,9 @@
 
 from laypix.draw import Cell
 from laypix.netlist import Subcircuit
-from laypix.primitives import Built, whole
+from laypix.primitives import Built, finger_row, whole
 from laypix.primitives.ring import draw_ring
-from laypix.tech import GRID, ParameterError, channel_length, finger_width, routing_grid, rules, snap, template
+from laypix.tech import GRID, ParameterError, channel_length, finger_width, routing_grid, rules, template
 
 PORTS = ["in", "out", "s", "b"]
 
@@ -39,14 +39,9 @@ def mirror(name, polarity="n", flavour="lv", w=1.0, l=1.0, fingers=1, ratio=1, d
 
     r = rules()
     cell = Cell(name)
-    geometry = tmpl.geometry(params)
-    active_width = max(b[2] for b in geometry.boxes("Activ"))
-    pitch = snap(active_width + r["Act_b"])
-    strips = sorted(set(geometry.boxes("Metal1")))
-    left_strip, right_strip = strips[0], strips[-1]
+    row = finger_row(tmpl, params)
+    pitch, left_strip, right_strip, gate_shapes, pad = row.pitch, row.left_strip, row.right_strip, row.gate_shapes, row.pad
     height = params["w"]
-    gate_shapes = tmpl.gate_contact(params)
-    pad = dict(gate_shapes)["Metal1"]
 
     # Tracks above the row on the Metal2 routing grid: sources, then outputs
     pitch_m2 = int(routing_grid("Metal1", "Metal2")[0, 1][1])

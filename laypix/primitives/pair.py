@@ -2,7 +2,7 @@
 
 from laypix.draw import Cell
 from laypix.netlist import Subcircuit
-from laypix.primitives import Built, whole
+from laypix.primitives import Built, finger_row, whole
 from laypix.primitives.ring import draw_ring
 from laypix.tech import GRID, ParameterError, channel_length, finger_width, routing_grid, rules, snap, template
 
@@ -47,16 +47,12 @@ def pair(name, polarity="n", flavour="lv", w=1.0, l=0.5, fingers=2, dummies=1, r
 
     r = rules()
     cell = Cell(name)
-    geometry = tmpl.geometry(params)
-    active_width = max(b[2] for b in geometry.boxes("Activ"))
-    pitch = snap(active_width + r["Act_b"])
-    strips = sorted(set(geometry.boxes("Metal1")))
-    left_strip, right_strip = strips[0], strips[-1]
-    gate = geometry.boxes("GatPoly")[0]
+    row = finger_row(tmpl, params)
+    pitch, left_strip, right_strip, gate_shapes, pad = row.pitch, row.left_strip, row.right_strip, row.gate_shapes, row.pad
+    active_width = row.active_width
+    gate = row.geometry.boxes("GatPoly")[0]
     finger_centre = snap((gate[0] + gate[2]) / 2)
     height = params["w"]
-    gate_shapes = tmpl.gate_contact(params)
-    pad = dict(gate_shapes)["Metal1"]
 
     # Track heights relative to a row's origin, Metal2 pitch apart
     track_pitch = int(routing_grid("Metal1", "Metal2")[0, 1][1])
