@@ -6,7 +6,7 @@ from laypix.draw import Cell, contacts_along, grow, length_for_area, union
 from laypix.netlist import Subcircuit
 from laypix.primitives import Built, whole
 from laypix.primitives.ring import band_width, clearance, draw_ring
-from laypix.tech import GRID, ParameterError, channel_length, finger_width, rules, snap, template
+from laypix.tech import GRID, ParameterError, channel_length, finger_width, rules, template
 
 WELLS = ("ring", "own")
 MOST_STAGES = 3
