@@ -97,3 +97,38 @@ def single_values(output, names):
         assert len(values) == 1, f"{name}: {values}"
         result[name] = values[0]
     return result
+
+
+def require_cells(found, cells, kind):
+    """Raise GarbledFigure unless figures were read for exactly these cells."""
+    missing = sorted(set(cells) - set(found))
+    extra = sorted(set(found) - set(cells))
+    if missing or extra:
+        raise GarbledFigure(f"{kind} missing {missing}, not expected {extra}")
+    return found
+
+
+def read_figures(text, head, figure, cells, kind):
+    """{cell: (head value, figure)} from 'HEADcell = x' lines each followed by 'figure = y'.
+
+    Every cell must appear once, and a figure line without its own head line is garbled.
+    """
+    found, cell = {}, None
+    for line in text.splitlines():
+        current = re.match(rf"\s*{head}(\w+)\b", line, re.I)
+        if current:
+            cell = current[1].lower()
+            value = printed(line, current[0].strip())[0]
+        elif re.match(rf"\s*{figure}\b", line, re.I):
+            result = printed(line, figure)[0]
+            if cell is None or cell in found:
+                raise GarbledFigure(f"{figure} without its own {head} line: {line}")
+            found[cell] = (value, result)
+            cell = None
+    return require_cells(found, cells, kind)
+
+
+def worst(figures):
+    """Cell with the greatest figure, the last of each value tuple, and that figure."""
+    cell = max(figures, key=lambda name: figures[name][-1])
+    return cell, figures[cell][-1]

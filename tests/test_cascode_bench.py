@@ -4,7 +4,7 @@ import re
 import shutil
 
 import pytest
-from benchlib import BenchFailed, GarbledFigure, ROOT, bench_deck, build_netlists, printed, say, simulate, single_values
+from benchlib import BenchFailed, GarbledFigure, ROOT, bench_deck, build_netlists, printed, read_figures, say, simulate, single_values
 from laypix.primitives.stack import ports
 from laypix.primitives.swept import STACKS
 
@@ -20,24 +20,10 @@ FIRST, LAST = BENCHED[0], BENCHED[-1]
 
 def read_bench(text):
     """{cell: (stack rout in Mohm, rout ratio)} with exactly one pair for every benched stack."""
-    found, cell = {}, None
-    for line in text.splitlines():
-        current = re.match(r"\s*rout_mohm_(stack_\w+)\b", line, re.I)
-        if current:
-            cell = current[1].lower()
-            rout = printed(line, current[0].strip())[0]
-        elif re.match(r"\s*rout_ratio\b", line, re.I):
-            ratio = printed(line, "rout_ratio")[0]
-            if cell is None or cell in found:
-                raise GarbledFigure(f"rout_ratio without its own rout_mohm line: {line}")
-            if rout <= 0 or ratio <= 0:
-                raise GarbledFigure(f"{cell}: rout {rout} Mohm, ratio {ratio} are not both positive")
-            found[cell] = (rout, ratio)
-            cell = None
-    missing = sorted(set(BENCHED) - set(found))
-    extra = sorted(set(found) - set(BENCHED))
-    if missing or extra:
-        raise GarbledFigure(f"stacks missing {missing}, not benched {extra}")
+    found = read_figures(text, "rout_mohm_", "rout_ratio", BENCHED, "stacks")
+    for cell, (rout, ratio) in found.items():
+        if rout <= 0 or ratio <= 0:
+            raise GarbledFigure(f"{cell}: rout {rout} Mohm, ratio {ratio} are not both positive")
     return found
 
 

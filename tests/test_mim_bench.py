@@ -3,7 +3,7 @@
 import re
 
 import pytest
-from benchlib import BenchFailed, GarbledFigure, ROOT, bench_deck, build_netlists, printed, say, simulate
+from benchlib import BenchFailed, GarbledFigure, ROOT, bench_deck, build_netlists, printed, require_cells, say, simulate, worst
 from laypix.primitives.swept import MIMS
 from laypix.tech import mim_template
 
@@ -39,20 +39,11 @@ def read_bench(text):
             pending = None
     if pending is not None:
         raise GarbledFigure(f"{pending['cell']} has no cap_error_pct line")
-    missing = sorted(set(MIMS) - set(found))
-    extra = sorted(set(found) - set(MIMS))
-    if missing or extra:
-        raise GarbledFigure(f"arrays missing {missing}, not swept {extra}")
-    return found
+    return require_cells(found, MIMS, "arrays")
 
 
 def over_limit(figures):
     return sorted(cell for cell, (_, _, error) in figures.items() if error > LIMIT_PCT)
-
-
-def worst(figures):
-    cell = max(figures, key=lambda name: figures[name][2])
-    return cell, figures[cell][2]
 
 
 def unit_ff(name):

@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
-from benchlib import BenchFailed, GarbledFigure, ROOT, bench_deck, build_netlists, printed, say, simulate, single_values
+from benchlib import BenchFailed, GarbledFigure, ROOT, bench_deck, build_netlists, printed, read_figures, say, simulate, single_values, worst
 from laypix.primitives.swept import MIRRORS
 
 BENCH = ROOT / "benches" / "mirror.sp"
@@ -19,32 +19,11 @@ FIRST, LAST = list(MIRRORS)[0], list(MIRRORS)[-1]
 
 def read_bench(text):
     """{cell: (output uA, error %)} from a bench's output, with exactly one pair for every swept mirror."""
-    found, cell = {}, None
-    for line in text.splitlines():
-        current = re.match(r"\s*iout_ua_(mirror_\w+)\b", line, re.I)
-        if current:
-            cell = current[1].lower()
-            iout = printed(line, current[0].strip())[0]
-        elif re.match(r"\s*ratio_error_pct\b", line, re.I):
-            error = printed(line, "ratio_error_pct")[0]
-            if cell is None or cell in found:
-                raise GarbledFigure(f"ratio_error_pct without its own iout_ua line: {line}")
-            found[cell] = (iout, error)
-            cell = None
-    missing = sorted(set(MIRRORS) - set(found))
-    extra = sorted(set(found) - set(MIRRORS))
-    if missing or extra:
-        raise GarbledFigure(f"mirrors missing {missing}, not swept {extra}")
-    return found
+    return read_figures(text, "iout_ua_", "ratio_error_pct", MIRRORS, "mirrors")
 
 
 def over_limit(figures):
     return sorted(cell for cell, (_, error) in figures.items() if error > LIMIT_PCT)
-
-
-def worst(figures):
-    cell = max(figures, key=lambda name: figures[name][1])
-    return cell, figures[cell][1]
 
 
 def within_pct(value, target, tolerance_pct):

@@ -6,7 +6,7 @@ import shutil
 from pathlib import Path
 
 import pytest
-from benchlib import BenchFailed, GarbledFigure, ROOT, bench_deck, build_netlists, printed, say, simulate, single_values
+from benchlib import BenchFailed, GarbledFigure, ROOT, bench_deck, build_netlists, printed, read_figures, say, simulate, single_values, worst
 from laypix.primitives.swept import PAIRS
 
 BENCH = ROOT / "benches" / "pair.sp"
@@ -21,34 +21,15 @@ WIDER_BY = 0.02
 
 def read_bench(text):
     """{cell: (tail V, offset mV)} from a bench's output, with exactly one pair for every swept pair."""
-    found, cell = {}, None
-    for line in text.splitlines():
-        current = re.match(r"\s*vtail_(pair_\w+)\b", line, re.I)
-        if current:
-            cell = current[1].lower()
-            tail = printed(line, current[0].strip())[0]
-        elif re.match(r"\s*offset_mv\b", line, re.I):
-            offset = printed(line, "offset_mv")[0]
-            if cell is None or cell in found:
-                raise GarbledFigure(f"offset_mv without its own vtail line: {line}")
-            if offset < 0:
-                raise GarbledFigure(f"offset_mv is not a magnitude: {line}")
-            found[cell] = (tail, offset)
-            cell = None
-    missing = sorted(set(PAIRS) - set(found))
-    extra = sorted(set(found) - set(PAIRS))
-    if missing or extra:
-        raise GarbledFigure(f"pairs missing {missing}, not swept {extra}")
+    found = read_figures(text, "vtail_", "offset_mv", PAIRS, "pairs")
+    for cell, (_, offset) in found.items():
+        if offset < 0:
+            raise GarbledFigure(f"{cell}: offset_mv {offset} is not a magnitude")
     return found
 
 
 def over_limit(figures):
     return sorted(cell for cell, (_, offset) in figures.items() if offset > LIMIT_MV)
-
-
-def worst(figures):
-    cell = max(figures, key=lambda name: figures[name][1])
-    return cell, figures[cell][1]
 
 
 def crossing(text, name):
