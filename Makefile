@@ -2,12 +2,12 @@
 
 VENV ?= .venv
 PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
-CONFIGS = signoff/primitives.toml
+CONFIGS = signoff/primitives.toml signoff/csa.toml
 SOURCES = $(shell find laypix -name '*.py')
 
-.PHONY: all layouts test signoff clean
+.PHONY: all layouts netlists sizing test signoff mc clean
 
-all: layouts
+all: layouts netlists
 
 # Write every swept cell's GDS and schematic netlist into build/, again only when a generator changes
 layouts: build/layouts.stamp
@@ -16,15 +16,30 @@ build/layouts.stamp: $(SOURCES)
 	$(PYTHON) -m laypix.build --out build
 	touch $@
 
-test: layouts
+# Write the CSA and bias cell schematics from the committed sizing
+netlists: build/netlist/csa.spice
+
+build/netlist/csa.spice: laypix/csa/sizing.yaml laypix/csa/schematic.py laypix/netlist.py
+	$(PYTHON) -m laypix.csa.schematic --out build/netlist
+
+# Size the CSA afresh, rewrite sizing.yaml and print every budget at every corner
+sizing:
+	$(PYTHON) -m laypix.csa.sizing
+
+test: layouts netlists
 	$(PYTHON) -m pytest tests
 
 # Run the sign-off of every configuration; a FAIL or ERROR stops make
-signoff: layouts
+signoff: layouts netlists
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# Run the 500-sample mismatch runs of the CSA's baseline and return, outside CI
+mc: netlists
+	signoff sim signoff/csa.toml leak --samples 500
+	signoff sim signoff/csa.toml recover --samples 500
 
 clean:
 	rm -rf build

@@ -91,3 +91,86 @@ units show the most, because the TopMetal1 straps must be 1.64 um wide.
 
 Every error figure is printed as a magnitude, because a signed error of -5 % would meet a lone
 maximum of 1 %.
+
+## Pixel CSA
+
+The CSA is a folded cascode with an NMOS input (`Min`), a PMOS current source (`Mp1`) and
+cascode (`Mp2`), an NMOS core load (`Mn3`), a weak-inversion NMOS feedback device (`Mf`) beside
+the feedback capacitor `Cf`, a core-node capacitor `Cc`, and a PMOS source follower (`Msf`, alone
+in its own n-well on `out`) with its current source (`Msb`, in the VDD well). Electrons collected
+on `in` give a positive step on `out`.
+
+| port | cell | meaning |
+|---|---|---|
+| `in`, `out` | `csa` | detector input and follower output |
+| `vdd`, `gnd` | `csa`, `csa_bias` | the pixel's rails |
+| `vbp`, `vcp`, `vbn`, `vfb`, `vbsf` | `csa`, `csa_bias` | bias lines of `Mp1`, `Mp2`, `Mn3`, `Mf` and `Msb` |
+| `vddf`, `gndf` | `csa_bias` | the rails at the column's foot |
+| `ibias` | `csa_bias` | 0.5 uA reference from the periphery, into the foot's NMOS mirror |
+| `ifb` | `csa_bias` | 1 nA feedback reference from the periphery |
+
+`csa_bias` holds two parts. Its foot part sits at the bottom of the column on the foot's rails
+and turns `ibias` into cascoded current sinks and sources. Those currents run up the column and
+are turned into bias voltages by its group part, which sits among the pixels on their own rails,
+so that the 20 mV drop along each rail does not move the pixel's currents. The group part also
+holds a replica of the pixel's core whose input node `inr` copies `in`, and the feedback replica
+`Mfr` (two series halves of `Mf`'s unit, so `Mf` saturates at K = 4 times `ifb`), whose source sits
+on `inr` and whose drain a level shift holds well above its source. Every bias line, `inr` and the
+replica's drain have about 1 pF of MIM.
+
+### Sizing
+
+`python -m laypix.csa.sizing` (or `make sizing`) sizes every device from its current and gm/Id at
+tt, 27 C, picks the largest core capacitance `Cc` whose worst hand rise time stays within 62 % of
+the limit, writes `laypix/csa/sizing.yaml`, and prints the hand budgets (supply current, 1 ke gain,
+rise time, unshaped ENC with each device's share, shift and return at the low 3-sigma feedback
+current, and the core's and the follower's headroom) at every corner and temperature, with the
+ENC of an input device of a quarter of its width beside the nominal one. The gm/Id curves come
+from `laypix/csa/gmid.csv`, which `python -m laypix.csa.gmid` writes from ngspice runs of the
+kit's models. `python -m laypix.csa.schematic --out build/netlist` (part of `make`) writes the
+`csa` and `csa_bias` netlists from `sizing.yaml`. Both files are generated and are committed
+with their generators.
+
+### Benches
+
+Every bench feeds the pixel from `{vdd}` and the bias cell's foot 20 mV wider on both rails,
+loads `out` with 20 fF, and puts the detector on `in` (100 fF and a reverse-biased diode carrying
+the set leakage, so that its shot noise is simulated). Charge is injected by a voltage step on a
+cap_cmim test capacitor, and the charge is the integral of the step source's current.
+
+| bench | figures | what it measures |
+|---|---|---|
+| `benches/inject.sp` | `gain_uv_per_e`, `rise_ns` | step per electron and 10-90 % rise at 1, 2, 5 and 10 ke, at 0 and 1 nA leakage |
+| `benches/noise.sp` | `idd_ua`, `enc_e`, `vnoise_uv`, `share_*_e` | supply current at rest, output noise from 100 Hz to 10 GHz over the gain of a 50 e injection, and each device's share, at 0 and 1 nA |
+| `benches/leak.sp` | `baseline_mv`, `shift_mv` | output at rest, and its shift at 0.25, 0.5, 0.75 and 1 nA |
+| `benches/recover.sp` | `return_us` | time from a 10 ke injection until the output is within 1 % of the step of its baseline, at 0 and 1 nA |
+
+The noise bench prints `enc_e` only where the gain of a 25 e injection agrees with that of 50 e
+within 1 % and widening the band by a decade at each end moves the noise by under 2 %. It writes
+every device's integrated noise to a file in its run folder, and `benches/noise_shares.py` (the
+bench's `post` script) prints each pixel device's share, the bias cell's and the detector's in
+electrons, so the shares do not depend on device names. A recover run whose output has not come
+back by the end of its 4 us window reports the whole window. The leak bench also prints
+`replica_vds_mv`, the feedback replica's drain above its source, which the tests hold at 150 mV or
+more at every corner at 85 C, where it is least.
+
+### Results on the schematic
+
+`signoff run signoff/csa.toml` holds the schematic of `csa` and `csa_bias` to every row until the
+layout exists. Its run of the committed sizing gave these worst figures over the five corners at
+-40, 27 and 85 C, and over 40 mismatch samples at tt for the two mismatch rows.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| charge gain | at least 20 uV/e | 21.1 uV/e | sf_low, 85 C, 1 ke |
+| ENC | at most 120 e | 110.7 e | sf_low, 85 C, 1 nA |
+| rise time | at most 25 ns | 18.7 ns | ss_low, 85 C |
+| supply current | at most 4 uA | 3.78 uA | ff_high, 85 C |
+| baseline shift | at most 20 mV | 10.6 mV | ss_low, 85 C |
+| return to baseline | at most 2.5 us | 0.78 us | ss_low, 27 C |
+| baseline shift, 40 samples | at most 20 mV | 13.7 mV | tt, 85 C |
+| return, 40 samples | at most 2.5 us | 1.20 us | tt, -40 C |
+| baseline sigma (stretch) | at most 5 mV | 4.86 mV | tt, 85 C |
+
+The rows stand in `signoff/pending` until the layout is built, because signoff signs off only the
+extracted netlist.
