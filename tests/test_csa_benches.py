@@ -134,42 +134,36 @@ def read_noise(text):
     return result
 
 
+def read_pairs(text, head, figure, count):
+    """[(head value, figure value)] from lines of head each followed by its figure, count of them."""
+    rows, pending = [], None
+    for line in text.splitlines():
+        if re.match(rf"\s*{head}\b", line, re.I):
+            if pending is not None:
+                raise GarbledFigure(f"{head} without its {figure}: {line}")
+            pending = printed(line, head)[0]
+        elif re.match(rf"\s*{figure}\b", line, re.I):
+            if pending is None:
+                raise GarbledFigure(f"{figure} without its {head}: {line}")
+            rows.append((pending, printed(line, figure)[0]))
+            pending = None
+    if pending is not None or len(rows) != count:
+        raise GarbledFigure(f"{len(rows)} {figure} lines, one unfinished: {pending is not None}")
+    return rows
+
+
 def read_leak(text):
     """(baseline mV, [(in mV, shift mV)] at each leakage of the sweep)."""
-    baseline = once(text, "baseline_mv")
-    pairs, pending = [], None
-    for line in text.splitlines():
-        if re.match(r"\s*in_mv\b", line, re.I):
-            if pending is not None:
-                raise GarbledFigure(f"in_mv without its shift: {pending}")
-            pending = printed(line, "in_mv")[0]
-        elif re.match(r"\s*shift_mv\b", line, re.I):
-            if pending is None:
-                raise GarbledFigure(f"shift_mv without its in_mv: {line}")
-            pairs.append((pending, printed(line, "shift_mv")[0]))
-            pending = None
-    if pending is not None or len(pairs) != len(SWEEP):
-        raise GarbledFigure(f"{len(pairs)} shifts, one unfinished: {pending is not None}")
-    return baseline, pairs
+    return once(text, "baseline_mv"), read_pairs(text, "in_mv", "shift_mv", len(SWEEP))
 
 
 def read_recover(text):
     """[(returned, return us)] at each leakage."""
-    rows, pending = [], None
-    for line in text.splitlines():
-        if re.match(r"\s*returned\b", line, re.I):
-            value = printed(line, "returned")[0]
-            if pending is not None or value not in (0, 1):
-                raise GarbledFigure(f"returned out of place or not 0 or 1: {line}")
-            pending = int(value)
-        elif re.match(r"\s*return_us\b", line, re.I):
-            if pending is None:
-                raise GarbledFigure(f"return_us without its returned line: {line}")
-            rows.append((pending, printed(line, "return_us")[0]))
-            pending = None
-    if pending is not None or len(rows) != len(LEAKAGES):
-        raise GarbledFigure(f"{len(rows)} return_us lines")
-    return rows
+    rows = read_pairs(text, "returned", "return_us", len(LEAKAGES))
+    for returned, _ in rows:
+        if returned not in (0, 1):
+            raise GarbledFigure(f"returned is {returned}, not 0 or 1")
+    return [(int(returned), back) for returned, back in rows]
 
 
 # Stand-in cells and runs
