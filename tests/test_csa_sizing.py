@@ -189,7 +189,6 @@ def test_schematics_hold_kit_devices_only(cells):
     for name, text in cells.items():
         for line in text.splitlines():
             if line.startswith("X"):
-                model = line.split()[-5] if "cap_cmim" not in line else "cap_cmim"
                 assert re.search(r"\b(sg13_lv_nmos|sg13_lv_pmos|cap_cmim)\b", line), f"{name}: {line}"
         assert not re.search(r"^[RCLEGBVI]", text, re.M), f"{name} holds an ideal element"
 

@@ -262,8 +262,8 @@ def budgets(table, devices, process, vdd, temp, design=DESIGN, input_scale=1.0):
     load_saturation = max(4 * ut, 2.0 / point["Mn3"]["gm_id"])
     step_10ke = 10000 * gain * 1e-6
     out_top = core + step_10ke + point["Msf"]["vgs"]
-    sb = point["Msb"]
-    out_room = vdd - out_top - 4 * ut
+    source_saturation = max(4 * ut, 2.0 / point["Msb"]["gm_id"])
+    out_room = vdd - out_top - source_saturation
 
     # Shift and return at the nominal and the low 3-sigma Isat
     sigma_mv = PELGROM_MV_UM * math.sqrt(
