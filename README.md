@@ -19,9 +19,11 @@ listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | writes every swept cell's GDS and schematic netlist into `build/` |
+| `make` | writes every swept cell's GDS and schematic netlist, and the CSA's schematics, into `build/` |
 | `make test` | runs the tests (pytest) |
 | `make signoff` | runs `signoff run` on each configuration in `signoff/` |
+| `make sizing` | sizes the CSA afresh, rewrites `laypix/csa/sizing.yaml` and prints its budgets |
+| `make mc` | runs the leak and recover benches on 500 mismatch samples (not part of CI) |
 
 `.ci/run` does all three from a clean checkout and prints `signoff/pending`.
 
