@@ -1,10 +1,8 @@
 """Mirror bench"""
 
-import os
 import re
 import shutil
 import tomllib
-from pathlib import Path
 
 import pytest
 from benchlib import BenchFailed, GarbledFigure, ROOT, bench_deck, build_netlists, printed, read_figures, say, simulate, single_values, worst
@@ -150,12 +148,6 @@ def test_bench_with_kit_models(tmp_path, kit_netlists, lone):
     say(f"  mirror_nlv_r4_f1 bench {error} %, own deck {lone_error:.6g} %")
     assert iout == pytest.approx(lone["lone_iout"] * 1e6, rel=1e-4)
     assert error == pytest.approx(lone_error, abs=0.01)
-
-
-def test_model_libraries_exist():
-    folder = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/models")
-    for name in ("cornerMOSlv.lib", "cornerMOShv.lib"):
-        assert (folder / name).is_file(), f"{folder / name} is missing"
 
 
 # Missing and garbled input

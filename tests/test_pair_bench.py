@@ -1,9 +1,7 @@
 """Pair bench"""
 
-import os
 import re
 import shutil
-from pathlib import Path
 
 import pytest
 from benchlib import BenchFailed, GarbledFigure, ROOT, bench_deck, build_netlists, printed, read_figures, say, simulate, single_values, worst
@@ -197,12 +195,6 @@ def test_wider_a_gives_the_hand_offset(tmp_path, kit_netlists, lone):
     # A wider device A needs inp below inn to balance the currents
     assert crossing(output, WIDE) < 0
     assert over_limit(figures) == [WIDE]
-
-
-def test_model_libraries_exist():
-    folder = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/models")
-    for name in ("cornerMOSlv.lib", "cornerMOShv.lib"):
-        assert (folder / name).is_file(), f"{folder / name} is missing"
 
 
 # Missing and garbled input

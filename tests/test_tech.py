@@ -77,6 +77,12 @@ def test_missing_pdk_root_fails(monkeypatch):
         tech.kit_root()
 
 
+def test_model_libraries_exist():
+    folder = os.path.join(tech.kit_root(), "libs.tech", "ngspice", "models")
+    for name in ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerCAP.lib"):
+        assert os.path.isfile(os.path.join(folder, name)), f"{name} is missing from {folder}"
+
+
 def test_pdk_root_without_the_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(KitError, match="not found under PDK_ROOT"):

@@ -10,6 +10,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from laypix.tech import kit_root
+
 HERE = Path(__file__).resolve().parent
 TABLE = HERE / "gmid.csv"
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -56,9 +58,9 @@ def run_one(device, process, temp, folder):
     """Rows of one device at one process and temperature."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck(device, process, temp))
-    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    kit = Path(kit_root(), "libs.tech", "ngspice", ".spiceinit")
     if not kit.is_file():
-        raise TableError(f"no kit init at {kit}: set PDK_ROOT")
+        raise TableError(f"no kit init at {kit}")
     shutil.copy(kit, folder / ".spiceinit")
     environment = dict(os.environ, PDK="ihp-sg13g2")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,

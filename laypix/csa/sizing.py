@@ -9,6 +9,7 @@ from pathlib import Path
 
 import yaml
 
+from laypix import tech
 from laypix.csa.gmid import read_table
 
 HERE = Path(__file__).resolve().parent
@@ -18,15 +19,11 @@ LIMITS = ROOT / "signoff" / "csa.limits.toml"
 
 Q = 1.602176634e-19
 K_BOLTZMANN = 1.380649e-23
-GRID_UM = 0.005
 
 # Kit constants used by the estimates
 COX_FF_PER_UM2 = 15.0
 OVERLAP_FF_PER_UM = 0.3
 PELGROM_MV_UM = 3.9
-MIM_FF_PER_UM2 = 1.5
-MIM_FF_PER_UM = 0.04
-MIM_MIN_UM = 1.14
 
 # Operating point of the pixel
 DESIGN = {
@@ -73,8 +70,16 @@ class SizingError(ValueError):
     pass
 
 
-def snap(value_um, grid=GRID_UM):
-    return round(round(value_um / grid) * grid, 4)
+def snap(value_um):
+    """A length in um on the placement grid."""
+    return tech.snap(value_um * 1000) / 1000
+
+
+def finger_width_um(device, w_um):
+    """A finger width in um as the library rounds it, and not under the kit's minimum."""
+    _, flavour, kind = device.split("_")
+    w_min = tech.pcell_minimum(tech.template(kind[0], flavour).cellname)[0]
+    return tech.finger_width(max(w_um, w_min / 1000)) / 1000
 
 
 def thermal_voltage(temp_c):
@@ -138,15 +143,24 @@ def noise_gamma(gm_id, n, ut):
     return n * (0.5 + (1.0 / 6.0) * ic / (1.0 + ic))
 
 
-def mim_side_um(c_ff):
-    """Side of a square cap_cmim of c_ff, on the 5 nm grid."""
-    side = (-4 * MIM_FF_PER_UM + math.sqrt((4 * MIM_FF_PER_UM) ** 2 + 4 * MIM_FF_PER_UM2 * c_ff)) / (2 * MIM_FF_PER_UM2)
-    side = max(snap(side), MIM_MIN_UM)
-    return side
-
-
 def mim_ff(w_um, l_um):
-    return MIM_FF_PER_UM2 * w_um * l_um + MIM_FF_PER_UM * 2 * (w_um + l_um)
+    """The kit's capacitance of one cap_cmim unit, from its template."""
+    return tech.mim_template().capacitance_ff({"w": tech.snap(w_um * 1000), "l": tech.snap(l_um * 1000)})
+
+
+def mim_side_um(c_ff):
+    """Side of the square cap_cmim whose capacitance is nearest c_ff, on the grid and not under the kit's minimum."""
+    side = max(tech.pcell_minimum("cmim"))
+    if mim_ff(side / 1000, side / 1000) >= c_ff:
+        return side / 1000
+
+    # Grow the side until it passes c_ff, then keep the nearer of the last two
+    while mim_ff(side / 1000, side / 1000) < c_ff:
+        side += tech.GRID
+    below = mim_ff((side - tech.GRID) / 1000, (side - tech.GRID) / 1000)
+    if c_ff - below < mim_ff(side / 1000, side / 1000) - c_ff:
+        side -= tech.GRID
+    return side / 1000
 
 
 def mim_array(c_pf, unit_um=26.0):
@@ -189,7 +203,7 @@ def size(table, design=DESIGN, choices=CHOICES):
         else:
             curve = Device(table, choice["device"], "tt", 27, choice["l_um"])
             w = currents[name] * 1e-6 / curve.density_for(choice["gm_id"]) / fingers
-        w = max(snap(w, 0.01), 0.15)
+        w = finger_width_um(choice["device"], w)
         devices[name] = {"device": choice["device"], "w_um": w, "l_um": choice["l_um"], "fingers": fingers,
                          "id_ua": round(currents[name], 4), "role": ROLES[name]}
     return devices
