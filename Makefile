@@ -5,7 +5,7 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CONFIGS = signoff/primitives.toml signoff/csa.toml
 SOURCES = $(shell find laypix -name '*.py')
 
-.PHONY: all layouts netlists sizing test signoff mc clean
+.PHONY: all layouts netlists sizing check-layout doc-images test signoff mc clean
 
 all: layouts netlists
 
@@ -26,7 +26,15 @@ build/netlist/csa.spice: laypix/csa/sizing.yaml laypix/csa/schematic.py laypix/n
 sizing:
 	$(PYTHON) -m laypix.csa.sizing
 
-test: layouts netlists
+# Check every swept cell's guard rings and matched centroids from its written GDS
+check-layout: layouts
+	$(PYTHON) -m laypix.checks --gds build/gds
+
+# Render one swept size of each family for doc/primitives.rst
+doc-images: layouts
+	$(PYTHON) doc/render.py --gds build/gds --out doc/images
+
+test: layouts netlists check-layout
 	$(PYTHON) -m pytest tests
 
 # Run the sign-off of every configuration; a FAIL or ERROR stops make

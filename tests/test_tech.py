@@ -194,3 +194,14 @@ def test_passive_under_minimum_fails(cellname, w, l):
 def test_passive_off_grid_fails():
     with pytest.raises(ParameterError, match="grid"):
         tech.mim_template().geometry({"w": 2002, "l": 2000})
+
+
+def test_placed_pcells_have_no_ifdef_blocks():
+    # psutil only decides #ifdef blocks, so its warning is harmless while the placed PCells have none
+    folder = os.path.join(tech.kit_root(), "libs.tech", "klayout", "python", "sg13g2_pycell_lib", "ihp")
+    for cellname in ("nmos", "pmos", "nmosHV", "pmosHV", "cmim", "rppd"):
+        path = os.path.join(folder, f"{cellname}_code.py")
+        with open(path) as source:
+            blocks = [line for line in source if line.startswith("#ifdef")]
+        print(f"{cellname}: {len(blocks)} #ifdef blocks")
+        assert not blocks, f"{path} now has #ifdef blocks: check the psutil note in the README"

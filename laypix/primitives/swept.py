@@ -75,3 +75,29 @@ def build(name):
 
 def names():
     return [name for sizes, _, _ in FAMILIES.values() for name in sizes]
+
+
+def rings(name):
+    """Guard rings a swept cell draws, as (label, kind): kind "p" for p+, "n" for n-well."""
+    for family, (sizes, _, _) in FAMILIES.items():
+        if name not in sizes:
+            continue
+        params = sizes[name]
+        if family == "mim":
+            return [("b", "p")]
+        if params.get("well") == "own":
+            return [("sub", "p")]
+        kind = "p" if params["polarity"] == "n" else "n"
+        return [("ring" if family == "ring" else "b", kind)]
+    raise KeyError(f"{name} is not in the swept set")
+
+
+def matched(name):
+    """Matched groups of a swept cell as (common net, group nets), or None where it has none."""
+    if name in MIRRORS:
+        return ("s", ("in", "out"))
+    if name in PAIRS:
+        return ("tail", ("outp", "outn"))
+    if name in names():
+        return None
+    raise KeyError(f"{name} is not in the swept set")

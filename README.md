@@ -15,12 +15,21 @@ listed in `signoff/pending`.
     python3 -m venv .venv
     .venv/bin/pip install -e .
 
+The kit's PCell library prints `Warning: Python package 'psutil' not found!` once for each process
+that loads it. The library uses psutil only to read the names of the calling processes, to decide
+the `#ifdef KLAYOUT` blocks of some of its PCells. None of the PCells that laypix places (`nmos`,
+`pmos`, `nmosHV`, `pmosHV`, `cmim`, `rppd`) has such a block, so their geometry does not depend
+on psutil, and laypix does not install it. `tests/test_tech.py` fails if one of them gains such
+a block.
+
 ## Building and testing
 
 | command | what it does |
 |---|---|
 | `make` | writes every swept cell's GDS and schematic netlist, and the CSA's schematics, into `build/` |
-| `make test` | runs the tests (pytest) |
+| `make check-layout` | checks every swept cell's guard rings and matched centroids from its GDS, one line per cell |
+| `make test` | runs `make check-layout`, then the tests (pytest) |
+| `make doc-images` | renders the pictures of `doc/primitives.rst` from the built GDS |
 | `make signoff` | runs `signoff run` on each configuration in `signoff/` |
 | `make sizing` | sizes the CSA afresh, rewrites `laypix/csa/sizing.yaml` and prints its budgets |
 | `make mc` | runs the leak and recover benches on 500 mismatch samples (not part of CI) |
@@ -38,8 +47,8 @@ listed in `signoff/pending`.
 | p+ substrate ring or n-well ring around a box | `laypix.primitives.ring.draw_ring` | one, named by the caller |
 | lone device in its ring | `laypix.primitives.ring.ringed_device` | `d`, `g`, `s`, `ring` |
 
-Each generator returns the layout and the schematic netlist from one parameter set. Sizes are in
-um and are rounded to the 5 nm grid. The pair, stack and MIM generators take `ring=False`, which
+Each generator returns the layout and the schematic netlist from one parameter set. Transistor
+sizes are in um and are rounded to the 5 nm grid, and a MIM unit side off that grid is refused. The pair, stack and MIM generators take `ring=False`, which
 leaves the guard ring to the block and labels the bulk `b` on the dummies' tie. A stack in its own
 n-well labels `b` on its n-tap, and a MIM array with neither ring nor dummies has no `b`.
 
@@ -79,8 +88,21 @@ because Magic's resistance extraction writes no resistor for a cell without MOS 
 
 Magic counts TopMetal1 over Metal5 as capacitance between the plates even above the MIM, so the
 extracted arrays read 1.6 % to 3.2 % above their unit count times one kit unit (`signoff run
-signoff/primitives.toml`, all three corners). The smallest
-units show the most, because the TopMetal1 straps must be 1.64 um wide.
+signoff/primitives.toml`, all three corners). The array of 2 um units with dummies
+(`mim_w2_r2c2_d`) reads the most, 3.24 % at ff_cold, because its 1.64 um TopMetal1 straps cover
+much of each unit.
+
+### Own layout checks
+
+`make check-layout` reads each swept cell's GDS and nothing of its generator. A guard ring, found
+by its label, must close layer by layer (Activ, pSD and Metal1 for a p+ ring, Activ and Metal1
+for an n-well ring) into one band with one hole around every device of the cell. pSD and Metal1
+are judged where the Activ band lies, because Metal1 straps to the dummies close loops of their
+own. An n-well ring must have no pSD on its Activ and one NWell without holes over the ring and
+every PMOS inside it. The gate-area centroids of a mirror's reference and output, and of a pair's
+two devices, must coincide within 5 nm. `doc/primitives.rst` describes the primitives and their
+sign-off figures, and `doc/design_review.rst` lists every finding of the design review with the
+test or run that covers it.
 
 ### Benches
 
@@ -132,6 +154,18 @@ from `laypix/csa/gmid.csv`, which `python -m laypix.csa.gmid` writes from ngspic
 kit's models. `python -m laypix.csa.schematic --out build/netlist` (part of `make`) writes the
 `csa` and `csa_bias` netlists from `sizing.yaml`. Both files are generated and are committed
 with their generators.
+
+### Own layout checks
+
+`make check-layout` reads each swept cell's GDS and nothing of its generator. A guard ring, found
+by its label, must close layer by layer (Activ, pSD and Metal1 for a p+ ring, Activ and Metal1
+for an n-well ring) into one band with one hole around every device of the cell. pSD and Metal1
+are judged where the Activ band lies, because Metal1 straps to the dummies close loops of their
+own. An n-well ring must have no pSD on its Activ and one NWell without holes over the ring and
+every PMOS inside it. The gate-area centroids of a mirror's reference and output, and of a pair's
+two devices, must coincide within 5 nm. `doc/primitives.rst` describes the primitives and their
+sign-off figures, and `doc/design_review.rst` lists every finding of the design review with the
+test or run that covers it.
 
 ### Benches
 
