@@ -1,19 +1,14 @@
 """Centroid check"""
 
-import importlib.util
-import os
-
 import pytest
 
 from laypix.checks import CheckError, load
 from laypix.checks import centroid
 from laypix.export import write_gds
 from laypix.primitives import swept
+from layoutlib import case
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SPEC = importlib.util.spec_from_file_location("centroid_layouts", os.path.join(ROOT, "tests", "cases", "centroid", "layouts.py"))
-layouts = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(layouts)
+layouts = case("centroid", "layouts.py")
 
 CELL = layouts.CELL
 ORDERS = [("in", "out"), ("out", "in")]

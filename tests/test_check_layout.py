@@ -1,16 +1,11 @@
 """make check-layout runner"""
 
-import importlib.util
-import os
-
 from laypix.checks.__main__ import main
 from laypix.export import write_gds
 from laypix.primitives import swept
+from layoutlib import case
 
-CASES = os.path.join(os.path.dirname(__file__), "cases", "rings", "damage.py")
-spec = importlib.util.spec_from_file_location("ring_damage", CASES)
-damage = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(damage)
+damage = case("rings", "damage.py")
 
 
 def run(capsys, folder, *cells):

@@ -1,14 +1,12 @@
 """Current mirror generator"""
 
-import klayout.db as db
 import pytest
 
-from laypix.checks import load, region
-from laypix.checks.centroid import fingers
 from laypix.export import write_gds
 from laypix.primitives.mirror import mirror, sequence
 from laypix.primitives.swept import build, names as swept_names
 from laypix.tech import ParameterError
+from layoutlib import dummies_sharing_activ
 
 
 def test_two_finger_one_to_one_is_o_r_r_o():
@@ -68,21 +66,10 @@ def test_fingers_sit_on_the_placement_grid_and_mirror_about_the_centre():
     assert [x - left for x in xs] == [right - x for x in reversed(xs)]
 
 
+
 @pytest.mark.parametrize("name", [n for n in swept_names() if n.startswith("mirror_")])
 def test_no_dummy_shares_activ_with_a_signal_finger(tmp_path, name):
-    # Group the extracted fingers by the Activ polygon under their gate
     path = write_gds(build(name).cell.design, str(tmp_path / f"{name}.gds"))
-    layout, cell = load(path, name)
-    active = region(layout, cell, "Activ")
-    found = fingers(layout, cell)
-    dummies = [f for f in found if f.nets == ("b", "b")]
-    print(f"{name}: {len(found)} fingers, {len(dummies)} dummies")
-    assert dummies
-    for finger in found:
-        x, y = finger.position()
-        point = db.Point(round(x / layout.dbu), round(y / layout.dbu))
-        polygon = next(p for p in active.each() if p.inside(point))
-        sharing = [other for other in found if other is not finger and polygon.inside(
-            db.Point(*(round(v / layout.dbu) for v in other.position())))]
-        if finger in dummies:
-            assert all(other in dummies for other in sharing), f"{name}: a dummy shares Activ with {[o.nets for o in sharing]}"
+    count, shared = dummies_sharing_activ(path, name)
+    print(f"{name}: {count} dummies, sharing {shared}")
+    assert count == 2 and not shared

@@ -4,10 +4,12 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from laypix.export import to_layout
+from laypix.checks import centroid
+from laypix.export import to_layout, write_gds
 from laypix.primitives.pair import pair, row_sequence, rows
 from laypix.primitives.swept import PAIRS, build
 from laypix.tech import LAYERS, ParameterError
+from layoutlib import dummies_sharing_activ
 
 GRID_NM = 5
 CONNECTED = [("Metal1", "Via1"), ("Via1", "Metal2"), ("Metal2", "Via2"), ("Via2", "Metal3")]
@@ -70,20 +72,6 @@ class Extracted:
                 self.net(self.diffusion, box.right + 100, cy),
             ))
         return found
-
-
-def centroid(gates, net):
-    boxes = [box for box, gate_net, _, _ in gates if gate_net == {net}]
-    areas = np.array([box.area() for box in boxes], dtype=float)
-    xs = np.array([box.center().x for box in boxes], dtype=float)
-    ys = np.array([box.center().y for box in boxes], dtype=float)
-    return len(boxes), (areas @ xs) / areas.sum(), (areas @ ys) / areas.sum()
-
-
-def centroid_gap(gates):
-    _, ax, ay = centroid(gates, "inp")
-    _, bx, by = centroid(gates, "inn")
-    return abs(ax - bx), abs(ay - by)
 
 
 @pytest.fixture(scope="module", params=list(PAIRS))
@@ -165,14 +153,6 @@ def test_swept_pair_has_every_finger(swept):
     assert len(gates) == 2 * fingers + 4
 
 
-def test_swept_pair_centroids_coincide(swept):
-    name, _, extracted = swept
-    gates = extracted.gates()
-    dx, dy = centroid_gap(gates)
-    say(f"{name}: centroids of A and B {dx:.2f} nm apart in x, {dy:.2f} nm in y")
-    assert dx <= GRID_NM and dy <= GRID_NM
-
-
 def test_swept_pair_fingers_face_both_ways(swept):
     name, _, extracted = swept
     facing = {}
@@ -189,36 +169,29 @@ def test_swept_pair_fingers_face_both_ways(swept):
         assert sides.count("left") == sides.count("right")
 
 
-def test_no_dummy_activ_touches_a_signal_finger(swept):
-    name, _, extracted = swept
-    gates = extracted.gates()
-    for polygon in extracted.activ.each():
-        inside = set().union(*[gate_net for box, gate_net, _, _ in gates if polygon.inside(box.center())])
-        if "b" in inside:
-            assert inside == {"b"}, f"{name}: a dummy shares Activ with {inside - {'b'}}"
+def test_no_dummy_activ_touches_a_signal_finger(swept, tmp_path):
+    name, built, _ = swept
+    count, shared = dummies_sharing_activ(write_gds(built.cell.design, str(tmp_path / f"{name}.gds")), name)
+    say(f"{name}: {count} dummies, sharing {shared}")
+    assert count == 4 and not shared
 
 
-# The check itself
+# The checks on a damaged pair
 
-def test_moved_finger_breaks_the_centroid():
+def test_moved_finger_breaks_the_centroid(tmp_path):
     built = pair("pair_x", fingers=2)
     first = next(i for i in built.cell.design.instances.values() if i.name == "M0_1")
     first.xy = first.xy + np.array([4 * GRID_NM, 0])
-    gates = Extracted(built.cell.design).gates()
-    dx, dy = centroid_gap(gates)
-    say(f"one A finger moved by 20 nm: {dx:.2f} nm, {dy:.2f} nm")
-    assert dx > GRID_NM
+    result = centroid.check(write_gds(built.cell.design, str(tmp_path / "pair_x.gds")), "pair_x", "tail", ("outp", "outn"))
+    say(f"one A finger moved by 20 nm: {result.line()}")
+    assert not result.passed and result.worst > GRID_NM
 
 
-def test_shared_activ_is_seen():
+def test_shared_activ_is_seen(tmp_path):
     built = pair("pair_x", fingers=2)
     built.cell.rect("Activ", (0, 400, 2000, 600))
-    extracted = Extracted(built.cell.design)
-    gates = extracted.gates()
-    shared = False
-    for polygon in extracted.activ.each():
-        inside = set().union(*[gate_net for box, gate_net, _, _ in gates if polygon.inside(box.center())])
-        shared |= "b" in inside and inside != {"b"}
+    count, shared = dummies_sharing_activ(write_gds(built.cell.design, str(tmp_path / "pair_x.gds")), "pair_x")
+    say(f"Activ bar over the first row: {shared}")
     assert shared
 
 

@@ -1,8 +1,5 @@
 """Guard-ring closure check"""
 
-import importlib.util
-import os
-
 import klayout.db as db
 import pytest
 
@@ -10,11 +7,9 @@ from laypix.checks import CheckError, labels, load, region
 from laypix.checks.rings import check
 from laypix.export import write_gds
 from laypix.primitives import swept
+from layoutlib import case
 
-CASES = os.path.join(os.path.dirname(__file__), "cases", "rings", "damage.py")
-spec = importlib.util.spec_from_file_location("ring_damage", CASES)
-damage = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(damage)
+damage = case("rings", "damage.py")
 
 
 @pytest.fixture(scope="module")

@@ -2,6 +2,8 @@
 
 import os
 
+import klayout.db as db
+
 from laypix.tech import LAYERS
 
 
@@ -9,10 +11,16 @@ class CheckError(RuntimeError):
     """A check that could not read what it must judge."""
 
 
+class Verdict:
+    """A check's result on one cell, passed while it lists no failure."""
+
+    @property
+    def passed(self):
+        return not self.failures
+
+
 def load(path, cell_name):
     """The layout of a GDS file and its named cell; a missing, empty or cell-less file raises CheckError."""
-    import klayout.db as db
-
     if not os.path.isfile(path):
         raise CheckError(f"{path}: no such GDS file")
     if os.path.getsize(path) == 0:
@@ -33,8 +41,6 @@ def load(path, cell_name):
 
 def region(layout, cell, name):
     """Every shape of a layer under the cell, flattened and merged."""
-    import klayout.db as db
-
     index = layout.find_layer(*LAYERS[name])
     if index is None:
         return db.Region()

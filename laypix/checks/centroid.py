@@ -5,7 +5,9 @@ import math
 from dataclasses import dataclass, field
 from fractions import Fraction
 
-from laypix.checks import CheckError, labels, load, region
+import klayout.db as db
+
+from laypix.checks import CheckError, Verdict, labels, load, region
 
 # Conducting layers from diffusion up, and the cuts between them
 CONDUCTORS = ("Diffusion", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
@@ -39,7 +41,7 @@ class Finger:
 
 
 @dataclass
-class CentroidResult:
+class CentroidResult(Verdict):
     """Verdict on one cell: failures empty when every pair of groups meets the tolerance."""
 
     cell: str
@@ -49,10 +51,6 @@ class CentroidResult:
     centroids: dict
     distances: dict
     failures: list = field(default_factory=list)
-
-    @property
-    def passed(self):
-        return not self.failures
 
     @property
     def worst(self):
@@ -85,8 +83,6 @@ def _moments(polygon):
 
 def fingers(layout, cell):
     """Every transistor of a cell, extracted flat with net names from the top cell's labels."""
-    import klayout.db as db
-
     extractor = db.LayoutToNetlist(cell.name, layout.dbu)
     layers = {name: region(layout, cell, name) for name in
               ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "pSD", "ThickGateOx")}

@@ -2,7 +2,9 @@
 
 from dataclasses import dataclass, field
 
-from laypix.checks import CheckError, labels, load, region
+import klayout.db as db
+
+from laypix.checks import CheckError, Verdict, labels, load, region
 
 # Band layers of each ring kind; the kit's n-well tap draws no implant
 BANDS = {"p": ("Activ", "pSD", "Metal1"), "n": ("Activ", "Metal1")}
@@ -10,17 +12,13 @@ KIND_NAMES = {"p": "p+", "n": "n-well"}
 
 
 @dataclass
-class RingResult:
+class RingResult(Verdict):
     """Verdict on one ring of a cell: failures empty when the ring is closed and encloses every device."""
 
     cell: str
     name: str
     kind: str
     failures: list = field(default_factory=list)
-
-    @property
-    def passed(self):
-        return not self.failures
 
     def line(self):
         head = f"{self.cell}: ring '{self.name}' ({KIND_NAMES[self.kind]})"
@@ -38,23 +36,17 @@ def devices(layout, cell):
 
 
 def _hole(polygon, index):
-    import klayout.db as db
-
     return db.Region(db.Polygon(list(polygon.each_point_hole(index))))
 
 
 def _under(layer_region, point):
     """The merged polygons of a layer that touch a label point."""
-    import klayout.db as db
-
     probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
     return layer_region.interacting(probe)
 
 
 def check_ring(layout, cell, name, kind):
     """Judge one ring, found by its label on Metal1, layer by layer."""
-    import klayout.db as db
-
     if kind not in BANDS:
         raise CheckError(f"ring kind must be 'p' or 'n', got {kind!r}")
     result = RingResult(cell.name, name, kind)
