@@ -1,50 +1,61 @@
 CSA charge gain and rise time
 
-* Pixel rails, and the column foot's rails 20 mV wider on both sides
-Vdd vdd 0 {vdd}
-Vddf vddf 0 {vdd + 0.02}
-Vgndf gndf 0 -0.02
-
-* Periphery references at the foot
-Iref vddf ibias 0.5u
-Ifb vddf ifb 1n
-Xbias vdd 0 vddf gndf ibias ifb vbp vcp vbn vfb vbsf csa_bias
-
-* Far pixel of the column, supplied through an ammeter
-Vpix vdd vdd_pix 0
-Xdut in out vdd_pix 0 vbp vcp vbn vfb vbsf csa
-
-* Detector: 100 fF and a reverse-biased diode carrying the set leakage
 .param leak=1e-21 electrons=1000
-Cdet in 0 100f
+
+* Column foot on the corner's rails; the far pixel and its group part 20 mV inside each rail
+Vddf vddf 0 {vdd}
+Vddp vddp 0 {vdd - 0.02}
+Vgndp gndp 0 0.02
+
+* Periphery references: PMOS mirrors on the foot's supply, each fed by an ideal current into its diode
+XPbd bdi bdi vddf vddf sg13_lv_pmos w=1u l=4u ng=1 m=2
+XPbo ibias bdi vddf vddf sg13_lv_pmos w=1u l=4u ng=1 m=2
+Ibias bdi 0 0.5u
+XPfd fdi fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
+XPfo ifb fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
+Ifb fdi 0 1n
+
+* Column foot, and the far pixel's group part on the far pixel's rails
+Xfoot 0 ibias ifb vbp vcp vbsf vbfb csa_bias
+Xgroup vddp gndp vbp vcp vbn vbsf vbfb vbls csa_group
+
+* Far pixel, supplied through an ammeter
+Vpix vddp vdd_pix 0
+Xdut in out vdd_pix gndp vbp vcp vbn vbsf vbfb vbls csa
+
+* Detector between in and the sensor's bias node, with a reverse-biased diode carrying the set leakage
 Vdet sub 0 -1
+Cdet in sub 100f
 Ddet sub in detector
 .model detector d is={leak} n=1 xti=0 eg=1e-6
 
-* Comparator input and its wire
-Cload out 0 20f
+* Comparator input and its wire, on the pixel's ground
+Cload out gndp 20f
 
-* Test capacitor, stepped down at 200 ns to inject electrons
+* Test capacitor, stepped down at 10 ns to inject electrons
 XCtest in inj cap_cmim w=1.8u l=1.8u m=1
-Vinj inj 0 pwl(0 0 200n 0 201n {-electrons * 1.602e-19 / 5.15e-15})
+Vinj inj 0 pwl(0 0 10n 0 11n {-electrons * 1.602e-19 / 5.15e-15})
 
 .control
 set num_threads=1
 foreach leakage 1e-21 1e-9
-  foreach charge 1000 2000 5000 10000
+  foreach charge 200 500 1000 2000 5000 10000
     alterparam leak = $leakage
     alterparam electrons = $charge
     reset
-    tran 0.1n 1.2u
+    tran 0.5n 150n
 
     * Step from the baseline to the peak, per electron of the source's charge
-    meas tran base find v(out) at=190n
-    meas tran peak max v(out) from=200n to=1.2u
-    meas tran moved integ i(vinj) from=150n to=600n
+    meas tran base find v(out) at=9n
+    meas tran peak max v(out) from=10n to=150n
+    meas tran peak_at max_at v(out) from=10n to=150n
+    meas tran moved integ i(vinj) from=5n to=150n
     let injected = abs(moved) / 1.602e-19
     let step_mv = 1000 * (peak - base)
     let gain = 1e6 * (peak - base) / injected
+    let peak_ns = 1e9 * (peak_at - 10n)
     echo "step_mv_$charge = $&step_mv"
+    echo "peak_ns = $&peak_ns"
     echo "gain_uv_per_e = $&gain"
 
     * 10-90 % of the step, on its first rising edge

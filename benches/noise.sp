@@ -1,32 +1,51 @@
 CSA noise, supply current and small-signal gain
 
-* Pixel rails, and the column foot's rails 20 mV wider on both sides
-Vdd vdd 0 {vdd}
-Vddf vddf 0 {vdd + 0.02}
-Vgndf gndf 0 -0.02
-
-* Periphery references at the foot
-Iref vddf ibias 0.5u
-Ifb vddf ifb 1n
-Xbias vdd 0 vddf gndf ibias ifb vbp vcp vbn vfb vbsf csa_bias
-
-* Far pixel of the column, supplied through an ammeter
-Vpix vdd vdd_pix 0
-Xdut in out vdd_pix 0 vbp vcp vbn vfb vbsf csa
-
-* Detector: 100 fF and a reverse-biased diode carrying the set leakage
 .param leak=1e-21 electrons=50
-Cdet in 0 100f
+
+* Column foot on the corner's rails; the far pixel and its group part 20 mV inside each rail
+Vddf vddf 0 {vdd}
+Vddp vddp 0 {vdd - 0.02}
+Vgndp gndp 0 0.02
+
+* Periphery references: PMOS mirrors on the foot's supply, each fed by an ideal current into its diode
+XPbd bdi bdi vddf vddf sg13_lv_pmos w=1u l=4u ng=1 m=2
+XPbo ibias bdi vddf vddf sg13_lv_pmos w=1u l=4u ng=1 m=2
+Ibias bdi 0 0.5u
+XPfd fdi fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
+XPfo ifb fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
+Ifb fdi 0 1n
+
+* Column foot, and the far pixel's group part on the far pixel's rails
+Xfoot 0 ibias ifb vbp vcp vbsf vbfb csa_bias
+Xgroup vddp gndp vbp vcp vbn vbsf vbfb vbls csa_group
+
+* Far pixel, supplied through an ammeter
+Vpix vddp vdd_pix 0
+Xdut in out vdd_pix gndp vbp vcp vbn vbsf vbfb vbls csa
+
+* Detector between in and the sensor's bias node, with a reverse-biased diode carrying the set leakage
 Vdet sub 0 -1
+Cdet in sub 100f
 Ddet sub in detector
 .model detector d is={leak} n=1 xti=0 eg=1e-6
 
-* Comparator input and its wire
-Cload out 0 20f
+* Comparator input and its wire, on the pixel's ground
+Cload out gndp 20f
 
-* Test capacitor, stepped down at 200 ns to inject electrons
+* Near pixel at the column's foot, with a second group part and foot share on the foot's rails
+XPbo2 ibiasn bdi vddf vddf sg13_lv_pmos w=1u l=4u ng=1 m=2
+XPfo2 ifbn fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
+Xfootn 0 ibiasn ifbn vbpn vcpn vbsfn vbfbn csa_bias
+Xgroupn vddf 0 vbpn vcpn vbnn vbsfn vbfbn vblsn csa_group
+Vpixn vddf vdd_near 0
+Xnear inn outn vdd_near 0 vbpn vcpn vbnn vbsfn vbfbn vblsn csa
+Cdetn inn sub 100f
+Ddetn sub inn detector
+Cloadn outn 0 20f
+
+* Test capacitor of the far pixel, stepped down at 10 ns to inject electrons
 XCtest in inj cap_cmim w=1.8u l=1.8u m=1
-Vinj inj 0 dc 0 ac 1 pwl(0 0 200n 0 201n {-electrons * 1.602e-19 / 5.15e-15})
+Vinj inj 0 dc 0 ac 1 pwl(0 0 10n 0 11n {-electrons * 1.602e-19 / 5.15e-15})
 
 .control
 set num_threads=1
@@ -36,24 +55,26 @@ foreach leakage 1e-21 1e-9
   alterparam electrons = 50
   reset
 
-  * Current into the pixel's supply at rest
+  * Current into each pixel's supply at rest, the far pixel first
   op
-  let idd = 1e6 * i(vpix)
-  echo "idd_ua = $&idd"
+  let idd_far = 1e6 * i(vpix)
+  let idd_near = 1e6 * i(vpixn)
+  echo "idd_ua = $&idd_far"
+  echo "idd_ua = $&idd_near"
 
   * Small-signal gain from 50 e, and from 25 e to show it is small-signal
-  tran 0.1n 600n
-  meas tran base find v(out) at=190n
-  meas tran peak max v(out) from=200n to=600n
-  meas tran moved integ i(vinj) from=150n to=600n
+  tran 0.5n 200n
+  meas tran base find v(out) at=9n
+  meas tran peak max v(out) from=10n to=200n
+  meas tran moved integ i(vinj) from=5n to=200n
   let gain50 = 1e6 * (peak - base) / (abs(moved) / 1.602e-19)
   set gain50 = "$&gain50"
   alterparam electrons = 25
   reset
-  tran 0.1n 600n
-  meas tran base find v(out) at=190n
-  meas tran peak max v(out) from=200n to=600n
-  meas tran moved integ i(vinj) from=150n to=600n
+  tran 0.5n 200n
+  meas tran base find v(out) at=9n
+  meas tran peak max v(out) from=10n to=200n
+  meas tran moved integ i(vinj) from=5n to=200n
   let gain25 = 1e6 * (peak - base) / (abs(moved) / 1.602e-19)
   set gain25 = "$&gain25"
   echo "gain50_uv_per_e = $gain50"

@@ -67,17 +67,38 @@ def devices(totals):
     return power
 
 
+# Share names of the bench's instances outside the far pixel
+LUMPED = {
+    "xfoot": "foot",
+    "xgroup": "group",
+    "xpbd": "periphery",
+    "xpbo": "periphery",
+    "xpfd": "periphery",
+    "xpfo": "periphery",
+    "xpbo2": "periphery",
+    "xpfo2": "periphery",
+    "xnear": "near",
+    "xgroupn": "near",
+    "xfootn": "near",
+    "ddetn": "near",
+    "ddet": "ddet",
+}
+
+
 def group(device):
-    """Share name of a device path: the pixel's devices one by one, the bias cell as one."""
+    """Share name of a device path: the far pixel's devices one by one, the bench's other parts in lumps."""
     path = device[len(TOTAL) + 1:]
     elements = path.split(".")
     # Kit devices sit one level down, under a prefix letter: n.xdut.xmin.nsg13_lv_nmos
     if len(elements) > 1 and len(elements[0]) == 1:
         elements = elements[1:]
+
+    # Merge the units of a series device, which the schematic names xmf_1 to xmf_N
     if elements[0] == "xdut" and len(elements) > 1:
-        return re.sub(r"^x", "", elements[1])
-    if elements[0] == "xbias":
-        return "bias"
+        return re.sub(r"_\d+$", "", re.sub(r"^x", "", elements[1]))
+
+    if elements[0] in LUMPED:
+        return LUMPED[elements[0]]
     return re.sub(r"^x", "", elements[0])
 
 

@@ -1,44 +1,52 @@
 CSA return to baseline after 10 ke
 
-* Pixel rails, and the column foot's rails 20 mV wider on both sides
-Vdd vdd 0 {vdd}
-Vddf vddf 0 {vdd + 0.02}
-Vgndf gndf 0 -0.02
-
-* Periphery references at the foot
-Iref vddf ibias 0.5u
-Ifb vddf ifb 1n
-Xbias vdd 0 vddf gndf ibias ifb vbp vcp vbn vfb vbsf csa_bias
-
-* Far pixel of the column, supplied through an ammeter
-Vpix vdd vdd_pix 0
-Xdut in out vdd_pix 0 vbp vcp vbn vfb vbsf csa
-
-* Detector: 100 fF and a reverse-biased diode carrying the set leakage
 .param leak=1e-21 electrons=10000
-Cdet in 0 100f
+
+* Column foot on the corner's rails; the far pixel and its group part 20 mV inside each rail
+Vddf vddf 0 {vdd}
+Vddp vddp 0 {vdd - 0.02}
+Vgndp gndp 0 0.02
+
+* Periphery references: PMOS mirrors on the foot's supply, each fed by an ideal current into its diode
+XPbd bdi bdi vddf vddf sg13_lv_pmos w=1u l=4u ng=1 m=2
+XPbo ibias bdi vddf vddf sg13_lv_pmos w=1u l=4u ng=1 m=2
+Ibias bdi 0 0.5u
+XPfd fdi fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
+XPfo ifb fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
+Ifb fdi 0 1n
+
+* Column foot, and the far pixel's group part on the far pixel's rails
+Xfoot 0 ibias ifb vbp vcp vbsf vbfb csa_bias
+Xgroup vddp gndp vbp vcp vbn vbsf vbfb vbls csa_group
+
+* Far pixel, supplied through an ammeter
+Vpix vddp vdd_pix 0
+Xdut in out vdd_pix gndp vbp vcp vbn vbsf vbfb vbls csa
+
+* Detector between in and the sensor's bias node, with a reverse-biased diode carrying the set leakage
 Vdet sub 0 -1
+Cdet in sub 100f
 Ddet sub in detector
 .model detector d is={leak} n=1 xti=0 eg=1e-6
 
-* Comparator input and its wire
-Cload out 0 20f
+* Comparator input and its wire, on the pixel's ground
+Cload out gndp 20f
 
-* Test capacitor, stepped down at 200 ns to inject electrons
+* Test capacitor, stepped down at 10 ns to inject electrons
 XCtest in inj cap_cmim w=1.8u l=1.8u m=1
-Vinj inj 0 pwl(0 0 200n 0 201n {-electrons * 1.602e-19 / 5.15e-15})
+Vinj inj 0 pwl(0 0 10n 0 11n {-electrons * 1.602e-19 / 5.15e-15})
 
 .control
 set num_threads=1
 foreach leakage 1e-21 1e-9
   alterparam leak = $leakage
   reset
-  tran 5n 4.2u
+  tran 5n 4.01u
 
   * Baseline before the hit, and the step of either sign
-  meas tran base find v(out) at=190n
-  meas tran peak max v(out) from=200n to=2u
-  meas tran trough min v(out) from=200n to=2u
+  meas tran base find v(out) at=9n
+  meas tran peak max v(out) from=10n to=2u
+  meas tran trough min v(out) from=10n to=2u
   if peak - base >= base - trough
     let band = base + 0.01 * (peak - base)
     let sense = 1
@@ -48,7 +56,7 @@ foreach leakage 1e-21 1e-9
   end
 
   * Last crossing into 1 % of the step; a run that has not come back by the end reports the whole window
-  meas tran final find v(out) at=4.2u
+  meas tran final find v(out) at=4.01u
   if sense * (final - band) > 0
     let back = 4.0
     echo "returned = 0"
@@ -58,7 +66,7 @@ foreach leakage 1e-21 1e-9
     else
       meas tran back_at when v(out)=$&band rise=last
     end
-    let back = 1e6 * (back_at - 200n)
+    let back = 1e6 * (back_at - 10n)
     echo "returned = 1"
   end
   echo "return_us = $&back"

@@ -12,16 +12,27 @@ import noise_shares  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "csa_bench"
 HEADER = ".lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_{cap}\n.temp 27\n.param vdd=1.2"
-CSA_PORTS = "in out vdd gnd vbp vcp vbn vfb vbsf"
-BIAS_PORTS = "vdd gnd vddf gndf ibias ifb vbp vcp vbn vfb vbsf"
+CSA_PORTS = "in out vdd vss vbp vcp vbn vbsf vbfb vbls"
+BIAS_PORTS = "vss ibias ifb vbp vcp vbsf vbfb"
+GROUP_PORTS = "vdd vss vbp vcp vbn vbsf vbfb vbls"
+CELLS = ("csa", "csa_bias", "csa_group")
 
 # Bench constants
 Q_E = 1.602e-19
 NOMINAL_TEST_CAP = 5.15e-15
+DETECTOR_F = 100e-15
 RAMP_S = 1e-9
-CHARGES = (1000, 2000, 5000, 10000)
+CHARGES = (200, 500, 1000, 2000, 5000, 10000)
 LEAKAGES = (0.0, 1e-9)
 SWEEP = (0.25e-9, 0.5e-9, 0.75e-9, 1e-9)
+EDGES_NS = (1, 10, 30)
+SUPPLY_STEP_V = -0.01
+GROUND_STEP_V = 0.001
+
+# Rails at the typical corner: the foot on vdd and 0, the far pixel 20 mV inside each
+VDD = 1.2
+PIXEL_GND = 0.02
+PIXEL_VDD = VDD - PIXEL_GND
 
 # Physics and simulator
 BOLTZMANN = 1.380649e-23
@@ -32,10 +43,16 @@ GMIN_S = 1e-12
 CF = 5e-15
 NOISE_RF = 200e6
 LOAD_OHM = 400e3
+LOAD_PAST_OHM = 295e3
+SLOW_RF = 900e6
 PUSHED_A = 3e-6
+IBIAS_AT = 0.4
+IFB_AT = 0.7
+COUPLING_F = 1e-15
 
-# ngspice puts gmin across every diode, so the detector at 1 V reverse carries 1 pA besides its leakage
-DETECTOR_GMIN_A = GMIN_S * 1.0
+# ngspice puts gmin across every diode, so the detector carries 1.02 pA besides its leakage:
+# in sits on the pixel's ground at 20 mV and sub at -1 V
+DETECTOR_GMIN_A = GMIN_S * (1.0 + PIXEL_GND)
 
 
 # Hand values
@@ -80,106 +97,155 @@ def return_hand(i0, leak, level=0.01, cf=CF, electrons=10000):
     return 1e6 * (RAMP_S + fall)
 
 
+def kept(ramp, tau):
+    """Fraction of a charge ramped in over ramp that Rf Cf = tau leaves at the ramp's end."""
+    return tau / ramp * (1 - math.exp(-ramp / tau))
+
+
+def shaped(t, tau, shaping):
+    """Impulse response at t of Rf Cf = tau followed by one pole of time constant shaping, unit charge gain."""
+    return tau / (tau - shaping) * (math.exp(-t / tau) - math.exp(-t / shaping))
+
+
+def shaped_peak(tau, shaping, ramp=RAMP_S):
+    """(time, height) of the peak after a charge ramped in over ramp, through Rf Cf and one pole.
+
+    The output is the mean of the impulse response over the last ramp, so its peak comes where the
+    response at t equals that at t - ramp. Bisection finds that time, the integral gives the height.
+    """
+    low, high = ramp, 20 * tau
+    for _ in range(200):
+        middle = (low + high) / 2
+        if shaped(middle, tau, shaping) > shaped(middle - ramp, tau, shaping):
+            low = middle
+        else:
+            high = middle
+    t = (low + high) / 2
+
+    def integral(x):
+        return tau / (tau - shaping) * (-tau * math.exp(-x / tau) + shaping * math.exp(-x / shaping))
+
+    return t, (integral(t) - integral(t - ramp)) / ramp
+
+
 # Readers of the bench output
 
-def once(text, name):
-    values = printed(text, name)
-    if len(values) != 1:
-        raise GarbledFigure(f"{name} printed {len(values)} times in one block")
-    return values[0]
+def figure_lines(text, pattern):
+    """[(name, line)] of every line whose first word matches pattern, in order."""
+    found = []
+    for line in text.splitlines():
+        match = re.match(rf"\s*({pattern})(?=\s|=|$)", line, re.I)
+        if match:
+            found.append((match[1].lower(), line))
+    return found
+
+
+def in_order(text, pattern, expected):
+    """Values of the figure lines of text, whose names must be exactly expected, in its order."""
+    found = figure_lines(text, pattern)
+    names = [name for name, _ in found]
+    if names != expected:
+        place = next((i for i, pair in enumerate(zip(names, expected)) if pair[0] != pair[1]), min(len(names), len(expected)))
+        raise GarbledFigure(f"{len(names)} figures for {len(expected)}; at {place}: "
+                            f"{names[place:place + 1]} for {expected[place:place + 1]}")
+    return [printed(line, name)[0] for name, line in found]
+
+
+def rows_of(values, width):
+    return [tuple(values[i:i + width]) for i in range(0, len(values), width)]
 
 
 def read_inject(text):
-    """[(electrons, step mV, gain uV/e, rise ns)] in the bench's order, eight of them."""
-    rows, row = [], None
-    for line in text.splitlines():
-        head = re.match(r"\s*step_mv_(\d+)\b", line, re.I)
-        figure = re.match(r"\s*(gain_uv_per_e|rise_ns)\b", line, re.I)
-        if head:
-            if row is not None:
-                raise GarbledFigure(f"step_mv_{row[0]} without its gain and rise")
-            row = [int(head[1]), printed(line, head[0].strip())[0]]
-        elif figure:
-            expected = "gain_uv_per_e" if row is not None and len(row) == 2 else "rise_ns"
-            if row is None or figure[1].lower() != expected:
-                raise GarbledFigure(f"{figure[1]} out of place: {line}")
-            row.append(printed(line, expected)[0])
-            if len(row) == 4:
-                rows.append(tuple(row))
-                row = None
-    if row is not None:
-        raise GarbledFigure(f"step_mv_{row[0]} without its gain and rise")
-    if [row[0] for row in rows] != list(CHARGES) * len(LEAKAGES):
-        raise GarbledFigure(f"charges {[row[0] for row in rows]}")
-    return rows
+    """[(electrons, step mV, peak ns, gain uV/e, rise ns)] in the bench's order, six charges at each leakage."""
+    expected = [name for _ in LEAKAGES for electrons in CHARGES
+                for name in (f"step_mv_{electrons}", "peak_ns", "gain_uv_per_e", "rise_ns")]
+    values = in_order(text, r"step_mv_\d+|peak_ns|gain_uv_per_e|rise_ns", expected)
+    electrons = [electrons for _ in LEAKAGES for electrons in CHARGES]
+    return [(count, *row) for count, row in zip(electrons, rows_of(values, 4))]
 
 
-NOISE_FIGURES = ("idd_ua", "gain50_uv_per_e", "gain25_uv_per_e", "vnoise_uv", "gain_error_pct", "band_error_pct")
+NOISE_FIGURES = ("idd_ua", "idd_ua", "gain50_uv_per_e", "gain25_uv_per_e", "vnoise_uv", "gain_error_pct", "band_error_pct")
+WITHHELD = "no enc:"
 
 
 def read_noise(text):
     """One dict per leakage of the noise figures; enc_e is None where the bench withheld it."""
-    blocks = re.split(r"(?m)^(?=\s*idd_ua\b)", text)[1:]
-    if len(blocks) != len(LEAKAGES):
-        raise GarbledFigure(f"{len(blocks)} idd_ua blocks")
+    found = figure_lines(text, "|".join(sorted(set(NOISE_FIGURES))) + r"|enc_e|no ENC:")
+    width = len(NOISE_FIGURES) + 1
+    if len(found) != width * len(LEAKAGES):
+        raise GarbledFigure(f"{len(found)} noise figures for {width * len(LEAKAGES)}")
     result = []
-    for block in blocks:
-        figures = {name: once(block, name) for name in NOISE_FIGURES}
-        lines = re.findall(r"(?m)^\s*enc_e\b.*$", block)
-        withheld = re.findall(r"(?m)^\s*no ENC: .*$", block)
-        if len(lines) + len(withheld) != 1:
-            raise GarbledFigure(f"{len(lines)} enc_e lines and {len(withheld)} withheld in one block")
-        figures["enc_e"] = None if withheld else printed(lines[0], "enc_e")[0]
+    for start in range(0, len(found), width):
+        block = found[start:start + width]
+        names = [name for name, _ in block]
+        if tuple(names[:-1]) != NOISE_FIGURES or names[-1] not in ("enc_e", WITHHELD):
+            raise GarbledFigure(f"noise block out of order: {names}")
+        values = [printed(line, name)[0] for name, line in block[:-1]]
+        figures = dict(zip(("idd_far_ua", "idd_near_ua") + NOISE_FIGURES[2:], values))
+        name, line = block[-1]
+        figures["enc_e"] = None if name == WITHHELD else printed(line, "enc_e")[0]
         result.append(figures)
     return result
 
 
-def read_pairs(text, head, figure, count):
-    """[(head value, figure value)] from lines of head each followed by its figure, count of them."""
-    rows, pending = [], None
-    for line in text.splitlines():
-        if re.match(rf"\s*{head}\b", line, re.I):
-            if pending is not None:
-                raise GarbledFigure(f"{head} without its {figure}: {line}")
-            pending = printed(line, head)[0]
-        elif re.match(rf"\s*{figure}\b", line, re.I):
-            if pending is None:
-                raise GarbledFigure(f"{figure} without its {head}: {line}")
-            rows.append((pending, printed(line, figure)[0]))
-            pending = None
-    if pending is not None or len(rows) != count:
-        raise GarbledFigure(f"{len(rows)} {figure} lines, one unfinished: {pending is not None}")
-    return rows
+LEAK_HEAD = ["baseline_mv", "replica_vds_mv", "ibias_room_mv", "ifb_room_mv"]
 
 
 def read_leak(text):
-    """(baseline mV, [(in mV, shift mV)] at each leakage of the sweep)."""
-    return once(text, "baseline_mv"), read_pairs(text, "in_mv", "shift_mv", len(SWEEP))
+    """({figure: value} of the rest point, [(in mV, shift mV)] at each leakage of the sweep)."""
+    expected = LEAK_HEAD + ["in_mv", "shift_mv"] * len(SWEEP)
+    values = in_order(text, "|".join(LEAK_HEAD) + "|in_mv|shift_mv", expected)
+    return dict(zip(LEAK_HEAD, values)), rows_of(values[len(LEAK_HEAD):], 2)
 
 
 def read_recover(text):
     """[(returned, return us)] at each leakage."""
-    rows = read_pairs(text, "returned", "return_us", len(LEAKAGES))
+    rows = rows_of(in_order(text, "returned|return_us", ["returned", "return_us"] * len(LEAKAGES)), 2)
     for returned, _ in rows:
         if returned not in (0, 1):
             raise GarbledFigure(f"returned is {returned}, not 0 or 1")
     return [(int(returned), back) for returned, back in rows]
 
 
+EDGE_FIGURES = ["edge_ns", "edge_mv", "edge_e"]
+GROUND_FIGURES = ["ground_edge_mv", "ground_edge_e"]
+
+
+def read_supply(text):
+    """One dict per leakage: gain50, [(edge ns, edge mV, edge e)] at each edge, and the ground edge."""
+    block = ["gain50_uv_per_e"] + EDGE_FIGURES * len(EDGES_NS) + GROUND_FIGURES
+    values = in_order(text, "|".join(sorted(set(block))), block * len(LEAKAGES))
+    result = []
+    for start in range(0, len(values), len(block)):
+        part = values[start:start + len(block)]
+        edges = rows_of(part[1:1 + 3 * len(EDGES_NS)], 3)
+        if [edge for edge, _, _ in edges] != list(EDGES_NS):
+            raise GarbledFigure(f"edges {[edge for edge, _, _ in edges]} ns")
+        result.append(dict(gain50_uv_per_e=part[0], edges=edges, ground_edge_mv=part[-2], ground_edge_e=part[-1]))
+    return result
+
+
 # Stand-in cells and runs
 
-def stand_ins(amp, out, load=f"Rload vdd gnd {LOAD_OHM:g}", skip=()):
-    """Library, csa and csa_bias: amp drives core from in, out follows core, load sits on vdd."""
+def stand_ins(amp, out, load=f"Rload vdd vss {LOAD_OHM:g}", coupling="", skip=()):
+    """Library and the three cells: amp drives core from in, out follows core, load sits on vdd.
+
+    fmid sits halfway up the pixel's rails, through an ideal source that draws nothing from them.
+    """
     parts = [(CASES / "stand_ins.spice").read_text()]
     if "csa" not in skip:
-        parts.append(f".subckt csa {CSA_PORTS}\nXamp in core gnd {amp}\nXout core out gnd {out}\n{load}\n.ends csa")
+        parts.append(f".subckt csa {CSA_PORTS}\nXamp in core vss {amp}\nXout core out vss {out}\n"
+                     f"Efmid fmid vss vdd vss 0.5\n{load}\n{coupling}\n.ends csa")
     if "csa_bias" not in skip:
-        parts.append(f".subckt csa_bias {BIAS_PORTS}\nXbias {BIAS_PORTS} resistive_bias\nRinr inr gnd 1Meg\n.ends csa_bias")
+        parts.append(f".subckt csa_bias {BIAS_PORTS}\nXfoot {BIAS_PORTS} resistive_foot "
+                     f"ibias_at={IBIAS_AT} ifb_at={IFB_AT}\n.ends csa_bias")
+    if "csa_group" not in skip:
+        parts.append(f".subckt csa_group {GROUP_PORTS}\nXgroup {GROUP_PORTS} resistive_group\n.ends csa_group")
     return "\n".join(parts)
 
 
 def run(bench, folder, amp, out, cap="typ", **options):
-    say(f"{bench}: {amp}, {out}, cap_{cap}")
+    say(f"{bench}: {amp}, {out}, cap_{cap} {options.get('coupling', '')}")
     inserted = f"{HEADER.format(cap=cap)}\n{stand_ins(amp, out, **options)}"
     return simulate(bench_deck(BENCHES / f"{bench}.sp", inserted), folder, kit=True)
 
@@ -204,8 +270,10 @@ def curvature(error):
 NOISE_CASES = {
     "ideal": dict(amp="charge_amp", out="follower"),
     "rising_gain": dict(amp="charge_amp", out=f"curved curve={curvature(-0.011)!r}"),
-    "falling_gain": dict(amp="charge_amp", out=f"curved curve={curvature(0.011)!r}", load=f"Ipush gnd vdd {PUSHED_A:g}"),
+    "falling_gain": dict(amp="charge_amp", out=f"curved curve={curvature(0.011)!r}", load=f"Ipush vss vdd {PUSHED_A:g}"),
     "rising_gain_inside": dict(amp="charge_amp", out=f"curved curve={curvature(-0.009)!r}"),
+    "load_past": dict(amp="charge_amp", out="follower", load=f"Rload vdd vss {LOAD_PAST_OHM:g}"),
+    "slow_rf": dict(amp=f"charge_amp rf={SLOW_RF!r}", out="follower"),
 }
 
 
@@ -250,6 +318,15 @@ def test_enc_of_an_ideal_charge_amplifier_is_kt_over_cf(noise):
     assert read_noise(noise["ideal"])[0]["enc_e"] == pytest.approx(plain, rel=0.005)
 
 
+def test_enc_past_its_limit_with_a_slower_rf(noise):
+    # Rf of 900 Mohm takes the detector's shot noise at 1 nA to 122 e, just past the 120 e limit
+    for leak, figures in zip(LEAKAGES, read_noise(noise["slow_rf"])):
+        hand = enc_hand(leak, rf=SLOW_RF)
+        say(f"rf {SLOW_RF:g} ohm at {leak:g} A: enc {figures['enc_e']} e, hand {hand:.3f} e")
+        assert figures["enc_e"] == pytest.approx(hand, rel=0.003)
+    assert [figures["enc_e"] > 120 for figures in read_noise(noise["slow_rf"])] == [False, True]
+
+
 def test_output_noise_is_kt_over_cf(noise):
     for leak, figures in zip(LEAKAGES, read_noise(noise["ideal"])):
         hand = gain_hand() * enc_hand(leak)
@@ -276,6 +353,10 @@ def test_shares_are_rf_and_the_detector(noise, noise_runs):
         assert found["ddet"] == pytest.approx(hand, rel=0.01)
     for found, total in ((quiet, quiet_total), (leaky, leaky_total)):
         assert math.sqrt(sum(value ** 2 for value in found.values())) == pytest.approx(total, rel=1e-3)
+
+        # The near pixel, the foot, the group part and the mirrors reach no ideal output
+        for name in ("near", "foot", "group", "periphery"):
+            assert found[name] < 1e-3 * total
 
 
 def test_small_signal_gain_is_q_over_cf(noise):
@@ -308,14 +389,28 @@ def test_gain_just_inside_one_percent_divides_enc_by_the_larger_gain(noise):
 
 
 def test_supply_current_is_the_load_with_its_sign(noise):
-    # The bias cell's own 1 uA from vdd is left out, as it is fed beside the pixel's ammeter
-    drawn = 1e6 * 1.2 / LOAD_OHM
+    # The far pixel's load sees its 1.16 V, the near pixel's the foot's 1.2 V. The group part's own
+    # 1 uA is left out, as it is fed beside the pixel's ammeter.
+    far, near = 1e6 * (PIXEL_VDD - PIXEL_GND) / LOAD_OHM, 1e6 * VDD / LOAD_OHM
     for figures in read_noise(noise["ideal"]):
-        say(f"{LOAD_OHM:g} ohm on vdd: idd {figures['idd_ua']} uA, hand {drawn} uA")
-        assert figures["idd_ua"] == pytest.approx(drawn, rel=1e-4)
+        say(f"{LOAD_OHM:g} ohm on vdd: idd {figures['idd_far_ua']} and {figures['idd_near_ua']} uA, hand {far:.4f} and {near:.4f} uA")
+        assert figures["idd_far_ua"] == pytest.approx(far, rel=1e-4)
+        assert figures["idd_near_ua"] == pytest.approx(near, rel=1e-4)
     for figures in read_noise(noise["falling_gain"]):
-        say(f"{1e6 * PUSHED_A:g} uA pushed into vdd: idd {figures['idd_ua']} uA")
-        assert figures["idd_ua"] == pytest.approx(-1e6 * PUSHED_A, rel=1e-4)
+        say(f"{1e6 * PUSHED_A:g} uA pushed into vdd: idd {figures['idd_far_ua']} and {figures['idd_near_ua']} uA")
+        assert figures["idd_far_ua"] == pytest.approx(-1e6 * PUSHED_A, rel=1e-4)
+        assert figures["idd_near_ua"] == pytest.approx(-1e6 * PUSHED_A, rel=1e-4)
+
+
+def test_near_pixel_passes_the_current_limit_before_the_far_one(noise):
+    # On the foot's full 1.2 V the near pixel's load draws 4.07 uA, past the 4 uA limit, while the
+    # far pixel's draws 3.93 uA on its 1.16 V
+    far, near = 1e6 * (PIXEL_VDD - PIXEL_GND) / LOAD_PAST_OHM, 1e6 * VDD / LOAD_PAST_OHM
+    for figures in read_noise(noise["load_past"]):
+        say(f"{LOAD_PAST_OHM:g} ohm on vdd: idd {figures['idd_far_ua']} and {figures['idd_near_ua']} uA, hand {far:.4f} and {near:.4f} uA")
+        assert figures["idd_far_ua"] == pytest.approx(far, rel=1e-4)
+        assert figures["idd_near_ua"] == pytest.approx(near, rel=1e-4)
+        assert figures["idd_far_ua"] < 4 < figures["idd_near_ua"]
 
 
 def test_enc_without_schematic_device_names(tmp_path):
@@ -330,21 +425,24 @@ def test_gain_is_q_over_cf_at_every_injection(tmp_path, cf):
     # The amplifier's gain of 1e6 leaves 2e-5 of the charge on the input
     rows = read_inject(run("inject", tmp_path, f"held_amp cf={cf!r}", "follower"))
     leaks = [leak for leak in LEAKAGES for _ in CHARGES]
-    for (electrons, step, gain, rise), leak in zip(rows, leaks):
+    for (electrons, step, peak, gain, rise), leak in zip(rows, leaks):
         hand_step = 1e3 * injected(electrons) / cf
-        say(f"{electrons} e at {leak:g} A: gain {gain} uV/e, hand {gain_hand(cf):.4f}; step {step} mV, hand {hand_step:.4f}; rise {rise} ns")
+        say(f"{electrons} e at {leak:g} A: gain {gain} uV/e, hand {gain_hand(cf):.4f}; step {step} mV, hand {hand_step:.4f}; peak {peak} ns; rise {rise} ns")
         assert gain == pytest.approx(gain_hand(cf), rel=1e-3)
         assert step == pytest.approx(hand_step, rel=1e-3)
 
         # A plain copy of the integrator rises with the 1 ns ramp: 0.8 ns from 10 to 90 %
         assert rise == pytest.approx(0.8, rel=0.01)
-    assert [gain < 20 for _, _, gain, _ in rows] == [gain_hand(cf) < 20] * len(rows)
+
+        # Its top is flat after the ramp, so the greatest sample lies within half a time step of the ramp's end
+        assert peak == pytest.approx(1e9 * RAMP_S, abs=0.25)
+    assert [gain < 20 for *_, gain, _ in rows] == [gain_hand(cf) < 20] * len(rows)
 
 
 @pytest.mark.parametrize("cap", ["bcs", "wcs"])
 def test_gain_holds_with_another_test_capacitor(tmp_path, cap):
     rows = read_inject(run("inject", tmp_path, "held_amp", "follower", cap=cap))
-    for electrons, step, gain, _ in rows:
+    for electrons, step, _, gain, _ in rows:
         hand_step = 1e3 * injected(electrons, cap) / CF
         say(f"{electrons} e, cap_{cap}: step {step} mV, hand {hand_step:.4f}; gain {gain} uV/e, hand {gain_hand():.4f}")
         assert step == pytest.approx(hand_step, rel=1e-3)
@@ -355,14 +453,29 @@ def test_gain_holds_with_another_test_capacitor(tmp_path, cap):
 @pytest.mark.parametrize("tau", [8e-9, 11.6e-9])
 def test_rise_through_one_pole_is_tau_ln9(tmp_path, tau):
     # The 10 % point comes after the 1 ns ramp, so both points lie on one exponential.
-    # Rf Cf of 500 us droops the peak by 0.02 % and shortens the rise by 0.1 %.
+    # The held amplifier's slow return droops the peak by 0.03 % and shortens the rise by 0.1 %.
     rows = read_inject(run("inject", tmp_path, "held_amp", f"pole tau={tau!r}"))
     hand = 1e9 * tau * math.log(9)
-    for electrons, _, gain, rise in rows:
+    for electrons, _, _, gain, rise in rows:
         say(f"{electrons} e, tau {1e9 * tau:g} ns: rise {rise} ns, hand {hand:.4f} ns; gain {gain} uV/e")
         assert rise == pytest.approx(hand, rel=0.003)
         assert gain == pytest.approx(gain_hand(), rel=1e-3)
     assert [rise > 25 for *_, rise in rows] == [hand > 25] * len(rows)
+
+
+def test_peak_time_and_height_through_rf_cf_and_one_pole(tmp_path):
+    # Rf Cf = 20 ns and a pole of 8 ns peak well inside the window. The bench reads the time of its
+    # greatest sample, which lies within half of its 0.5 ns step of the true peak; the height is flat
+    # there, so it holds to 0.1 %.
+    tau, shaping = 4e6 * CF, 8e-9
+    rows = read_inject(run("inject", tmp_path, "charge_amp rf=4Meg", f"pole tau={shaping!r}"))
+    time, height = shaped_peak(tau, shaping)
+    for electrons, step, peak, gain, _ in rows:
+        hand_step = 1e3 * injected(electrons) / CF * height
+        say(f"{electrons} e: peak at {peak} ns, hand {1e9 * time:.3f} ns; step {step} mV, hand {hand_step:.4f}; gain {gain} uV/e")
+        assert peak == pytest.approx(1e9 * time, abs=0.25)
+        assert step == pytest.approx(hand_step, rel=1e-3)
+        assert gain == pytest.approx(gain_hand() * height, rel=1e-3)
 
 
 def test_falling_output_does_not_pass_the_gain_limit(tmp_path):
@@ -410,31 +523,39 @@ def test_falling_output_returns_as_the_rising_one(tmp_path):
     rows = read_recover(run("recover", tmp_path, "current_amp", "inverter"))
     for leak, (returned, back) in zip(LEAKAGES, rows):
         say(f"falling output at {leak:g} A: return {back} us, hand {return_hand(2e-9, leak):.5f} us")
+        assert returned == 1
         assert back == pytest.approx(return_hand(2e-9, leak), rel=1e-3)
 
 
 # Leak bench
 
-@pytest.mark.parametrize("rf", [10e6, 20.2e6])
-def test_shift_is_leakage_times_rf(tmp_path, rf):
-    output = run("leak", tmp_path, f"charge_amp rf={rf!r}", "follower")
-    baseline, pairs = read_leak(output)
+@pytest.mark.parametrize("rf, offset", [(10e6, 0.0), (20.2e6, 5e-3)])
+def test_shift_is_leakage_times_rf(tmp_path, rf, offset):
+    output = run("leak", tmp_path, f"charge_amp rf={rf!r} offset={offset!r}", "follower")
+    rest, pairs = read_leak(output)
 
-    # Baseline: 0.35 V above core, which carries the detector's 1 pA of gmin through Rf
-    hand_baseline = 350 + 1e3 * rf * DETECTOR_GMIN_A
-    say(f"rf {rf:g} ohm: baseline {baseline} mV, hand {hand_baseline:.3f} mV")
-    assert baseline == pytest.approx(hand_baseline, abs=1e-3)
-    assert len(printed(output, "baseline_mv")) == 1
+    # Baseline over the pixel's ground: 0.35 V above core, which sits offset above it and carries
+    # the detector's gmin current through Rf
+    hand_baseline = 350 + 1e3 * offset + 1e3 * rf * GMIN_S * (1.0 + PIXEL_GND + offset)
+    say(f"rf {rf:g} ohm, offset {1e3 * offset:g} mV: baseline {rest['baseline_mv']} mV, hand {hand_baseline:.4f} mV")
+    assert rest["baseline_mv"] == pytest.approx(hand_baseline, abs=1e-3)
 
-    # Replica drain: ifb carries 1 nA into 1 Mohm on the foot's ground at -20 mV, inr rests at 0 V
-    assert printed(output, "replica_vds_mv") == [pytest.approx(-20 + 1, abs=1e-3)]
+    # Replica drain halfway up the pixel's 1.16 V, over in
+    hand_replica = 1e3 * (0.5 * (PIXEL_VDD - PIXEL_GND) - offset)
+    say(f"  replica vds {rest['replica_vds_mv']} mV, hand {hand_replica:.3f} mV")
+    assert rest["replica_vds_mv"] == pytest.approx(hand_replica, abs=1e-3)
+
+    # The foot holds ibias and ifb at set levels, so each mirror's room is the foot's supply less that
+    say(f"  room {rest['ibias_room_mv']} and {rest['ifb_room_mv']} mV")
+    assert rest["ibias_room_mv"] == pytest.approx(1e3 * (VDD - IBIAS_AT), abs=1e-3)
+    assert rest["ifb_room_mv"] == pytest.approx(1e3 * (VDD - IFB_AT), abs=1e-3)
 
     for leak, (in_mv, shift) in zip(SWEEP, pairs):
         hand = 1e3 * rf * leak
-        say(f"  {leak:g} A: shift {shift} mV, hand {hand:.4f} mV, in {in_mv} mV")
+        say(f"  {leak:g} A: shift {shift} mV, hand {hand:.4f} mV, in {in_mv} mV, hand {1e3 * offset:g} mV")
         assert shift > 0
         assert shift == pytest.approx(hand, rel=1e-3)
-        assert abs(in_mv) < 1e-3
+        assert in_mv == pytest.approx(1e3 * offset, abs=1e-3)
     assert (pairs[-1][1] > 20) is (1e3 * rf * SWEEP[-1] > 20)
 
 
@@ -445,10 +566,114 @@ def test_falling_output_shifts_negative(tmp_path):
         assert shift == pytest.approx(-1e3 * 10e6 * leak, rel=1e-3)
 
 
+# Supply bench
+
+RF_CF = NOISE_RF * CF
+SUPPLY_CASES = {
+    "plain": dict(amp="charge_amp", out="follower"),
+    "supply_coupled": dict(amp="charge_amp", out="follower", coupling=f"Xcouple in vdd vss supply_coupling cx={COUPLING_F!r}"),
+    "mirror_coupled": dict(amp="charge_amp", out="follower", coupling=f"Xcouple in vdd vss mirrored_coupling cx={COUPLING_F!r}"),
+    "undershoot_smaller": dict(amp="charge_amp", out="echo delay=100n share=-1.5",
+                               coupling=f"Xcouple in vdd vss supply_coupling cx={COUPLING_F!r}"),
+    "undershoot_larger": dict(amp="charge_amp", out="echo delay=100n share=-2.5",
+                              coupling=f"Xcouple in vdd vss supply_coupling cx={COUPLING_F!r}"),
+    "undershoot_past": dict(amp="charge_amp", out="echo delay=100n share=-2.6",
+                            coupling=f"Xcouple in vdd vss supply_coupling cx={COUPLING_F!r}"),
+}
+
+
+@pytest.fixture(scope="module")
+def supply(tmp_path_factory):
+    """Supply bench output of each stand-in."""
+    return {name: run("supply", tmp_path_factory.mktemp(f"supply_{name}"), **options)
+            for name, options in SUPPLY_CASES.items()}
+
+
+def coupled_hand(edge_ns, cx=COUPLING_F):
+    """(edge mV, edge e) of a charge cx times the droop, through Rf Cf, over the deck's 50 e gain.
+
+    Rf Cf keeps kept(edge) of a charge ramped in over the edge, and kept(1 ns) of the 50 e that set
+    the gain; edge_e is the ratio, in electrons of the coupled charge.
+    """
+    charge = cx * abs(SUPPLY_STEP_V)
+    ratio = kept(1e-9 * edge_ns, RF_CF) / kept(RAMP_S, RF_CF)
+    return 1e3 * charge / CF * kept(1e-9 * edge_ns, RF_CF), charge / Q_E * ratio
+
+
+def test_supply_gain_is_q_over_cf(supply):
+    # Rf Cf = 1 us takes 0.05 % off the 50 e peak during the 1 ns ramp
+    for name, output in supply.items():
+        for leak, block in zip(LEAKAGES, read_supply(output)):
+            say(f"{name} at {leak:g} A: gain50 {block['gain50_uv_per_e']} uV/e, hand {gain_hand():.3f}")
+            assert block["gain50_uv_per_e"] == pytest.approx(gain_hand(), rel=0.002)
+
+
+@pytest.mark.parametrize("case, sign", [("supply_coupled", 1), ("mirror_coupled", -1)])
+def test_supply_edge_is_the_coupled_charge(supply, case, sign):
+    # Tolerance 1 % at every edge. Rf Cf = 1 us discharges T / (2 Rf Cf) of a step ramped in over T:
+    # 0.05 % at 1 ns, as for the 50 e of the gain, and 1.5 % at 30 ns. kept() carries that loss into
+    # the hand value, so at 30 ns only the time step's error (under 0.01 %) is left inside the 1 %;
+    # without kept() that edge would sit 1.5 % low.
+    for leak, block in zip(LEAKAGES, read_supply(supply[case])):
+        for edge_ns, edge_mv, edge_e in block["edges"]:
+            hand_mv, hand_e = coupled_hand(edge_ns)
+            say(f"{case} at {leak:g} A, {edge_ns:g} ns: edge {edge_mv} mV, hand {sign * hand_mv:.4f}; {edge_e} e, hand {hand_e:.3f}")
+            assert edge_e == pytest.approx(hand_e, rel=0.01)
+            assert edge_mv == pytest.approx(sign * hand_mv, rel=0.01)
+            assert edge_mv * sign > 0
+
+
+@pytest.mark.parametrize("case, share", [
+    ("undershoot_smaller", -1.5), ("undershoot_larger", -2.5), ("undershoot_past", -2.6)])
+def test_supply_edge_takes_the_larger_excursion_with_its_sign(supply, case, share):
+    # The echo adds share times the output 100 ns late: the rise reaches kept(T) of the coupled step,
+    # the undershoot (exp(-100 ns / Rf Cf) + share) of it. At -2.5 every edge is just inside the
+    # 100 e limit (98 to 99.6 e), at -2.6 just past it (104 to 106 e).
+    hands = []
+    for leak, block in zip(LEAKAGES, read_supply(supply[case])):
+        for edge_ns, edge_mv, edge_e in block["edges"]:
+            rise_mv, rise_e = coupled_hand(edge_ns)
+            factor = math.exp(-100e-9 / RF_CF) + share
+            hand = max((rise_mv, rise_e), (factor * rise_mv, -factor * rise_e), key=lambda pair: abs(pair[0]))
+            say(f"{case} at {leak:g} A, {edge_ns:g} ns: edge {edge_mv} mV, hand {hand[0]:.4f}; {edge_e} e, hand {hand[1]:.3f}")
+            assert edge_mv == pytest.approx(hand[0], rel=0.01)
+            assert edge_e == pytest.approx(hand[1], rel=0.01)
+            hands.append((edge_e, hand[1]))
+    assert (read_supply(supply[case])[0]["edges"][0][1] > 0) is (share > -1 - math.exp(-100e-9 / RF_CF))
+    assert [edge_e > 100 for edge_e, _ in hands] == [hand > 100 for _, hand in hands]
+
+
+def test_ground_edge_is_the_detector_charge(supply):
+    # The ideal amplifier holds in on its own ground, so a 1 mV step of that ground puts
+    # (Cdet + Ctest) x 1 mV on in; the 1 ns edge keeps what the 50 e of the gain keep
+    hand_e = (DETECTOR_F + injection_cap()) * GROUND_STEP_V / Q_E
+    hand_mv = 1e3 * (DETECTOR_F + injection_cap()) * GROUND_STEP_V / CF * kept(RAMP_S, RF_CF)
+    detector_only = DETECTOR_F * GROUND_STEP_V / Q_E
+    for leak, block in zip(LEAKAGES, read_supply(supply["plain"])):
+        say(f"at {leak:g} A: ground edge {block['ground_edge_mv']} mV, hand {hand_mv:.4f}; "
+            f"{block['ground_edge_e']} e, hand {hand_e:.2f}, Cdet alone {detector_only:.2f}")
+        assert block["ground_edge_e"] == pytest.approx(hand_e, rel=0.01)
+        assert block["ground_edge_mv"] == pytest.approx(hand_mv, rel=0.01)
+        assert block["ground_edge_mv"] > 0
+
+        # Ctest adds 5 % to Cdet, so a factor of 2 in the detector's share fails
+        assert block["ground_edge_e"] == pytest.approx(detector_only, rel=0.06)
+
+        # Without coupling the supply edge moves nothing
+        for _, edge_mv, edge_e in block["edges"]:
+            assert edge_mv == pytest.approx(0, abs=1e-6)
+            assert edge_e == pytest.approx(0, abs=1e-4)
+
+    # A coupling capacitor on a still supply joins the detector in the ground step
+    coupled = (DETECTOR_F + injection_cap() + COUPLING_F) * GROUND_STEP_V / Q_E
+    for block in read_supply(supply["supply_coupled"]):
+        assert block["ground_edge_e"] == pytest.approx(coupled, rel=0.01)
+
+
 # Missing cells and garbled figures
 
-@pytest.mark.parametrize("cell", ["csa", "csa_bias"])
-@pytest.mark.parametrize("bench", ["inject", "noise", "leak", "recover"])
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("bench", ["inject", "noise", "leak", "recover", "supply"])
 def test_missing_cell_voids_the_run(tmp_path, bench, cell):
     output = void_output(bench, tmp_path, "held_amp", "follower", skip=[cell])
     unknown = re.findall(r"(?m)^Error: unknown subckt: .* (\S+)$", output)
@@ -456,7 +681,7 @@ def test_missing_cell_voids_the_run(tmp_path, bench, cell):
     assert unknown == [cell]
 
 
-READERS = {"inject": read_inject, "noise": read_noise, "leak": read_leak, "recover": read_recover}
+READERS = {"inject": read_inject, "noise": read_noise, "leak": read_leak, "recover": read_recover, "supply": read_supply}
 
 
 def well_formed(bench):
@@ -464,36 +689,76 @@ def well_formed(bench):
 
 
 def test_well_formed_figures_are_read():
-    assert read_inject(well_formed("inject"))[-1] == (10000, 320.268, 32.0394, 0.8)
-    assert read_noise(well_formed("noise"))[1]["enc_e"] == 62.704
-    assert read_leak(well_formed("leak")) == (350.01, [(-2.50994e-06, 2.49994), (-5.00988e-06, 4.99988),
-                                                       (-7.50982e-06, 7.49982), (-1.00098e-05, 9.99976)])
-    assert read_recover(well_formed("recover")) == [(1, 0.793026), (1, 1.58667)]
+    say("reading the well-formed output of every bench")
+    rows = read_inject(well_formed("inject"))
+    assert len(rows) == len(CHARGES) * len(LEAKAGES)
+    assert rows[0] == (200, 6.4054, 1.05, 32.0394, 0.79996)
+    assert rows[-1] == (10000, 320.268, 1.05, 32.0392, 0.8)
+
+    noise = read_noise(well_formed("noise"))
+    assert [(figures["idd_far_ua"], figures["idd_near_ua"]) for figures in noise] == [(2.9, 3.0)] * 2
+    assert [figures["enc_e"] for figures in noise] == [28.4717, 62.7045]
+    assert noise[1]["gain_error_pct"] == 0
+
+    rest, pairs = read_leak(well_formed("leak"))
+    assert rest == dict(baseline_mv=350.01, replica_vds_mv=580, ibias_room_mv=800, ifb_room_mv=500)
+    assert pairs == [(-2.51014e-06, 2.50014), (-5.01009e-06, 5.00009), (-7.51003e-06, 7.50003), (-1.001e-05, 9.99997)]
+
+    assert read_recover(well_formed("recover")) == [(1, 0.793034), (1, 1.5867)]
+
+    supply = read_supply(well_formed("supply"))
+    assert supply[0] == dict(gain50_uv_per_e=32.0225, edges=[(1, 1.9989, 62.4217), (10, 1.99, 62.1438), (30, 1.9702, 61.5255)],
+                             ground_edge_mv=21.2185, ground_edge_e=662.612)
+    assert supply[1]["edges"][-1] == (30, 1.9703, 61.5248)
+
+
+def test_noise_reader_keeps_far_before_near():
+    text = well_formed("noise").replace("idd_ua = 2.9\nidd_ua = 3\n", "idd_ua = 3\nidd_ua = 2.9\n", 1)
+    figures = read_noise(text)
+    say(f"near first in the first block: {figures[0]['idd_far_ua']} and {figures[0]['idd_near_ua']} uA")
+    assert (figures[0]["idd_far_ua"], figures[0]["idd_near_ua"]) == (3.0, 2.9)
+    assert (figures[1]["idd_far_ua"], figures[1]["idd_near_ua"]) == (2.9, 3.0)
 
 
 def test_withheld_enc_reads_as_none():
-    text = well_formed("noise").replace("enc_e = 62.704", "no ENC: the gain or the band check failed")
+    text = well_formed("noise").replace("enc_e = 62.7045", "no ENC: the gain or the band check failed")
     figures = read_noise(text)
-    assert figures[0]["enc_e"] == 28.4706
+    say(f"withheld at 1 nA: {figures[1]['enc_e']}")
+    assert figures[0]["enc_e"] == 28.4717
     assert figures[1]["enc_e"] is None
 
 
 @pytest.mark.parametrize("bench, old, new", [
     ("inject", "gain_uv_per_e = 32.0394", "gain_uv_per_e = nan"),
-    ("inject", "rise_ns = 0.8", "rise_ns = "),
+    ("inject", "rise_ns = 0.8\n", "rise_ns = \n"),
     ("inject", "step_mv_1000 = 32.0268", "step_mv_1000 = 32.0.268"),
-    ("inject", "rise_ns = 0.8", "rise_ns 0.8"),
+    ("inject", "rise_ns = 0.8\n", "rise_ns 0.8\n"),
     ("inject", "step_mv_2000 = 64.0536", "step_mv_3000 = 64.0536"),
-    ("noise", "enc_e = 28.4706", "enc_e = inf"),
-    ("noise", "enc_e = 28.4706", "enc_e not given"),
-    ("noise", "idd_ua = 3", "idd_ua = 3u"),
-    ("noise", "vnoise_uv = 911.7", "vnoise_uv = -nan"),
+    ("inject", "peak_ns = 1.05", "peak_ns = 1.05 ns"),
+    ("inject", "peak_ns = 1.05\ngain_uv_per_e = 32.0394", "gain_uv_per_e = 32.0394\npeak_ns = 1.05"),
+    ("noise", "enc_e = 28.4717", "enc_e = inf"),
+    ("noise", "enc_e = 28.4717", "enc_e not given"),
+    ("noise", "enc_e = 28.4717", "no ENC the gain or the band check failed"),
+    ("noise", "idd_ua = 3\n", "idd_ua = 3u\n"),
+    ("noise", "vnoise_uv = 911.736", "vnoise_uv = -nan"),
     ("noise", "gain_error_pct = 0.00624561", "gain_error_pct = 0.006x"),
+    ("noise", "vnoise_uv = 911.736\ngain_error_pct", "gain_error_pct = 0.1\nvnoise_uv = 911.736\ngain_error_pct"),
     ("leak", "baseline_mv = 350.01", "baseline_mv = "),
-    ("leak", "shift_mv = 2.49994", "shift_mv = 2,49994"),
-    ("leak", "in_mv = -2.50994E-06", "in_mv = -2.50994E-06E"),
+    ("leak", "replica_vds_mv = 580", "replica_vds_mv = 580 mV"),
+    ("leak", "ibias_room_mv = 800", "ibias_room_mv = eight hundred"),
+    ("leak", "ifb_room_mv = 500", "ifb_room_mv = -inf"),
+    ("leak", "shift_mv = 2.50014", "shift_mv = 2,50014"),
+    ("leak", "in_mv = -2.51014E-06", "in_mv = -2.51014E-06E"),
     ("recover", "returned = 1", "returned = 2"),
-    ("recover", "return_us = 0.793026", "return_us = 0.79 us"),
+    ("recover", "return_us = 0.793034", "return_us = 0.79 us"),
+    ("supply", "edge_ns = 1\n", "edge_ns = 1n\n"),
+    ("supply", "edge_ns = 10\n", "edge_ns = 20\n"),
+    ("supply", "edge_mv = 1.9989", "edge_mv = 1.99 89"),
+    ("supply", "edge_e = 62.4217", "edge_e = nan"),
+    ("supply", "ground_edge_mv = 21.2185", "ground_edge_mv = +-21.2185"),
+    ("supply", "ground_edge_e = 662.612", "ground_edge_e = 662.612e"),
+    ("supply", "gain50_uv_per_e = 32.0225", "gain50_uv_per_e = 3.2e+1.5"),
+    ("supply", "edge_mv = 1.9989\nedge_e = 62.4217", "edge_e = 62.4217\nedge_mv = 1.9989"),
 ])
 def test_garbled_figure_is_rejected(bench, old, new):
     say(f"{bench}: {new!r}")
@@ -505,16 +770,29 @@ def test_garbled_figure_is_rejected(bench, old, new):
 
 
 @pytest.mark.parametrize("bench, name", [
-    ("inject", "step_mv_10000"), ("inject", "gain_uv_per_e"), ("inject", "rise_ns"),
-    ("noise", "idd_ua"), ("noise", "gain25_uv_per_e"), ("noise", "enc_e"),
-    ("leak", "baseline_mv"), ("leak", "in_mv"), ("leak", "shift_mv"),
+    ("inject", "step_mv_10000"), ("inject", "peak_ns"), ("inject", "gain_uv_per_e"), ("inject", "rise_ns"),
+    ("noise", "idd_ua"), ("noise", "gain50_uv_per_e"), ("noise", "gain25_uv_per_e"), ("noise", "vnoise_uv"),
+    ("noise", "gain_error_pct"), ("noise", "band_error_pct"), ("noise", "enc_e"),
+    ("leak", "baseline_mv"), ("leak", "replica_vds_mv"), ("leak", "ibias_room_mv"), ("leak", "ifb_room_mv"),
+    ("leak", "in_mv"), ("leak", "shift_mv"),
     ("recover", "returned"), ("recover", "return_us"),
+    ("supply", "gain50_uv_per_e"), ("supply", "edge_ns"), ("supply", "edge_mv"), ("supply", "edge_e"),
+    ("supply", "ground_edge_mv"), ("supply", "ground_edge_e"),
 ])
 def test_missing_or_repeated_figure_is_rejected(bench, name):
     lines = well_formed(bench).splitlines()
-    last = max(i for i, line in enumerate(lines) if line.startswith(name))
+    last = max(i for i, line in enumerate(lines) if line.startswith(f"{name} "))
     say(f"{bench}: last {name} line taken out, then doubled")
     with pytest.raises(GarbledFigure):
         READERS[bench]("\n".join(lines[:last] + lines[last + 1:]))
     with pytest.raises(GarbledFigure):
         READERS[bench]("\n".join(lines[:last + 1] + lines[last:]))
+
+
+@pytest.mark.parametrize("bench", sorted(READERS))
+def test_output_without_figures_is_rejected(bench):
+    say(f"{bench}: empty output and an ngspice error alone")
+    with pytest.raises(GarbledFigure):
+        READERS[bench]("")
+    with pytest.raises(GarbledFigure):
+        READERS[bench]("Error: no simulations run\n")

@@ -1,16 +1,46 @@
 """CSA sizing and schematics"""
 
+import copy
 import math
 import re
 import subprocess
 import sys
+import tomllib
 
 import pytest
+import yaml
 from benchlib import ROOT, bench_deck, printed, say, simulate
 from laypix import tech
 from laypix.csa import gmid, schematic, sizing
 
 CASES = ROOT / "tests" / "cases" / "csa_sizing"
+CELLS = ("csa", "csa_bias", "csa_group")
+KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "cap_cmim"}
+
+# Ports as the benches instantiate them
+PORTS = {
+    "csa": ["in", "out", "vdd", "vss", "vbp", "vcp", "vbn", "vbsf", "vbfb", "vbls"],
+    "csa_bias": ["vss", "ibias", "ifb", "vbp", "vcp", "vbsf", "vbfb"],
+    "csa_group": ["vdd", "vss", "vbp", "vcp", "vbn", "vbsf", "vbfb", "vbls"],
+}
+
+# Design values that the hand figures below are worked from
+K = 1
+IREF_NA = 1.3
+LEAK_NA = 1.0
+CF_FF = 5.0
+
+# Mf's spare current at rest: (k + 1) iref - leak
+HEADROOM_NA = (K + 1) * IREF_NA - LEAK_NA
+
+# Group current from its vdd: Dbp Ip1/10, Dbsf, Pbn (on through Dbn), Dcp, Dbfb 10 units of iref, Pls (on through Dls)
+GROUP_UA = 3.0 / 10 + 0.05 + 0.05 + 0.1 + 10 * IREF_NA / 1000 + 0.05
+
+# Pixel supply: Mp1, the follower, the level shift and the pushed iref
+PIXEL_UA = 3.0 + 0.45 + 0.05 + IREF_NA / 1000
+
+# Column foot: the ibias and ifb diodes
+FOOT_UA = 0.5 + 0.001
 
 
 @pytest.fixture(scope="module")
@@ -82,13 +112,47 @@ def test_unreachable_gm_id_fails(table):
         curve.density_for(60.0)
 
 
-def test_shift_budget_matches_hand_value(table, result):
-    # -Ut ln(1 - 1/K) at K = 4, 27 C
-    hand = -sizing.thermal_voltage(27) * math.log(1 - 1 / 4) * 1000
-    budget = sizing.budgets(table, result["csa"]["devices"], "tt", 1.2, 27, result["design"])
-    say(f"  shift {budget['baseline_shift']:.3f} mV, hand {hand:.3f} mV")
+# Hand values
+
+def test_hand_values_start_from_the_committed_design(result):
+    design = result["design"]
+    say(f"  k {design['k']}, iref {design['iref_na']} nA, leak {design['leak_na']} nA, H {HEADROOM_NA:.2f} nA")
+    assert (design["k"], design["iref_na"], design["leak_na"], design["cf_ff"]) == (K, IREF_NA, LEAK_NA, CF_FF)
+    assert HEADROOM_NA == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("temp", [-40, 27, 85])
+def test_shift_budget_matches_hand_value(table, result, temp):
+    # Ut ln(H(0) / H(1 nA)) = Ut ln((H + 1 nA) / H)
+    hand = sizing.thermal_voltage(temp) * math.log((HEADROOM_NA + 1.0) / HEADROOM_NA) * 1000
+    budget = sizing.budgets(table, result["csa"]["devices"], "tt", 1.2, temp, result["design"])
+    say(f"  {temp} C: shift {budget['baseline_shift']:.3f} mV, hand {hand:.3f} mV")
     assert budget["baseline_shift"] == pytest.approx(hand, rel=1e-6)
-    assert 7.3 < hand < 7.6
+    if temp == 27:
+        assert 12.5 < hand < 12.6
+
+
+@pytest.mark.parametrize("temp", [-40, 27, 85])
+def test_mismatch_shift_and_return_match_hand_values(table, result, temp):
+    # Mf against Mfr, each two units of 1 x 4 um, seen through k / (k + 1) and the NMOS slope; Mr at 1 x 16 um
+    # against the group's diode of ten such units, through the PMOS slope
+    ut = sizing.thermal_voltage(temp)
+    slope = sizing.Device(table, "sg13_lv_nmos", "tt", temp, 4.0).slope_factor()
+    slope_p = sizing.Device(table, "sg13_lv_pmos", "tt", temp, 8.0).slope_factor()
+    offset_mv = 3.9 * math.sqrt(2 / (1.0 * 4.0 * 2)) * K / (K + 1)
+    source_mv = 3.9 * math.sqrt((1 + 1 / 10) / (1.0 * 16.0))
+    sigma = math.hypot(offset_mv / slope, source_mv / slope_p) * 1e-3 / ut
+
+    # Headroom at the low 3-sigma iref, then the shift and the return after 10 ke
+    low = (K + 1) * IREF_NA * math.exp(-3 * sigma) - LEAK_NA
+    shift = ut * math.log((low + 1.0) / low) * 1000
+    back_us = (10000 * sizing.Q + 5 * ut * CF_FF * 1e-15) / (low * 1e-9) * 1e6
+    budget = sizing.budgets(table, result["csa"]["devices"], "tt", 1.2, temp, result["design"])
+    say(f"  {temp} C: sigma {sigma:.4f}, H low {low:.3f} nA, shift {budget['baseline_shift_mismatch']:.3f} mV "
+        f"(hand {shift:.3f}), return {budget['return_mismatch']:.3f} us (hand {back_us:.3f})")
+    assert budget["sigma_ln_isat"] == pytest.approx(sigma, rel=1e-6)
+    assert budget["baseline_shift_mismatch"] == pytest.approx(shift, rel=1e-6)
+    assert budget["return_mismatch"] == pytest.approx(back_us, rel=1e-6)
 
 
 def test_rise_budget_matches_hand_value(table, result):
@@ -112,9 +176,21 @@ def test_input_noise_floor_matches_kt_cf(table, result):
     # Mf's share at no leakage is kT Cf, about 28 e at 27 C
     design = dict(result["design"], leak_na=0.0)
     budget = sizing.budgets(table, result["csa"]["devices"], "tt", 1.2, 27, design=design)
-    hand = math.sqrt(sizing.K_BOLTZMANN * 300.15 * design["cf_ff"] * 1e-15) / sizing.Q
+    hand = math.sqrt(sizing.K_BOLTZMANN * 300.15 * CF_FF * 1e-15) / sizing.Q
+    say(f"  Mf {budget['enc_shares']['Mf']:.2f} e, hand {hand:.2f} e")
     assert budget["enc_shares"]["Mf"] == pytest.approx(hand, rel=1e-6)
     assert budget["enc_shares"]["leakage"] == 0
+
+
+def test_leakage_share_matches_kt_cf_leak_over_headroom(table, result):
+    # kT Cf leak / H at 1 nA and H = 1.6 nA, about 22 e at 27 C; Mf's share stays kT Cf
+    budget = sizing.budgets(table, result["csa"]["devices"], "tt", 1.2, 27, result["design"])
+    kt_cf = sizing.K_BOLTZMANN * 300.15 * CF_FF * 1e-15
+    hand = math.sqrt(kt_cf * LEAK_NA / HEADROOM_NA) / sizing.Q
+    say(f"  leakage {budget['enc_shares']['leakage']:.2f} e, hand {hand:.2f} e")
+    assert budget["enc_shares"]["leakage"] == pytest.approx(hand, rel=1e-6)
+    assert budget["enc_shares"]["Mf"] == pytest.approx(math.sqrt(kt_cf) / sizing.Q, rel=1e-6)
+    assert 22.3 < hand < 22.6
 
 
 def test_quarter_width_input_is_noisier(table, result):
@@ -152,13 +228,26 @@ def test_worst_of_nothing_fails():
         sizing.worst_of([], "max")
 
 
+def supply_marks(lines):
+    """{(corner, temp): mark} of the supply current cell of every report row."""
+    marks = {}
+    for line in lines:
+        found = re.match(r"(\w+)\s+(-?\d+)\s+(-?\d+\.\d+)( !|  )", line)
+        if found:
+            marks[(found[1], int(found[2]))] = found[4].strip()
+    return marks
+
+
 def test_report_marks_a_missed_budget(table, result):
-    lines = []
-    tight = CASES / "tight.limits.toml"
-    sizing.report(table, result, limits=tight, out=lines.append)
-    rows = [line for line in lines if line.startswith("tt ")]
-    say(f"  {len(rows)} tt rows, under a supply limit of 1 uA")
-    assert rows and all("!" in line for line in rows)
+    # Cut the supply limit to 1 uA: every row misses it, and under the real limit none does
+    tight = []
+    sizing.report(table, result, limits=CASES / "tight.limits.toml", out=tight.append)
+    real = []
+    sizing.report(table, result, out=real.append)
+    tight_marks, real_marks = supply_marks(tight), supply_marks(real)
+    say(f"  {len(tight_marks)} rows under a supply limit of 1 uA, {len(real_marks)} under the real limit")
+    assert len(tight_marks) == 15 and set(tight_marks.values()) == {"!"}
+    assert len(real_marks) == 15 and set(real_marks.values()) == {""}
 
 
 def test_core_capacitance_is_the_largest_within_the_rise_share(table, result):
@@ -172,6 +261,7 @@ def test_core_capacitance_is_the_largest_within_the_rise_share(table, result):
                    for _, p, v in points for t in temps)
 
     say(f"  Cc {design['cc_ff']} fF: worst rise {worst(design['cc_ff']):.2f} ns, bound {bound:.2f} ns")
+    assert design["rise_share"] == 0.68 and design["cc_ff"] == 10.0
     assert worst(design["cc_ff"]) <= bound < worst(design["cc_ff"] + 1)
 
 
@@ -194,81 +284,294 @@ def test_mim_side_matches_the_area_and_perimeter_model():
     assert sizing.mim_side_um(0.1) == max(tech.pcell_minimum("cmim")) / 1000
 
 
+# Schematics
+
+def body(text):
+    """Element lines of one cell's netlist, each split into words."""
+    lines = [line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    assert lines[0][0] == ".subckt" and lines[-1][0] == ".ends", text
+    return lines[1:-1]
+
+
+def elements(text):
+    return {words[0]: words for words in body(text)}
+
+
 @pytest.fixture(scope="module")
 def cells(result):
-    return {cell.name: cell.text() for cell in (schematic.csa(result), schematic.csa_bias(result))}
+    return {name: getattr(schematic, name)(result).text() for name in CELLS}
 
 
 def test_schematics_hold_kit_devices_only(cells):
     for name, text in cells.items():
-        for line in text.splitlines():
-            if line.startswith("X"):
-                assert re.search(r"\b(sg13_lv_nmos|sg13_lv_pmos|cap_cmim)\b", line), f"{name}: {line}"
-        assert not re.search(r"^[RCLEGBVI]", text, re.M), f"{name} holds an ideal element"
+        lines = body(text)
+        say(f"  {name}: {len(lines)} elements")
+        assert lines, f"{name} is empty"
+        for words in lines:
+            # Transistors name their model after four nets, capacitors after two
+            assert words[0].startswith("X"), f"{name} holds an ideal element: {' '.join(words)}"
+            assert len(words) in (7, 10), f"{name}: {' '.join(words)}"
+            model = words[3] if len(words) == 7 else words[5]
+            assert model in KIT_MODELS, f"{name}: {' '.join(words)}"
+
+    # The foot is thick-oxide NMOS only
+    foot = {words[5] for words in body(cells["csa_bias"])}
+    assert foot == {"sg13_hv_nmos"}
 
 
 def test_follower_sits_in_its_own_well(cells):
-    lines = {line.split()[0]: line.split() for line in cells["csa"].splitlines() if line.startswith("X")}
-    assert lines["XMsf"][1:5] == ["gnd", "core", "out", "out"]
+    lines = elements(cells["csa"])
+    assert lines["XMsf"][1:5] == ["vss", "core", "out", "out"]
     assert lines["XMsb"][1:5] == ["out", "vbsf", "vdd", "vdd"]
 
 
 def test_feedback_capacitor_has_in_on_its_top_plate(cells):
-    line = next(line for line in cells["csa"].splitlines() if line.startswith("XCf "))
-    assert line.split()[1:3] == ["in", "core"]
+    assert elements(cells["csa"])["XCf"][1:3] == ["in", "core"]
 
 
-def test_feedback_ratio_is_k(result):
-    bias = result["csa_bias"]["devices"]
+def test_feedback_and_replica_are_of_one_construction(result, cells):
     pixel = result["csa"]["devices"]
-    # Two series halves of m fingers each have W/L of m/2 units
-    replica = bias["Mfr"]["fingers"] / 2
-    assert pixel["Mf"]["fingers"] / replica == sizing.DESIGN["k"]
+    shape = ("device", "w_um", "l_um", "fingers", "series")
+    say(f"  Mf {[pixel['Mf'][key] for key in shape]}, Mfr {[pixel['Mfr'][key] for key in shape]}")
+    assert [pixel["Mf"][key] for key in shape] == [pixel["Mfr"][key] for key in shape]
+    assert pixel["Mf"]["series"] == 2 and result["design"]["k"] == 1
     assert pixel["Mf"]["w_um"] >= 0.5 and pixel["Mf"]["l_um"] >= 4.0
 
+    # Same units in the netlist, both gates on vfb and both sources on in
+    lines = elements(cells["csa"])
+    for unit in (1, 2):
+        assert lines[f"XMf_{unit}"][2] == lines[f"XMfr_{unit}"][2] == "vfb"
+        assert lines[f"XMf_{unit}"][4:] == lines[f"XMfr_{unit}"][4:]
+    assert lines["XMf_1"][3] == lines["XMfr_1"][3] == "in"
+    assert lines["XMf_2"][1] == "core" and lines["XMfr_2"][1] == "fmid"
 
-def test_bias_decoupling_is_about_one_picofarad(result):
-    for name, capacitor in result["csa_bias"]["capacitors"].items():
-        assert 0.9e3 <= capacitor["c_ff"] <= 1.2e3, name
+
+def chain_holds(lines, device, size, nets):
+    """Assert that a device of N series units runs from source to drain on one gate and one bulk."""
+    drain, gate, source, bulk = nets
+    count = size["series"]
+    names = [f"X{device}_{k}" for k in range(1, count + 1)]
+    assert f"X{device}" not in lines and f"X{device}_{count + 1}" not in lines, device
+    nodes = [source] + [f"{device.lower()}_{k}" for k in range(1, count)] + [drain]
+    shape = [size["device"], f"w={size['w_um']:.3f}u", f"l={size['l_um']:.3f}u", "ng=1", f"m={size['fingers']}"]
+    for k, name in enumerate(names):
+        assert lines[name][1:] == [nodes[k + 1], gate, nodes[k], bulk] + shape, lines[name]
+    return True
 
 
-def test_missing_device_in_sizing_fails(result):
-    broken = {"csa": {"devices": dict(result["csa"]["devices"]), "capacitors": result["csa"]["capacitors"]}}
-    del broken["csa"]["devices"]["Mn3"]
-    with pytest.raises(sizing.SizingError, match="Mn3"):
+def test_series_devices_expand_into_chained_units(result, cells):
+    tables = {"csa": schematic.CSA_NETS, "csa_bias": schematic.BIAS_NETS, "csa_group": schematic.GROUP_NETS}
+    stacked = set()
+    for cell in CELLS:
+        lines = elements(cells[cell])
+        for device, size in result[cell]["devices"].items():
+            if size["series"] > 1 and chain_holds(lines, device, size, tables[cell][device]):
+                stacked.add(device)
+    say(f"  chained: {sorted(stacked)}")
+    assert stacked == {"Mf", "Mfr", "Dbp", "Dbsf", "Pbn", "Dbn", "Pls"}
+
+    # Mf and the vbp diode written out
+    pixel = elements(cells["csa"])
+    assert pixel["XMf_1"][1:5] == ["mf_1", "vfb", "in", "vss"]
+    assert pixel["XMf_2"][1:5] == ["core", "vfb", "mf_1", "vss"]
+    group = elements(cells["csa_group"])
+    assert group["XDbp_1"][1:5] == ["dbp_1", "vbp", "vdd", "vdd"]
+    assert group["XDbp_10"][1:5] == ["vbp", "vbp", "dbp_9", "vdd"]
+
+
+def test_a_single_device_made_three_units_chains(result):
+    sized = copy.deepcopy(result)
+    sized["csa"]["devices"]["Mls"]["series"] = 3
+    lines = elements(schematic.csa(sized).text())
+    say("  Mls as three units: " + ", ".join(" ".join(lines[f"XMls_{k}"][:5]) for k in (1, 2, 3)))
+    assert chain_holds(lines, "Mls", sized["csa"]["devices"]["Mls"], ("vdd", "fmid", "vfb", "vss"))
+
+
+@pytest.mark.parametrize("cell, kind, name", [
+    ("csa", "devices", "Mn3"),
+    ("csa", "capacitors", "Cf"),
+    ("csa_bias", "devices", "Nfb"),
+    ("csa_group", "devices", "Dbfb"),
+    ("csa_group", "capacitors", "Cvbls"),
+])
+def test_missing_device_in_sizing_fails(result, cell, kind, name):
+    broken = copy.deepcopy(result)
+    del broken[cell][kind][name]
+    with pytest.raises(sizing.SizingError, match=name):
+        getattr(schematic, cell)(broken)
+
+
+@pytest.mark.parametrize("value", [
+    "two", 0, -1, 2.5, None, True,
+])
+def test_garbled_series_fails(result, value):
+    broken = copy.deepcopy(result)
+    broken["csa"]["devices"]["Mf"]["series"] = value
+    with pytest.raises(sizing.SizingError, match="Mf: series"):
         schematic.csa(broken)
 
 
 def test_missing_sizing_file_fails(tmp_path):
     with pytest.raises(sizing.SizingError, match="no sizing"):
         sizing.load(tmp_path / "none.yaml")
+    with pytest.raises(sizing.SizingError, match="no sizing"):
+        schematic.write(str(tmp_path / "out"), tmp_path / "none.yaml")
 
 
-def test_garbled_sizing_file_fails(tmp_path):
+def garbled_section(text):
+    return yaml.safe_dump({"csa": [1, 2], "csa_bias": {}, "csa_group": {}})
+
+
+def without_width(text):
+    garbled = yaml.safe_load(text)
+    del garbled["csa"]["devices"]["Mf"]["w_um"]
+    return yaml.safe_dump(garbled)
+
+
+@pytest.mark.parametrize("garble", [
+    pytest.param(lambda text: "csa: [1, 2]\n", id="no-bias-sections"),
+    pytest.param(lambda text: "", id="empty"),
+    pytest.param(lambda text: text[: len(text) // 2] + "\n  Mf: {w_um: [\n", id="unparsed"),
+    pytest.param(garbled_section, id="section-not-a-table"),
+    pytest.param(without_width, id="device-without-width"),
+])
+def test_garbled_sizing_file_fails(tmp_path, garble):
     path = tmp_path / "garbled.yaml"
-    path.write_text("csa: [1, 2]\n")
-    with pytest.raises(sizing.SizingError):
-        sizing.load(path)
+    path.write_text(garble(sizing.SIZING.read_text()))
+    with pytest.raises((sizing.SizingError, yaml.YAMLError)) as caught:
+        schematic.write(str(tmp_path / "out"), path)
+    say(f"  {type(caught.value).__name__}: {str(caught.value).splitlines()[0]}")
+    assert "garbled.yaml" in str(caught.value) or re.search(r"\bcsa\.Mf\b", str(caught.value))
+    assert not (tmp_path / "out" / "csa.spice").exists()
 
 
-CORNERS_85 = {"tt": 1.2, "ss": 1.14, "ff": 1.26, "sf": 1.14, "fs": 1.26}
+def bench_instances():
+    """(bench, instance, cell, nets) of every cell the sign-off benches instantiate."""
+    with open(ROOT / "signoff" / "csa.toml", "rb") as handle:
+        benches = tomllib.load(handle)["bench"]
+    found = []
+    for bench in benches:
+        for line in (ROOT / bench["deck"]).read_text().splitlines():
+            words = line.split()
+            if words and words[0].startswith("X") and words[-1] in PORTS:
+                found.append((bench["name"], words[0], words[-1], words[1:-1]))
+    return benches, found
+
+
+def port_fits(port, net):
+    """A bench net fits a port by name; a second copy adds an n, and the rails are the bench's own."""
+    if port == "vdd":
+        return net.startswith("vdd")
+    if port == "vss":
+        return net == "0" or net.startswith("gnd")
+    return net in (port, port + "n")
+
+
+def test_ports_are_what_the_benches_instantiate(cells):
+    for name in CELLS:
+        header = next(line for line in cells[name].splitlines() if line.startswith(".subckt"))
+        assert header.split()[2:] == PORTS[name], name
+
+    benches, found = bench_instances()
+    for bench in benches:
+        held = {cell for name, _, cell, _ in found if name == bench["name"]}
+        say(f"  {bench['name']}: {sorted(held)}")
+        assert held == set(CELLS), bench["name"]
+    for name, instance, cell, nets in found:
+        assert len(nets) == len(PORTS[cell]), f"{name}: {instance}"
+        for port, net in zip(PORTS[cell], nets):
+            assert port_fits(port, net), f"{name}: {instance} puts {net} on {port}"
+
+
+def test_group_decoupling_sits_on_its_lines(result, cells):
+    caps = result["csa_group"]["capacitors"]
+    lines = elements(cells["csa_group"])
+    assert set(caps) == {name for name, _, _, _ in sizing.GROUP_LINES}
+    for name, line, rail, c_ff in sizing.GROUP_LINES:
+        say(f"  {name}: {caps[name]['c_ff']} fF from {line} to {rail}")
+        assert caps[name]["c_ff"] == pytest.approx(c_ff, rel=0.005)
+        assert lines[f"X{name}"][1:3] == [line, rail]
+
+    # The PMOS gate on vbp, and no capacitor in the foot
+    assert lines["XCbp"][1:5] == ["vdd", "vbp", "vdd", "vdd"]
+    assert result["csa_bias"]["capacitors"] == {}
+
+
+# Column budget
+
+def test_column_budget_of_the_committed_sizing(result):
+    share = result["column"]
+    mim = sum(c["w_um"] * c["l_um"] * c["units"] for c in result["csa_group"]["capacitors"].values())
+    pixels = result["design"]["group_pixels"]
+    say(f"  {GROUP_UA / pixels:.4f} uA and {mim / pixels:.1f} um2 per pixel, drop {share['group_drop_mv']} mV")
+    assert share["group_ua"] == pytest.approx(GROUP_UA, abs=1e-4)
+    assert share["group_ua_per_pixel"] == pytest.approx(GROUP_UA / pixels, abs=1e-4)
+    assert share["group_mim_um2_per_pixel"] == pytest.approx(mim / pixels, abs=0.05)
+    assert GROUP_UA / pixels <= 0.2 and mim / pixels <= 50.0
+
+    # Each rail drops 20 mV to the far pixel; next to the foot its slope is twice the mean
+    drop = 2 * 20.0 * pixels / share["pixels_per_column"]
+    assert share["group_drop_mv"] == pytest.approx(drop, abs=0.005)
+    assert drop < 2.0
+
+
+def test_pixels_per_column_matches_hand_value(result):
+    # 2 mA less the foot's current, over the pixel's current plus its group share
+    hand = math.floor((2000.0 - FOOT_UA) / (PIXEL_UA + GROUP_UA / 16))
+    say(f"  {result['column']['pixels_per_column']} pixels per column, hand {hand}")
+    assert result["column"]["pixel_ua"] == pytest.approx(PIXEL_UA, abs=1e-3)
+    assert result["column"]["pixels_per_column"] == hand == 565
+
+
+def column_of(table, result, **changes):
+    design = dict(result["design"], **changes)
+    pixel = sizing.size(table, design)
+    _, lines = sizing.capacitors(design)
+    return sizing.column(design, sizing.group_devices(pixel, design), lines, PIXEL_UA)
+
+
+def test_group_current_just_past_its_budget_fails(table, result):
+    # Dcp's current fills the group to 0.2 uA per pixel at 2.737 uA
+    inside = column_of(table, result, i_cp_ua=2.736)
+    say(f"  Dcp at 2.736 uA: {inside['group_ua_per_pixel']} uA per pixel")
+    assert inside["group_ua_per_pixel"] <= 0.2
+    with pytest.raises(sizing.SizingError, match="draws 0.200 uA per pixel"):
+        column_of(table, result, i_cp_ua=2.738)
+
+
+def test_group_mim_just_past_its_budget_fails(table, result):
+    # 746 um2 of MIM is within 50 um2 a pixel over 15 pixels, not over 14
+    inside = column_of(table, result, group_pixels=15)
+    say(f"  15 pixels: {inside['group_mim_um2_per_pixel']} um2 per pixel")
+    assert inside["group_mim_um2_per_pixel"] <= 50.0
+    with pytest.raises(sizing.SizingError, match="um2 of MIM per pixel"):
+        column_of(table, result, group_pixels=14)
+
+
+# Level shift on the simulator
+
+def corners_at_85():
+    with open(sizing.LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    return [pytest.param(c["process"], c["vdd"], c.get("cap", "typ"), id=c["name"]) for c in limits["corner"]]
 
 
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
     folder = tmp_path_factory.mktemp("csa_netlists")
-    schematic.write(str(folder))
+    written = schematic.write(str(folder))
+    assert len(written) == len(CELLS)
     return folder
 
 
-@pytest.mark.parametrize("process", sorted(CORNERS_85))
-def test_level_shift_holds_the_replica_drain_150_mv_up(netlists, tmp_path, process):
+@pytest.mark.parametrize("process, vdd, cap", corners_at_85())
+def test_level_shift_holds_the_replica_drain_150_mv_up(netlists, tmp_path, process, vdd, cap):
     # Weak inversion at 85 C leaves the replica's own Vgs least, so the level shift must carry it
-    vdd = CORNERS_85[process]
-    inserted = (f".lib cornerMOSlv.lib mos_{process}\n.lib cornerCAP.lib cap_typ\n.temp 85\n.param vdd={vdd}\n"
-                f".include {netlists / 'csa.spice'}\n.include {netlists / 'csa_bias.spice'}")
+    models = (f".lib cornerMOSlv.lib mos_{process}\n.lib cornerMOShv.lib mos_{process}\n"
+              f".lib cornerCAP.lib cap_{cap}\n.temp 85\n.param vdd={vdd}\n")
+    inserted = models + "\n".join(f".include {netlists / f'{cell}.spice'}" for cell in CELLS)
     output = simulate(bench_deck(ROOT / "benches" / "leak.sp", inserted), tmp_path, kit=True)
     values = printed(output, "replica_vds_mv")
-    say(f"  {process}, 85 C: replica drain {values} mV above its source")
+    say(f"  {process}, {vdd} V, cap {cap}, 85 C: replica drain {values} mV above its source")
     assert len(values) == 1
     assert values[0] >= 150

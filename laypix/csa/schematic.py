@@ -1,4 +1,4 @@
-"""CSA and bias cell schematics from the sizing"""
+"""CSA, foot and group schematics from the sizing"""
 
 import argparse
 import os
@@ -7,54 +7,49 @@ import sys
 from laypix.csa.sizing import SIZING, SizingError, load
 from laypix.netlist import Subcircuit
 
-CSA_PORTS = ("in", "out", "vdd", "gnd", "vbp", "vcp", "vbn", "vfb", "vbsf")
-BIAS_PORTS = ("vdd", "gnd", "vddf", "gndf", "ibias", "ifb", "vbp", "vcp", "vbn", "vfb", "vbsf")
+# The ground is vss: ngspice takes a net named gnd for its node 0, even a subcircuit's port
+CSA_PORTS = ("in", "out", "vdd", "vss", "vbp", "vcp", "vbn", "vbsf", "vbfb", "vbls")
+BIAS_PORTS = ("vss", "ibias", "ifb", "vbp", "vcp", "vbsf", "vbfb")
+GROUP_PORTS = ("vdd", "vss", "vbp", "vcp", "vbn", "vbsf", "vbfb", "vbls")
 
 # Drain, gate, source, bulk of every transistor
 CSA_NETS = {
-    "Min": ("fold", "in", "gnd", "gnd"),
+    "Min": ("fold", "in", "vss", "vss"),
     "Mp1": ("fold", "vbp", "vdd", "vdd"),
     "Mp2": ("core", "vcp", "fold", "vdd"),
-    "Mn3": ("core", "vbn", "gnd", "gnd"),
-    "Mf": ("core", "vfb", "in", "gnd"),
-    "Msf": ("gnd", "core", "out", "out"),
+    "Mn3": ("core", "vbn", "vss", "vss"),
+    "Mf": ("core", "vfb", "in", "vss"),
+    "Mfr": ("fmid", "vfb", "in", "vss"),
+    "Mls": ("vdd", "fmid", "vfb", "vss"),
+    "Msk": ("vfb", "vbls", "vss", "vss"),
+    "Mr": ("fmid", "vbfb", "vdd", "vdd"),
+    "Msf": ("vss", "core", "out", "out"),
     "Msb": ("out", "vbsf", "vdd", "vdd"),
 }
-CSA_CAPACITORS = {"Cf": ("in", "core"), "Cc": ("core", "gnd")}
+CSA_CAPACITORS = {"Cf": ("in", "core"), "Cc": ("core", "vss"), "Cfm": ("fmid", "vss"), "Cvf": ("vfb", "vss")}
 
 BIAS_NETS = {
-    "Nr": ("nref", "nref", "gndf", "gndf"),
-    "Ncr": ("ibias", "ibias", "nref", "gndf"),
-    "Nbp": ("xbp", "nref", "gndf", "gndf"),
-    "Ncbp": ("vbp", "ibias", "xbp", "gndf"),
-    "Nbsf": ("xbsf", "nref", "gndf", "gndf"),
-    "Ncbsf": ("vbsf", "ibias", "xbsf", "gndf"),
-    "Ncp": ("vcp", "nref", "gndf", "gndf"),
-    "Nls": ("vfb", "nref", "gndf", "gndf"),
-    "Npr": ("pref", "nref", "gndf", "gndf"),
-    "Ppr": ("pref", "pref", "vddf", "vddf"),
-    "Pbn": ("vbn", "pref", "vddf", "vddf"),
+    "Nr": ("ibias", "ibias", "vss", "vss"),
+    "Nbp": ("vbp", "ibias", "vss", "vss"),
+    "Ncp": ("vcp", "ibias", "vss", "vss"),
+    "Nbsf": ("vbsf", "ibias", "vss", "vss"),
+    "Nfr": ("ifb", "ifb", "vss", "vss"),
+    "Nfb": ("vbfb", "ifb", "vss", "vss"),
+}
+BIAS_CAPACITORS = {}
+
+GROUP_NETS = {
     "Dbp": ("vbp", "vbp", "vdd", "vdd"),
-    "Dbn": ("vbn", "vbn", "gnd", "gnd"),
     "Dbsf": ("vbsf", "vbsf", "vdd", "vdd"),
+    "Pbn": ("vbn", "vbsf", "vdd", "vdd"),
+    "Dbn": ("vbn", "vbn", "vss", "vss"),
     "Dcp": ("vcp", "vcp", "vdd", "vdd"),
-    "Rin": ("foldr", "inr", "gnd", "gnd"),
-    "Rp1": ("foldr", "vbp", "vdd", "vdd"),
-    "Rp2": ("inr", "vcp", "foldr", "vdd"),
-    "Rn3": ("inr", "vbn", "gnd", "gnd"),
-    "Mfr": ("ifb", "vfb", "fmid", "gnd"),
-    "Mfs": ("fmid", "vfb", "inr", "gnd"),
-    "Mls": ("vdd", "ifb", "vfb", "gnd"),
+    "Dbfb": ("vbfb", "vbfb", "vdd", "vdd"),
+    "Pls": ("vbls", "vbsf", "vdd", "vdd"),
+    "Dls": ("vbls", "vbls", "vss", "vss"),
+    "Cbp": ("vdd", "vbp", "vdd", "vdd"),
 }
-BIAS_CAPACITORS = {
-    "Cvbp": ("vbp", "vdd"),
-    "Cvcp": ("vcp", "vdd"),
-    "Cvbsf": ("vbsf", "vdd"),
-    "Cvbn": ("vbn", "gnd"),
-    "Cvfb": ("vfb", "gnd"),
-    "Cinr": ("inr", "gnd"),
-    "Cifb": ("ifb", "gnd"),
-}
+GROUP_CAPACITORS = {"Cvcp": ("vcp", "vss"), "Cvbp": ("vbp", "vdd"), "Cvbn": ("vbn", "vss"), "Cvbls": ("vbls", "vss")}
 
 
 def _nm(value_um):
@@ -63,8 +58,10 @@ def _nm(value_um):
 
 def subcircuit(name, ports, section, nets, capacitors):
     """A cell's netlist: every sized device on its nets, and nothing that is not sized."""
+    if not isinstance(section, dict):
+        raise SizingError(f"{name}: the sizing's section is a {type(section).__name__}, not a table")
     devices = section.get("devices", {})
-    caps = section.get("capacitors", {})
+    caps = section.get("capacitors") or {}
     if set(devices) != set(nets):
         raise SizingError(f"{name}: the sizing holds {sorted(devices)}, the schematic wants {sorted(nets)}")
     if set(caps) != set(capacitors):
@@ -72,9 +69,24 @@ def subcircuit(name, ports, section, nets, capacitors):
     cell = Subcircuit(name, ports)
     for device, (d, g, s, b) in nets.items():
         size = devices[device]
-        cell.mosfet(device, d, g, s, b, size["device"], _nm(size["w_um"]), _nm(size["l_um"]), size["fingers"])
+        missing = [key for key in ("device", "w_um", "l_um", "fingers") if key not in size]
+        if missing:
+            raise SizingError(f"{name}.{device}: the sizing gives no {', '.join(missing)}")
+        series = size.get("series", 1)
+        if isinstance(series, bool) or not isinstance(series, int) or series < 1:
+            raise SizingError(f"{name}.{device}: series must be a whole number of at least 1, got {series!r}")
+
+        # Series units share the gate, from the source up: name_1 sits on s, name_N on d
+        nodes = [s] + [f"{device.lower()}_{k}" for k in range(1, series)] + [d]
+        for k in range(series):
+            label = device if series == 1 else f"{device}_{k + 1}"
+            cell.mosfet(label, nodes[k + 1], g, nodes[k], b, size["device"],
+                        _nm(size["w_um"]), _nm(size["l_um"]), size["fingers"])
     for capacitor, (top, bottom) in capacitors.items():
         size = caps[capacitor]
+        missing = [key for key in ("w_um", "l_um", "units") if key not in size]
+        if missing:
+            raise SizingError(f"{name}.{capacitor}: the sizing gives no {', '.join(missing)}")
         cell.capacitor(capacitor[1:], top, bottom, _nm(size["w_um"]), _nm(size["l_um"]), size["units"])
     return cell
 
@@ -87,17 +99,21 @@ def csa_bias(sizing):
     return subcircuit("csa_bias", BIAS_PORTS, sizing["csa_bias"], BIAS_NETS, BIAS_CAPACITORS)
 
 
+def csa_group(sizing):
+    return subcircuit("csa_group", GROUP_PORTS, sizing["csa_group"], GROUP_NETS, GROUP_CAPACITORS)
+
+
 def write(out, path=SIZING):
     sizing = load(path)
     os.makedirs(out, exist_ok=True)
     written = []
-    for cell in (csa(sizing), csa_bias(sizing)):
+    for cell in (csa(sizing), csa_bias(sizing), csa_group(sizing)):
         written.append(cell.write(os.path.join(out, f"{cell.name}.spice")))
     return written
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the csa and csa_bias schematic netlists")
+    parser = argparse.ArgumentParser(description="write the csa, csa_bias and csa_group schematic netlists")
     parser.add_argument("--out", default="build/netlist")
     parser.add_argument("--sizing", default=str(SIZING))
     args = parser.parse_args(argv)

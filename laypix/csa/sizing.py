@@ -10,7 +10,7 @@ from pathlib import Path
 import yaml
 
 from laypix import tech
-from laypix.csa.gmid import read_table
+from laypix.csa.gmid import LENGTHS_UM, read_table
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -25,35 +25,60 @@ COX_FF_PER_UM2 = 15.0
 OVERLAP_FF_PER_UM = 0.3
 PELGROM_MV_UM = 3.9
 
-# Operating point of the pixel
+# Operating point of the pixel, its group part and the column's foot
 DESIGN = {
     "detector_ff": 100.0,
     "load_ff": 20.0,
     "cf_ff": 5.0,
-    "rise_share": 0.62,
+    "rise_share": 0.68,
     "core_parasitic_ff": 4.0,
     "feedback_na": 1.0,
-    "k": 4,
+    "iref_na": 1.3,
+    "k": 1,
     "leak_na": 1.0,
-    "bias_decoupling_pf": 1.0,
-    "i_p1_ua": 3.3,
+    "i_p1_ua": 3.0,
     "i_n3_ua": 0.3,
-    "i_sf_ua": 0.5,
+    "i_sf_ua": 0.45,
+    "i_ls_ua": 0.05,
     "i_ref_ua": 0.5,
-    "i_unit_ua": 0.1,
-    "i_shift_ua": 0.1,
+    "i_cp_ua": 0.1,
+    "foot_unit_ua": 0.05,
+    "vbp_ratio": 10,
+    "replica_decoupling_ff": 24.0,
+    "group_pixels": 16,
+    "group_mim_um2_per_pixel": 50.0,
+    "group_ua_per_pixel": 0.2,
+    "group_drop_mv": 2.0,
+    "column_ma": 2.0,
+    "rail_drop_mv": 20.0,
 }
 
 # Device choices: polarity, L, and either a gm/Id target at the tt, 27 C point or a fixed W
 CHOICES = {
-    "Min": {"device": "sg13_lv_nmos", "l_um": 0.4, "gm_id": 24.0, "fingers": 2},
-    "Mp1": {"device": "sg13_lv_pmos", "l_um": 4.0, "gm_id": 6.0, "fingers": 1},
+    "Min": {"device": "sg13_lv_nmos", "l_um": 0.4, "w_um": 2.33, "fingers": 2},
+    "Mp1": {"device": "sg13_lv_pmos", "l_um": 4.0, "w_um": 3.015, "fingers": 1},
     "Mp2": {"device": "sg13_lv_pmos", "l_um": 0.5, "gm_id": 22.0, "fingers": 1},
     "Mn3": {"device": "sg13_lv_nmos", "l_um": 4.0, "gm_id": 20.0, "fingers": 1},
-    "Mf": {"device": "sg13_lv_nmos", "l_um": 4.0, "w_um": 0.5, "fingers": 4},
-    "Msf": {"device": "sg13_lv_pmos", "l_um": 0.3, "gm_id": 24.0, "fingers": 1},
-    "Msb": {"device": "sg13_lv_pmos", "l_um": 4.0, "gm_id": 7.0, "fingers": 1},
+    "Msf": {"device": "sg13_lv_pmos", "l_um": 0.3, "w_um": 4.0, "fingers": 1},
+    "Msb": {"device": "sg13_lv_pmos", "l_um": 4.0, "w_um": 1.2, "fingers": 1},
 }
+
+# Feedback devices: Mf and its replica Mfr alike, each two series units, which keep the drain's pull on the
+# current of the lower unit small; the level shift Mls over its sink Msk; and the source Mr
+FEEDBACK = {
+    "Mf": {"device": "sg13_lv_nmos", "w_um": 1.0, "l_um": 4.0, "fingers": 1, "series": 2},
+    "Mfr": {"device": "sg13_lv_nmos", "w_um": 1.0, "l_um": 4.0, "fingers": 1, "series": 2},
+    "Mls": {"device": "sg13_lv_nmos", "w_um": 0.3, "l_um": 4.0, "fingers": 1},
+    "Msk": {"device": "sg13_lv_nmos", "w_um": 0.5, "l_um": 4.0, "fingers": 1},
+    "Mr": {"device": "sg13_lv_pmos", "w_um": 1.0, "l_um": 16.0, "fingers": 1},
+}
+
+# Foot units: thick-oxide NMOS, whose drain voltage hardly moves their current
+FOOT_UNIT = {"device": "sg13_hv_nmos", "w_um": 1.0, "l_um": 2.0}
+FOOT_FEEDBACK = {"device": "sg13_hv_nmos", "w_um": 4.0, "l_um": 20.0}
+
+# Units of Mr in the group's vbfb diode
+FEEDBACK_UNITS = 10
 
 ROLES = {
     "Min": "input, gate on in",
@@ -61,6 +86,10 @@ ROLES = {
     "Mp2": "folding cascode, gate vcp",
     "Mn3": "core load, gate vbn",
     "Mf": "feedback from core to in, gate vfb",
+    "Mfr": "feedback replica from fmid to in, gate vfb, pushing iref into in",
+    "Mls": "level shift, gate fmid, source vfb",
+    "Msk": "sink of the level shift, gate vbls",
+    "Mr": "the pixel's feedback reference source into fmid, gate vbfb",
     "Msf": "source follower in its own n-well on out",
     "Msb": "follower current source in the VDD well",
 }
@@ -96,6 +125,7 @@ class Device:
         self.points = sorted(table[key], key=lambda p: p[1])
         self.densities = [p[1] for p in self.points]
         self.temp = temp
+        self.l_um = l_um
 
     def _at(self, density, column):
         # Interpolate in log density
@@ -128,11 +158,12 @@ class Device:
                 best = math.exp(math.log(d0) + f * (math.log(d1) - math.log(d0)))
                 break
         if best is None:
-            raise SizingError(f"gm/Id {gm_id} is not reached at L {self.points and self.temp}")
+            raise SizingError(f"gm/Id {gm_id} is not reached at L {self.l_um} um")
         return best
 
     def slope_factor(self):
-        return 1.0 / (thermal_voltage(self.temp) * max(p[2] for p in self.points))
+        # The table's lowest point can read above 1 / Ut where the current is under the model's floor
+        return max(1.0, 1.0 / (thermal_voltage(self.temp) * max(p[2] for p in self.points)))
 
 
 def noise_gamma(gm_id, n, ut):
@@ -182,21 +213,31 @@ def corners(limits=LIMITS):
     return points, temps, limit
 
 
-def size(table, design=DESIGN, choices=CHOICES):
-    """W of every pixel device from its current and gm/Id at tt, 27 C."""
+def pixel_currents(design=DESIGN):
+    """Drain current in uA of every pixel device at rest."""
     currents = {
         "Min": design["i_p1_ua"] - design["i_n3_ua"],
         "Mp1": design["i_p1_ua"],
         "Mp2": design["i_n3_ua"],
         "Mn3": design["i_n3_ua"],
-        "Mf": design["k"] * design["feedback_na"] / 1000,
+        "Mf": design["k"] * design["iref_na"] / 1000,
+        "Mfr": design["iref_na"] / 1000,
+        "Mls": design["i_ls_ua"],
+        "Msk": design["i_ls_ua"],
+        "Mr": design["iref_na"] / 1000,
         "Msf": design["i_sf_ua"],
         "Msb": design["i_sf_ua"],
     }
     if currents["Min"] <= 0:
         raise SizingError("Mp1 must carry more than Mn3")
+    return currents
+
+
+def size(table, design=DESIGN, choices=CHOICES, feedback=FEEDBACK):
+    """W of every pixel device, from its current and gm/Id at tt, 27 C or as chosen."""
+    currents = pixel_currents(design)
     devices = {}
-    for name, choice in choices.items():
+    for name, choice in {**choices, **feedback}.items():
         fingers = choice["fingers"]
         if "w_um" in choice:
             w = choice["w_um"]
@@ -205,8 +246,18 @@ def size(table, design=DESIGN, choices=CHOICES):
             w = currents[name] * 1e-6 / curve.density_for(choice["gm_id"]) / fingers
         w = finger_width_um(choice["device"], w)
         devices[name] = {"device": choice["device"], "w_um": w, "l_um": choice["l_um"], "fingers": fingers,
-                         "id_ua": round(currents[name], 4), "role": ROLES[name]}
+                         "series": choice.get("series", 1), "id_ua": round(currents[name], 4), "role": ROLES[name]}
     return devices
+
+
+def headroom(design, iref_scale=1.0, leak_na=None):
+    """Current in nA that Mf has to spare at rest: its saturation current and the pushed iref, less the leakage.
+
+    The replica pushes iref into in and Mf saturates at k iref, so Mf's rest conductance is H / Ut and
+    it discharges Cf at H after a hit.
+    """
+    leak = design["leak_na"] if leak_na is None else leak_na
+    return (design["k"] + 1) * design["iref_na"] * iref_scale - leak
 
 
 def budgets(table, devices, process, vdd, temp, design=DESIGN, input_scale=1.0):
@@ -214,16 +265,16 @@ def budgets(table, devices, process, vdd, temp, design=DESIGN, input_scale=1.0):
     ut = thermal_voltage(temp)
     kt = K_BOLTZMANN * (temp + 273.15)
     point = {}
-    for name, d in devices.items():
+    for name in CHOICES:
+        d = devices[name]
         w = d["w_um"] * d["fingers"] * (input_scale if name == "Min" else 1.0)
         curve = Device(table, d["device"], process, temp, d["l_um"])
         current = d["id_ua"] * 1e-6
-        density = current / w if current > 0 else None
-        gm_id = curve.gm_id(density) if density else 0.0
+        density = current / w
+        gm_id = curve.gm_id(density)
         n = curve.slope_factor()
         point[name] = {"gm": gm_id * current, "gm_id": gm_id, "n": n, "w": w, "l": d["l_um"],
-                       "vgs": curve.vgs(density) if density else 0.0,
-                       "gamma": noise_gamma(gm_id, n, ut) if density else 0.0}
+                       "vgs": curve.vgs(density), "gamma": noise_gamma(gm_id, n, ut)}
 
     # Capacitances at the input and the core
     m = point["Min"]
@@ -236,15 +287,15 @@ def budgets(table, devices, process, vdd, temp, design=DESIGN, input_scale=1.0):
     gm_in = m["gm"]
 
     # Supply current and rise time
-    idd = design["i_p1_ua"] + design["i_sf_ua"]
+    idd = design["i_p1_ua"] + design["i_sf_ua"] + design["i_ls_ua"] + design["iref_na"] / 1000
     tau = ct * co / (gm_in * cf_f)
     rise_ns = 2.2 * tau * 1e9
 
     # Gain at 1 ke: ideal Q/Cf, follower, and Mf's discharge until the peak
     follower = point["Msf"]["gm"] / (point["Msf"]["gm"] + 1.0 / 20e6)
-    isat = design["k"] * design["feedback_na"] * 1e-9
     charge = 1000 * Q
-    deficit = min(isat * 2.0 * tau / charge, 1.0)
+    spare = headroom(design, leak_na=0.0) * 1e-9
+    deficit = min(spare * 2.0 * tau / charge, 1.0)
     gain = 1e6 * Q / cf_f * follower * (1 - deficit)
 
     # Unshaped ENC: input and current sources share the core's bandwidth
@@ -257,18 +308,18 @@ def budgets(table, devices, process, vdd, temp, design=DESIGN, input_scale=1.0):
         "Mp1": series("Mp1"),
         "Mn3": series("Mn3"),
     }
+
+    # Mf, the pushed iref and the leakage: shot noise through Mf's rest resistance Ut / H
     leak = design["leak_na"] * 1e-9
-    shares["Mf"] = kt * cf_f * (2 * isat - leak) / (2 * (isat - leak))
-    shares["leakage"] = kt * cf_f * leak / (2 * (isat - leak))
+    spare_at_leak = headroom(design) * 1e-9
+    shares["Mf"] = kt * cf_f
+    shares["leakage"] = kt * cf_f * leak / spare_at_leak if spare_at_leak > 0 else float("inf")
     cl = design["load_ff"] * 1e-15
     gain_v_per_c = gain * 1e-6 / Q
     for name in ("Msf", "Msb"):
         p = point[name]
         ratio = 1.0 if name == "Msf" else p["gm"] / point["Msf"]["gm"]
         shares[name] = kt * p["gamma"] * ratio / cl / gain_v_per_c ** 2
-    cb = design["bias_decoupling_pf"] * 1e-12
-    p1 = point["Mp1"]
-    shares["vbp line"] = 2 * (p1["gm"] / gm_in) ** 2 * ct ** 2 * kt * p1["gamma"] / cb
     enc = math.sqrt(sum(shares.values())) / Q
 
     # Headroom: the core rests at Min's Vgs; the NMOS load needs its saturation voltage, at least 4 Ut
@@ -279,15 +330,19 @@ def budgets(table, devices, process, vdd, temp, design=DESIGN, input_scale=1.0):
     source_saturation = max(4 * ut, 2.0 / point["Msb"]["gm_id"])
     out_room = vdd - out_top - source_saturation
 
-    # Shift and return at the nominal and the low 3-sigma Isat
-    sigma_mv = PELGROM_MV_UM * math.sqrt(
-        1 / (devices["Mf"]["w_um"] * devices["Mf"]["fingers"] * devices["Mf"]["l_um"])
-        + 1 / (devices["Mf"]["w_um"] * devices["Mf"]["l_um"])
-        + 2 / (m["w"] * m["l"]))
-    isat_low = isat * math.exp(-3 * sigma_mv * 1e-3 / (point["Mf"]["n"] * ut))
-    shift = -ut * math.log(1 - leak / isat) * 1000
-    shift_low = -ut * math.log(1 - leak / isat_low) * 1000 if isat_low > leak else float("inf")
-    ret = 10000 * Q / (isat_low - leak) + 5 * ut * cf_f / isat_low if isat_low > leak else float("inf")
+    # Shift and return at the nominal and the low 3-sigma headroom: Mf against Mfr, and Mr against the
+    # group's diode of FEEDBACK_UNITS of its units, set the spread; the foot's ifb mirror is left out here
+    n_f = point["Mn3"]["n"]
+    n_r = Device(table, devices["Mr"]["device"], process, temp, max(LENGTHS_UM)).slope_factor()
+    mf, mr = devices["Mf"], devices["Mr"]
+    offset_mv = PELGROM_MV_UM * math.sqrt(2 / (mf["w_um"] * mf["fingers"] * mf["l_um"] * mf["series"]))
+    source_mv = PELGROM_MV_UM * math.sqrt((1 + 1 / FEEDBACK_UNITS) / (mr["w_um"] * mr["l_um"]))
+    sigma_ln = math.hypot(design["k"] * offset_mv / ((design["k"] + 1) * n_f), source_mv / n_r) * 1e-3 / ut
+    low = headroom(design, iref_scale=math.exp(-3 * sigma_ln))
+    nominal = headroom(design)
+    shift = ut * math.log((nominal + design["leak_na"]) / nominal) * 1000
+    shift_low = ut * math.log((low + design["leak_na"]) / low) * 1000 if low > 0 else float("inf")
+    ret = (10000 * Q + 5 * ut * cf_f) / (low * 1e-9) if low > 0 else float("inf")
     return {
         "supply_current": idd,
         "charge_gain": gain,
@@ -300,72 +355,96 @@ def budgets(table, devices, process, vdd, temp, design=DESIGN, input_scale=1.0):
         "baseline_shift_mismatch": shift_low,
         "return_mismatch": ret * 1e6,
         "cin_ff": cin,
-        "sigma_mv": sigma_mv,
+        "sigma_ln_isat": sigma_ln,
     }
 
 
-def bias_devices(pixel, design=DESIGN):
-    """The column bias: foot mirrors on the foot's rails, group references on the pixel's rails."""
-    unit = {"device": "sg13_lv_nmos", "w_um": 0.5, "l_um": 4.0}
-    unit_p = {"device": "sg13_lv_pmos", "w_um": 0.5, "l_um": 4.0}
-    cascode = {"device": "sg13_lv_nmos", "w_um": 0.5, "l_um": 1.0}
-    i_unit = design["i_unit_ua"]
+def units(current_ua, unit_ua, what):
+    """A whole number of foot units carrying current_ua."""
+    count = current_ua / unit_ua
+    if abs(count - round(count)) > 1e-6 or round(count) < 1:
+        raise SizingError(f"{what}: {current_ua} uA is no whole number of {unit_ua} uA units")
+    return int(round(count))
 
-    def count(current_ua):
-        units = current_ua / i_unit
-        if abs(units - round(units)) > 1e-6 or round(units) < 1:
-            raise SizingError(f"{current_ua} uA is no whole number of {i_unit} uA mirror units")
-        return int(round(units))
 
-    def copy(name, role):
-        d = pixel[name]
-        return {"device": d["device"], "w_um": d["w_um"], "l_um": d["l_um"], "fingers": d["fingers"],
-                "id_ua": d["id_ua"], "role": role}
+def stack_of(pixel_device, series, current_ua, role):
+    """A diode of series units of a pixel device, which carries 1/series of the pixel's current."""
+    return {"device": pixel_device["device"], "w_um": pixel_device["w_um"], "l_um": pixel_device["l_um"],
+            "fingers": pixel_device["fingers"], "series": series, "id_ua": round(current_ua, 4), "role": role}
 
+
+def group_devices(pixel, design=DESIGN):
+    """The group part: diodes on the pixels' own rails that turn the foot's currents into bias lines."""
+    unit = design["foot_unit_ua"]
+    bp = design["i_p1_ua"] / design["vbp_ratio"]
+    sf_series = units(design["i_sf_ua"], unit, "vbsf line")
+    n3_series = units(design["i_n3_ua"], unit, "vbn line")
+    fb_current = design["iref_na"] * FEEDBACK_UNITS / 1000
+    mr = pixel["Mr"]
+    if abs(design["i_ls_ua"] - unit) > 1e-9:
+        raise SizingError(f"the level shift's sink carries {design['i_ls_ua']} uA, not one foot unit of {unit} uA")
+    # Dcp's gate is small, so that Cvcp holds vcp to vss on a supply edge; Cbp's gate leaks little
+    # against the 0.3 uA of the vbp line
     devices = {
-        "Nr": dict(unit, fingers=count(design["i_ref_ua"]), id_ua=design["i_ref_ua"], role="foot reference diode"),
-        "Ncr": dict(cascode, fingers=count(design["i_ref_ua"]), id_ua=design["i_ref_ua"], role="foot cascode diode, fed by ibias"),
-        "Nbp": dict(unit, fingers=count(design["i_p1_ua"]), id_ua=design["i_p1_ua"], role="foot sink of the vbp reference"),
-        "Ncbp": dict(cascode, fingers=count(design["i_p1_ua"]), id_ua=design["i_p1_ua"], role="foot cascode of the vbp sink"),
-        "Nbsf": dict(unit, fingers=count(design["i_sf_ua"]), id_ua=design["i_sf_ua"], role="foot sink of the vbsf reference"),
-        "Ncbsf": dict(cascode, fingers=count(design["i_sf_ua"]), id_ua=design["i_sf_ua"], role="foot cascode of the vbsf sink"),
-        "Ncp": dict(unit, fingers=count(design["i_n3_ua"] + 0.2), id_ua=design["i_n3_ua"] + 0.2, role="foot sink of the vcp reference"),
-        "Nls": dict(unit, fingers=count(design["i_shift_ua"]), id_ua=design["i_shift_ua"], role="foot sink of the level shift"),
-        "Npr": dict(unit, fingers=count(design["i_ref_ua"]), id_ua=design["i_ref_ua"], role="foot feed of the p mirror"),
-        "Ppr": dict(unit_p, fingers=count(design["i_ref_ua"]), id_ua=design["i_ref_ua"], role="foot p mirror diode"),
-        "Pbn": dict(unit_p, fingers=count(design["i_n3_ua"]), id_ua=design["i_n3_ua"], role="foot source of the vbn reference"),
-        "Dbp": copy("Mp1", "vbp reference diode, a copy of Mp1"),
-        "Dbn": copy("Mn3", "vbn reference diode, a copy of Mn3"),
-        "Dbsf": copy("Msb", "vbsf reference diode, a copy of Msb"),
-        "Dcp": {"device": "sg13_lv_pmos", "w_um": 0.5, "l_um": 8.0, "fingers": 1, "id_ua": design["i_n3_ua"] + 0.2,
-                "role": "vcp reference diode, long and narrow for the cascode's headroom"},
-        "Rin": copy("Min", "input node copy, gate and core on inr"),
-        "Rp1": copy("Mp1", "replica folded source"),
-        "Rp2": copy("Mp2", "replica cascode"),
-        "Rn3": copy("Mn3", "replica core load"),
-        "Mfr": {"device": "sg13_lv_nmos", "w_um": pixel["Mf"]["w_um"], "l_um": pixel["Mf"]["l_um"],
-                "fingers": pixel["Mf"]["fingers"] // design["k"] * 2,
-                "id_ua": design["feedback_na"] / 1000, "role": "feedback replica, upper half, fed by ifb"},
-        "Mfs": {"device": "sg13_lv_nmos", "w_um": pixel["Mf"]["w_um"], "l_um": pixel["Mf"]["l_um"],
-                "fingers": pixel["Mf"]["fingers"] // design["k"] * 2,
-                "id_ua": design["feedback_na"] / 1000, "role": "feedback replica, lower half, source on inr"},
-        "Mls": {"device": "sg13_lv_nmos", "w_um": 0.5, "l_um": 8.0, "fingers": 1, "id_ua": design["i_shift_ua"],
-                "role": "level shift holding the replica's drain above vfb"},
+        "Dbp": stack_of(pixel["Mp1"], design["vbp_ratio"], bp, "vbp diode, series units of Mp1"),
+        "Dbsf": stack_of(pixel["Msb"], sf_series, unit, "vbsf diode, series units of Msb"),
+        "Pbn": stack_of(pixel["Msb"], sf_series, unit, "vbn feed, series units of Msb on vbsf"),
+        "Dbn": stack_of(pixel["Mn3"], n3_series, unit, "vbn diode, series units of Mn3"),
+        "Dcp": {"device": "sg13_lv_pmos", "w_um": 0.15, "l_um": 20.0, "fingers": 1, "series": 1,
+                "id_ua": design["i_cp_ua"], "role": "vcp diode, narrow and long for Mp1's room"},
+        "Dbfb": {"device": mr["device"], "w_um": mr["w_um"], "l_um": mr["l_um"], "fingers": FEEDBACK_UNITS, "series": 1,
+                 "id_ua": round(fb_current, 4), "role": "vbfb diode, units of Mr"},
+        "Pls": stack_of(pixel["Msb"], sf_series, unit, "vbls feed, series units of Msb on vbsf"),
+        "Dls": {"device": pixel["Msk"]["device"], "w_um": pixel["Msk"]["w_um"], "l_um": pixel["Msk"]["l_um"],
+                "fingers": 1, "series": 1, "id_ua": design["i_ls_ua"], "role": "vbls diode, a copy of Msk"},
+        "Cbp": {"device": "sg13_lv_pmos", "w_um": 10.0, "l_um": 10.0, "fingers": 1, "series": 1, "id_ua": 0.0,
+                "role": "vbp decoupling to vdd, a PMOS gate"},
     }
     return devices
 
 
-def capacitors(design=DESIGN):
-    cf = mim_side_um(design["cf_ff"])
-    cc = mim_side_um(design["cc_ff"])
-    pixel = {
-        "Cf": {"w_um": cf, "l_um": cf, "units": 1, "c_ff": round(mim_ff(cf, cf), 2), "role": "feedback, top plate on in"},
-        "Cc": {"w_um": cc, "l_um": cc, "units": 1, "c_ff": round(mim_ff(cc, cc), 2), "role": "core node to gnd"},
+def foot_devices(design=DESIGN):
+    """The foot part: thick-oxide mirrors of ibias and ifb on the foot's rails, sinking each line's current."""
+    unit = design["foot_unit_ua"]
+
+    def foot(current_ua, role):
+        return dict(FOOT_UNIT, fingers=units(current_ua, unit, role), series=1, id_ua=round(current_ua, 4), role=role)
+
+    fb_fingers = units(design["iref_na"] * FEEDBACK_UNITS, design["feedback_na"], "vbfb line")
+    return {
+        "Nr": foot(design["i_ref_ua"], "ibias diode"),
+        "Nbp": foot(design["i_p1_ua"] / design["vbp_ratio"], "sink of the vbp line"),
+        "Ncp": foot(design["i_cp_ua"], "sink of the vcp line"),
+        "Nbsf": foot(unit, "sink of the vbsf line"),
+        "Nfr": dict(FOOT_FEEDBACK, fingers=1, series=1, id_ua=design["feedback_na"] / 1000, role="ifb diode"),
+        "Nfb": dict(FOOT_FEEDBACK, fingers=fb_fingers, series=1, id_ua=round(fb_fingers * design["feedback_na"] / 1000, 4),
+                    role="sink of the vbfb line"),
     }
-    lines = {}
-    for net in ("vbp", "vcp", "vbn", "vfb", "vbsf", "inr", "ifb"):
-        lines[f"C{net}"] = dict(mim_array(design["bias_decoupling_pf"], unit_um=20.0), role=f"decoupling of {net}")
-    return pixel, lines
+
+
+def capacitors(design=DESIGN):
+    """The pixel's MIMs and the group's line decoupling, each a square cap_cmim."""
+    def square(c_ff, role):
+        side = mim_side_um(c_ff)
+        return {"w_um": side, "l_um": side, "units": 1, "c_ff": round(mim_ff(side, side), 2), "role": role}
+
+    pixel = {
+        "Cf": square(design["cf_ff"], "feedback, top plate on in"),
+        "Cc": square(design["cc_ff"], "core node to vss"),
+        "Cfm": square(design["replica_decoupling_ff"], "replica drain fmid to vss"),
+        "Cvf": square(design["replica_decoupling_ff"], "feedback gate vfb to vss"),
+    }
+    group = {name: square(c_ff, f"decoupling of {line} to {rail}") for name, line, rail, c_ff in GROUP_LINES}
+    return pixel, group
+
+
+# Group lines decoupled by MIM: name, line, rail and capacitance in fF
+GROUP_LINES = (
+    ("Cvcp", "vcp", "vss", 600.0),
+    ("Cvbp", "vbp", "vdd", 216.0),
+    ("Cvbn", "vbn", "vss", 216.0),
+    ("Cvbls", "vbls", "vss", 96.0),
+)
 
 
 def core_capacitance(table, devices, design=DESIGN, limits=LIMITS):
@@ -385,14 +464,49 @@ def core_capacitance(table, devices, design=DESIGN, limits=LIMITS):
     return chosen
 
 
+def column(design, group, group_caps, idd_ua):
+    """The group's share per pixel, the pixels per column within the regulator's current, and the drop along a group.
+
+    A column's foot holds one pair of reference diodes and one set of line sinks for each group, so the diodes'
+    current counts once per column and the sinks' current is the group's own. The group draws from its vdd what
+    its PMOS devices carry; its NMOS diodes carry the same current on to vss.
+    """
+    pixels = design["group_pixels"]
+    group_ua = sum(d["id_ua"] for d in group.values() if d["device"].endswith("pmos"))
+    mim_um2 = sum(c["w_um"] * c["l_um"] * c["units"] for c in group_caps.values())
+    per_pixel_ua = group_ua / pixels
+    per_pixel_mim = mim_um2 / pixels
+    if per_pixel_ua > design["group_ua_per_pixel"]:
+        raise SizingError(f"the group part draws {per_pixel_ua:.3f} uA per pixel, over {design['group_ua_per_pixel']}")
+    if per_pixel_mim > design["group_mim_um2_per_pixel"]:
+        raise SizingError(f"the group part holds {per_pixel_mim:.1f} um2 of MIM per pixel, over {design['group_mim_um2_per_pixel']}")
+
+    # Pixels per column, and the drop across one group next to the foot, where the rails carry the most
+    foot_ua = design["i_ref_ua"] + design["feedback_na"] / 1000
+    per_column = int((design["column_ma"] * 1000 - foot_ua) // (idd_ua + per_pixel_ua))
+
+    # Each rail drops rail_drop_mv under a load spread along the column, twice that per pixel at the foot's end
+    group_drop_mv = 2 * design["rail_drop_mv"] * pixels / per_column
+    if group_drop_mv > design["group_drop_mv"]:
+        raise SizingError(f"the rails drop {group_drop_mv:.2f} mV along a group, over {design['group_drop_mv']}")
+    return {"group_pixels": pixels, "group_ua": round(group_ua, 4), "group_ua_per_pixel": round(per_pixel_ua, 4),
+            "group_mim_um2": round(mim_um2, 1), "group_mim_um2_per_pixel": round(per_pixel_mim, 1),
+            "pixel_ua": round(idd_ua, 3), "pixels_per_column": per_column,
+            "group_drop_mv": round(group_drop_mv, 2)}
+
+
 def sizing(table, design=DESIGN):
     pixel = size(table, design)
     design = dict(design, cc_ff=core_capacitance(table, pixel, design))
     caps, lines = capacitors(design)
+    group = group_devices(pixel, design)
+    idd = budgets(table, pixel, "tt", 1.2, 27, design)["supply_current"]
     return {
         "design": dict(design),
         "csa": {"devices": pixel, "capacitors": caps},
-        "csa_bias": {"devices": bias_devices(pixel, design), "capacitors": lines},
+        "csa_bias": {"devices": foot_devices(design), "capacitors": {}},
+        "csa_group": {"devices": group, "capacitors": lines},
+        "column": column(design, group, lines, idd),
     }
 
 
@@ -408,8 +522,11 @@ def load(path=SIZING):
         raise SizingError(f"no sizing at {path}: run python -m laypix.csa.sizing")
     with open(path) as handle:
         result = yaml.safe_load(handle)
-    if not isinstance(result, dict) or not {"csa", "csa_bias"} <= set(result):
-        raise SizingError(f"{path}: no csa and csa_bias sections")
+    if not isinstance(result, dict) or not {"csa", "csa_bias", "csa_group"} <= set(result):
+        raise SizingError(f"{path}: no csa, csa_bias and csa_group sections")
+    for cell in ("csa", "csa_bias", "csa_group"):
+        if not isinstance(result[cell], dict):
+            raise SizingError(f"{path}: the {cell} section is a {type(result[cell]).__name__}, not a table")
     return result
 
 
@@ -462,6 +579,8 @@ def report(table, result, limits=LIMITS, out=print):
     out("worst: " + ", ".join(f"{row} {v:.2f} at {n} {t} C" for row, (v, n, t) in worst.items()))
     shares = budgets(table, devices, "tt", 1.2, 27, design)["enc_shares"]
     out("ENC shares at tt, 27 C: " + ", ".join(f"{k} {v:.0f} e" for k, v in shares.items()))
+    if "column" in result:
+        out("column: " + ", ".join(f"{k} {v}" for k, v in result["column"].items()))
     return worst
 
 
