@@ -43,17 +43,22 @@ foreach leakage 1e-21 1e-9
     alterparam leak = $leakage
     alterparam electrons = $charge
     reset
-    tran 0.5n 150n
+    tran 0.5n 120n
 
     * Step from the baseline to the peak, per electron of the source's charge
     meas tran base find v(out) at=9n
-    meas tran peak max v(out) from=10n to=150n
-    meas tran peak_at max_at v(out) from=10n to=150n
-    meas tran moved integ i(vinj) from=5n to=150n
+    meas tran peak max v(out) from=10n to=120n
+    meas tran peak_at max_at v(out) from=10n to=120n
+    meas tran moved integ i(vinj) from=5n to=120n
     let injected = abs(moved) / 1.602e-19
     let step_mv = 1000 * (peak - base)
     let gain = 1e6 * (peak - base) / injected
     let peak_ns = 1e9 * (peak_at - 10n)
+
+    * A peak in the window's last 10 ns may still be rising, so the run is void
+    if peak_at > 110n
+      echo "error: the output peaks at $&peak_ns ns, too near the end of the window"
+    end
     echo "step_mv_$charge = $&step_mv"
     echo "peak_ns = $&peak_ns"
     echo "gain_uv_per_e = $&gain"

@@ -66,7 +66,11 @@ foreach leakage 1e-21 1e-9
   tran 0.5n 200n
   meas tran base find v(out) at=9n
   meas tran peak max v(out) from=10n to=200n
+  meas tran peak_at max_at v(out) from=10n to=200n
   meas tran moved integ i(vinj) from=5n to=200n
+  if peak_at > 190n
+    echo "error: the 50 e output peaks too near the end of its window"
+  end
   let gain50 = 1e6 * (peak - base) / (abs(moved) / 1.602e-19)
   set gain50 = "$&gain50"
   alterparam electrons = 25

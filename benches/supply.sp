@@ -49,7 +49,11 @@ foreach leakage 1e-21 1e-9
   tran 0.5n 200n
   meas tran base find v(out) at=9n
   meas tran peak max v(out) from=10n to=200n
+  meas tran peak_at max_at v(out) from=10n to=200n
   meas tran moved integ i(vinj) from=5n to=200n
+  if peak_at > 190n
+    echo "error: the 50 e output peaks too near the end of its window"
+  end
   let gain50 = 1e6 * (peak - base) / (abs(moved) / 1.602e-19)
   set gain50 = "$&gain50"
   echo "gain50_uv_per_e = $gain50"
@@ -60,7 +64,7 @@ foreach leakage 1e-21 1e-9
     alterparam edge = $rise
     alterparam dsupply = -0.01
     reset
-    tran 0.5n 1u
+    tran 2n 1u
     let moved = v(out) - v(gndp)
     meas tran base find moved at=9n
     meas tran high max moved from=10n to=1u
@@ -83,7 +87,7 @@ foreach leakage 1e-21 1e-9
   alterparam dsupply = 0
   alterparam dground = 0.001
   reset
-  tran 0.5n 1u
+  tran 2n 1u
   let moved = v(out) - v(gndp)
   meas tran base find moved at=9n
   meas tran high max moved from=10n to=1u

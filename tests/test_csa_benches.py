@@ -450,17 +450,55 @@ def test_gain_holds_with_another_test_capacitor(tmp_path, cap):
         assert gain == pytest.approx(gain_hand(), rel=1e-3)
 
 
-@pytest.mark.parametrize("tau", [8e-9, 11.6e-9])
+def shaped_level(tau, shaping, level, ramp=RAMP_S):
+    """Time at which the ramped response through Rf Cf and one pole first reaches level, rising."""
+    def ramped(t):
+        if t <= 0:
+            return 0.0
+
+        def integral(x):
+            return tau / (tau - shaping) * (-tau * math.exp(-x / tau) + shaping * math.exp(-x / shaping))
+
+        return (integral(t) - integral(max(t - ramp, 0.0))) / ramp
+
+    low, high = 0.0, shaped_peak(tau, shaping, ramp)[0]
+    for _ in range(200):
+        middle = (low + high) / 2
+        if ramped(middle) < level:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+# Rf Cf of 2 us lets the output fall after its peak inside the window; the bench voids a run whose
+# peak sits in the window's last 10 ns, as it would on the held amplifier's flat top
+POLE_RF = 400e6
+
+
+@pytest.mark.parametrize("tau", [8e-9, 12.6e-9])
 def test_rise_through_one_pole_is_tau_ln9(tmp_path, tau):
-    # The 10 % point comes after the 1 ns ramp, so both points lie on one exponential.
-    # The held amplifier's slow return droops the peak by 0.03 % and shortens the rise by 0.1 %.
-    rows = read_inject(run("inject", tmp_path, "held_amp", f"pole tau={tau!r}"))
-    hand = 1e9 * tau * math.log(9)
+    # Through one pole alone the 10-90 % rise is tau ln 9; Rf Cf lowers the peak and so the 90 % point,
+    # which takes about 6 % off the rise. The hand value holds both, so the tolerance is only the
+    # bench's time step. At 12.6 ns the rise lies just past the 25 ns limit.
+    rows = read_inject(run("inject", tmp_path, f"charge_amp rf={POLE_RF:g}", f"pole tau={tau!r}"))
+    decay = POLE_RF * CF
+    _, height = shaped_peak(decay, tau)
+    hand = 1e9 * (shaped_level(decay, tau, 0.9 * height) - shaped_level(decay, tau, 0.1 * height))
+    say(f"tau {1e9 * tau:g} ns: hand rise {hand:.4f} ns against tau ln 9 = {1e9 * tau * math.log(9):.4f} ns")
     for electrons, _, _, gain, rise in rows:
         say(f"{electrons} e, tau {1e9 * tau:g} ns: rise {rise} ns, hand {hand:.4f} ns; gain {gain} uV/e")
         assert rise == pytest.approx(hand, rel=0.003)
-        assert gain == pytest.approx(gain_hand(), rel=1e-3)
+        assert gain == pytest.approx(gain_hand() * height, rel=1e-3)
+    assert 0.9 < hand / (1e9 * tau * math.log(9)) < 1
     assert [rise > 25 for *_, rise in rows] == [hand > 25] * len(rows)
+
+
+def test_output_still_rising_at_the_window_end_voids_the_run(tmp_path):
+    # The held amplifier's flat top through a slow pole peaks at the window's end
+    output = void_output("inject", tmp_path, "held_amp", "pole tau=40e-9")
+    say(f"rising to the end: {re.findall(r'(?m)^error: .*$', output)[:1]}")
+    assert re.search(r"(?m)^error: the output peaks at [\d.]+ ns, too near the end of the window$", output)
 
 
 def test_peak_time_and_height_through_rf_cf_and_one_pole(tmp_path):

@@ -548,6 +548,18 @@ def test_group_mim_just_past_its_budget_fails(table, result):
         column_of(table, result, group_pixels=14)
 
 
+def test_drop_along_a_group_just_past_its_budget_fails(table, result):
+    # 2 x 20 mV x N over the pixels per column: 28 pixels drop 1.98 mV along the group next to the foot,
+    # 29 drop 2.05 mV; a larger group's share per pixel is smaller, so the column holds 567 pixels
+    per_column = math.floor((2000.0 - FOOT_UA) / (PIXEL_UA + GROUP_UA / 28))
+    inside = column_of(table, result, group_pixels=28)
+    say(f"  28 pixels: {inside['group_drop_mv']} mV along the group, {inside['pixels_per_column']} pixels per column")
+    assert inside["pixels_per_column"] == per_column == 567
+    assert inside["group_drop_mv"] == pytest.approx(2 * 20 * 28 / per_column, abs=0.005)
+    with pytest.raises(sizing.SizingError, match="drop 2.05 mV along a group"):
+        column_of(table, result, group_pixels=29)
+
+
 # Level shift on the simulator
 
 def corners_at_85():
