@@ -5,7 +5,7 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CONFIGS = signoff/primitives.toml signoff/csa.toml
 SOURCES = $(shell find laypix -name '*.py')
 
-.PHONY: all layouts netlists sizing check-layout doc-images test signoff mc clean
+.PHONY: all layouts netlists sizing check-layout doc-images test signoff mc study clean
 
 all: layouts netlists
 
@@ -44,10 +44,14 @@ signoff: layouts netlists
 		signoff run $$config || exit 1; \
 	done
 
-# Run the 500-sample mismatch runs of the CSA's baseline and return, outside CI
+# Run 500 mismatch samples of the inject, leak and recover benches at ss_low and sf_low, -40 and 85 C, outside CI
 mc: netlists
-	signoff sim signoff/csa.toml leak --samples 500
-	signoff sim signoff/csa.toml recover --samples 500
+	signoff sim signoff/csa.toml inject leak recover --schematic --corner ss_low,sf_low --at temp=-40,85 --samples 500 --out build/mc $(if $(JOBS),-j $(JOBS))
+	$(PYTHON) -m laypix.csa.mc build/mc/spec/values.csv
+
+# Simulate one-change variants of the CSA's chosen point and write doc/csa_study.csv, outside CI
+study:
+	$(PYTHON) -m laypix.csa.study $(if $(JOBS),-j $(JOBS))
 
 clean:
 	rm -rf build

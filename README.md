@@ -32,7 +32,8 @@ a block.
 | `make doc-images` | renders the pictures of `doc/primitives.rst` from the built GDS |
 | `make signoff` | runs `signoff run` on each configuration in `signoff/` |
 | `make sizing` | sizes the CSA afresh, rewrites `laypix/csa/sizing.yaml` and prints its budgets |
-| `make mc` | runs the leak and recover benches on 500 mismatch samples (not part of CI) |
+| `make mc` | runs the inject, leak and recover benches on 500 mismatch samples at ss_low and sf_low, -40 and 85 C, and prints the least, greatest and sigma of the gain, shift and return (not part of CI) |
+| `make study` | runs the CSA's trade study and rewrites `doc/csa_study.csv` (not part of CI) |
 
 `.ci/run` does all three from a clean checkout and prints `signoff/pending`.
 
@@ -122,93 +123,109 @@ The CSA is a folded cascode with an NMOS input (`Min`), a PMOS current source (`
 cascode (`Mp2`), an NMOS core load (`Mn3`), a weak-inversion NMOS feedback device (`Mf`) beside
 the feedback capacitor `Cf`, a core-node capacitor `Cc`, and a PMOS source follower (`Msf`, alone
 in its own n-well on `out`) with its current source (`Msb`, in the VDD well). Electrons collected
-on `in` give a positive step on `out`.
+on `in` give a positive step on `out`. `doc/csa_design.rst` explains the chosen point and the
+trade study behind it.
+
+`Mf`'s gate is set against the pixel's own input node. A replica `Mfr` of `Mf` has its source on
+`in` and carries the pixel's own reference current `iref` (1.3 nA from the PMOS `Mr`), and a level
+shift (`Mls` over its sink `Msk`) holds the replica's drain `fmid` at least 150 mV above its
+source. `Mf` therefore saturates at `iref`, and the replica pushes `iref` into `in`, so that `Mf`
+has H = 2 iref less the leakage to spare at rest. No copy of the input node in a shared cell enters
+`Mf`'s saturation current.
+
+The bias is split in two cells. `csa_bias` is the column's foot, on the foot's rails: thick-oxide
+NMOS mirrors of `ibias` and `ifb` that sink one current for each bias line of a group (a column's
+foot holds one pair of diodes and one set of sinks for each group). `csa_group` sits among its 16
+pixels on their own rails and turns those currents into the bias lines with diodes built from
+series units of the pixel's own devices, so that the 20 mV drop along each rail does not move the
+pixels' currents. `vbp` and `vbsf` are decoupled to VDD, `vcp`, `vbn` and `vbls` to ground.
 
 | port | cell | meaning |
 |---|---|---|
 | `in`, `out` | `csa` | detector input and follower output |
-| `vdd`, `gnd` | `csa`, `csa_bias` | the pixel's rails |
-| `vbp`, `vcp`, `vbn`, `vfb`, `vbsf` | `csa`, `csa_bias` | bias lines of `Mp1`, `Mp2`, `Mn3`, `Mf` and `Msb` |
-| `vddf`, `gndf` | `csa_bias` | the rails at the column's foot |
-| `ibias` | `csa_bias` | 0.5 uA reference from the periphery, into the foot's NMOS mirror |
+| `vdd`, `vss` | `csa`, `csa_group` | the pixels' rails |
+| `vss` | `csa_bias` | the foot's ground |
+| `vbp`, `vcp`, `vbn`, `vbsf` | `csa`, `csa_group` | bias lines of `Mp1`, `Mp2`, `Mn3` and `Msb` |
+| `vbfb`, `vbls` | `csa`, `csa_group` | gate lines of the pixel's reference source `Mr` and of the level shift's sink `Msk` |
+| `vbp`, `vcp`, `vbsf`, `vbfb` | `csa_bias`, `csa_group` | the column wires on which the foot sinks each line's current from the group |
+| `ibias` | `csa_bias` | 0.5 uA reference from the periphery |
 | `ifb` | `csa_bias` | 1 nA feedback reference from the periphery |
 
-`csa_bias` holds two parts. Its foot part sits at the bottom of the column on the foot's rails
-and turns `ibias` into cascoded current sinks and sources. Those currents run up the column and
-are turned into bias voltages by its group part, which sits among the pixels on their own rails,
-so that the 20 mV drop along each rail does not move the pixel's currents. The group part also
-holds a replica of the pixel's core whose input node `inr` copies `in`, and the feedback replica
-`Mfr` (two series halves of `Mf`'s unit, so `Mf` saturates at K = 4 times `ifb`), whose source sits
-on `inr` and whose drain a level shift holds well above its source. Every bias line, `inr` and the
-replica's drain have about 1 pF of MIM.
+The ground port is `vss` and never `gnd`, because ngspice takes a net named `gnd` as its node 0,
+even a subcircuit's port, which would tie the pixel's ground to the bench's.
 
 ### Sizing
 
-`python -m laypix.csa.sizing` (or `make sizing`) sizes every device from its current and gm/Id at
-tt, 27 C, picks the largest core capacitance `Cc` whose worst hand rise time stays within 62 % of
-the limit, writes `laypix/csa/sizing.yaml`, and prints the hand budgets (supply current, 1 ke gain,
-rise time, unshaped ENC with each device's share, shift and return at the low 3-sigma feedback
-current, and the core's and the follower's headroom) at every corner and temperature, with the
-ENC of an input device of a quarter of its width beside the nominal one. The gm/Id curves come
-from `laypix/csa/gmid.csv`, which `python -m laypix.csa.gmid` writes from ngspice runs of the
-kit's models. `python -m laypix.csa.schematic --out build/netlist` (part of `make`) writes the
-`csa` and `csa_bias` netlists from `sizing.yaml`. Both files are generated and are committed
-with their generators.
-
-### Own layout checks
-
-`make check-layout` reads each swept cell's GDS and nothing of its generator. A guard ring, found
-by its label, must close layer by layer (Activ, pSD and Metal1 for a p+ ring, Activ and Metal1
-for an n-well ring) into one band with one hole around every device of the cell. pSD and Metal1
-are judged where the Activ band lies, because Metal1 straps to the dummies close loops of their
-own. An n-well ring must have no pSD on its Activ and one NWell without holes over the ring and
-every PMOS inside it. The gate-area centroids of a mirror's reference and output, and of a pair's
-two devices, must coincide within 5 nm. `doc/primitives.rst` describes the primitives and their
-sign-off figures, and `doc/design_review.rst` lists every finding of the design review with the
-test or run that covers it.
+`python -m laypix.csa.sizing` (or `make sizing`) sizes the pixel's devices from their currents
+(from gm/Id at tt, 27 C where a target is given, or at the width the trade study chose), picks
+the largest core capacitance `Cc` whose worst hand rise time stays within 68 % of the limit, sizes
+the foot and the group from the pixel, writes `laypix/csa/sizing.yaml`, and prints the hand
+budgets (supply current, 1 ke gain, rise time, unshaped ENC with each device's share, shift and
+return at the low 3-sigma reference current, and the core's and the follower's headroom) at every
+corner and temperature, with the ENC of an input device of a quarter of its width beside the
+nominal one. It also prints the column's budget: the group part's current and MIM per pixel
+(at most 0.2 uA and 50 um2), the pixels per column within the regulator's 2 mA, and the drop
+along one group (at most 2 mV). The gm/Id curves come from `laypix/csa/gmid.csv`, which
+`python -m laypix.csa.gmid` writes from ngspice runs of the kit's models.
+`python -m laypix.csa.schematic --out build/netlist` (part of `make`) writes the `csa`,
+`csa_bias` and `csa_group` netlists from `sizing.yaml`; a device of N series units is written as
+`Name_1` to `Name_N` from its source up. Both files are generated and are committed with their
+generators.
 
 ### Benches
 
-Every bench feeds the pixel from `{vdd}` and the bias cell's foot 20 mV wider on both rails,
-loads `out` with 20 fF, and puts the detector on `in` (100 fF and a reverse-biased diode carrying
-the set leakage, so that its shot noise is simulated). Charge is injected by a voltage step on a
-cap_cmim test capacitor, and the charge is the integral of the step source's current.
+The regulator holds the corner's `{vdd}` at the column's foot. Every bench feeds the foot from
+`{vdd}` and 0, and the far pixel with its group part 20 mV inside each rail (1.10 V at a 1.14 V
+corner). The reference currents reach the foot through PMOS mirrors of kit devices on the foot's
+supply, each fed by an ideal current into its diode. `out` is loaded with 20 fF on the pixel's
+ground, and the detector (100 fF and a reverse-biased diode carrying the set leakage, so that its
+shot noise is simulated) sits between `in` and the sensor's bias node. Charge is injected by a
+voltage step on a cap_cmim test capacitor at 10 ns, and the charge is the integral of the step
+source's current.
 
 | bench | figures | what it measures |
 |---|---|---|
-| `benches/inject.sp` | `gain_uv_per_e`, `rise_ns` | step per electron and 10-90 % rise at 1, 2, 5 and 10 ke, at 0 and 1 nA leakage |
-| `benches/noise.sp` | `idd_ua`, `enc_e`, `vnoise_uv`, `share_*_e` | supply current at rest, output noise from 100 Hz to 10 GHz over the gain of a 50 e injection, and each device's share, at 0 and 1 nA |
-| `benches/leak.sp` | `baseline_mv`, `shift_mv` | output at rest, and its shift at 0.25, 0.5, 0.75 and 1 nA |
+| `benches/inject.sp` | `gain_uv_per_e`, `rise_ns`, `peak_ns` | step per electron and 10-90 % rise at 200 and 500 e and 1, 2, 5 and 10 ke, at 0 and 1 nA, in 150 ns windows |
+| `benches/noise.sp` | `idd_ua`, `enc_e`, `vnoise_uv`, `share_*_e` | supply current of the far pixel and of a near pixel at the foot with its own group part, output noise from 100 Hz to 10 GHz over the gain of a 50 e injection, and each device's share, at 0 and 1 nA |
+| `benches/leak.sp` | `baseline_mv`, `shift_mv`, `replica_vds_mv`, `ibias_room_mv`, `ifb_room_mv` | output at rest on the pixel's ground, its shift at 0.25 to 1 nA, the replica's drain above its source, and the voltage left across each periphery mirror's output device |
 | `benches/recover.sp` | `return_us` | time from a 10 ke injection until the output is within 1 % of the step of its baseline, at 0 and 1 nA |
+| `benches/supply.sp` | `edge_e`, `ground_edge_e` | the far pixel's supply stepped down 10 mV in 1, 10 and 30 ns, and its ground stepped up 1 mV, at 0 and 1 nA; the largest output move on the pixel's ground over the 50 e gain of the same deck |
 
 The noise bench prints `enc_e` only where the gain of a 25 e injection agrees with that of 50 e
 within 1 % and widening the band by a decade at each end moves the noise by under 2 %. It writes
 every device's integrated noise to a file in its run folder, and `benches/noise_shares.py` (the
-bench's `post` script) prints each pixel device's share, the bias cell's and the detector's in
-electrons, so the shares do not depend on device names. A recover run whose output has not come
-back by the end of its 4 us window reports the whole window. The leak bench also prints
-`replica_vds_mv`, the feedback replica's drain above its source, which the tests hold at 150 mV or
-more at every corner at 85 C, where it is least.
+bench's `post` script) prints each pixel device's share, the foot's, the group's, the
+periphery's and the detector's in electrons. A recover run whose output has not come back by the
+end of its 4 us window reports the whole window. The ground step moves `in` against the
+detector's capacitance, so `ground_edge_e` is about Cd times the step over q (624 e per mV at
+100 fF), which budgets the column's ground impedance; no circuit in the pixel removes it.
 
 ### Results on the schematic
 
-`signoff run signoff/csa.toml` holds the schematic of `csa` and `csa_bias` to every row until the
-layout exists. Its run of the committed sizing gave these worst figures over the five corners at
--40, 27 and 85 C, and over 40 mismatch samples at tt for the two mismatch rows.
+`signoff run signoff/csa.toml` holds the schematics of `csa`, `csa_bias` and `csa_group` to every
+row until the layout exists. Its run of the committed sizing gave these worst figures over the five
+corners at -40, 27 and 85 C, every charge and both leakages, and over 40 mismatch samples (at tt
+for the shift and return rows, at sf_low and ss_low, 85 C for the gain row). The aim is 10 % inside
+each binding limit.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| charge gain | at least 20 uV/e | 21.1 uV/e | sf_low, 85 C, 1 ke |
-| ENC | at most 120 e | 110.7 e | sf_low, 85 C, 1 nA |
-| rise time | at most 25 ns | 18.7 ns | ss_low, 85 C |
-| supply current | at most 4 uA | 3.78 uA | ff_high, 85 C |
-| baseline shift | at most 20 mV | 10.6 mV | ss_low, 85 C |
-| return to baseline | at most 2.5 us | 0.78 us | ss_low, 27 C |
-| baseline shift, 40 samples | at most 20 mV | 13.7 mV | tt, 85 C |
-| return, 40 samples | at most 2.5 us | 1.20 us | tt, -40 C |
-| baseline sigma (stretch) | at most 5 mV | 4.86 mV | tt, 85 C |
+| row | limit | aim | worst | where |
+|---|---|---|---|---|
+| charge gain | at least 20 uV/e | 22 | 22.10 uV/e | sf_low, 85 C, 200 e, no leakage |
+| charge gain, 40 samples | at least 20 uV/e | 22 | 21.66 uV/e | sf_low, 85 C, sample 8, 200 e |
+| ENC | at most 120 e | 108 | 106.4 e | sf_low, 85 C, 1 nA |
+| rise time | at most 25 ns | 22.5 | 21.46 ns | sf_low, 85 C, 10 ke |
+| supply current | at most 4 uA | 3.6 | 3.53 uA | ff_high, 85 C, near pixel |
+| baseline shift | at most 20 mV | 18 | 16.9 mV | ss_low, 85 C |
+| baseline shift, 40 samples | at most 20 mV | 18 | 18.3 mV | tt, 85 C, sample 2 |
+| return to baseline | at most 2.5 us | 2.25 | 1.55 us | ss_low, -40 C |
+| return, 40 samples | at most 2.5 us | 2.25 | 1.63 us | tt, -40 C, sample 2 |
+| supply edge (stretch) | at most 100 e | | 61.5 e | ss_low, 85 C |
+| baseline sigma (stretch) | at most 5 mV | | 5.93 mV | tt, 85 C, missed |
 
-The rows stand in `signoff/pending` until the layout is built, because signoff signs off only the
-extracted netlist. `make mc` ran the same schematic on 500 mismatch samples at tt. Every sample
-held both mismatch rows, with a worst shift of 17.2 mV and a worst return of 1.87 us, both in one
-sample at -40 C, and a baseline sigma of 4.77 mV at 85 C.
+Every row holds its limit. Two mismatch rows miss their aim by a little, and they pull against
+each other: the gain at 200 e falls and the shift falls as `Mf`'s spare current H rises (the trade
+study in `doc/csa_design.rst`). The stretch row `startup` is not measured until the bias cell's
+layout brings its bench. The leak bench's references keep at least 461 mV of room (`ibias`) and
+576 mV (`ifb`) at every corner and temperature, against the 300 mV the bias cell must leave them,
+and the replica's drain stays at least 180 mV above its source at 85 C. The rows stand in
+`signoff/pending` until the layout is built, because signoff signs off only the extracted netlist.
