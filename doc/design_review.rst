@@ -2,16 +2,20 @@ Design review
 =============
 
 The review of the plan ("Design review of the plan") searched the plan of laypix and of the
-pixel CSA for failing cases. It worked from the kit's models and rules without any layout (its
-first part on the first-cut schematic with ideal bias references), so its figures are its own and
-none of them is post-layout. Every fix it asks for is now in the plan.
+pixel CSA for failing cases in several rounds. It worked from the kit's models and rules without
+any layout. Its first rounds read the plan and simulated the first-cut schematic with ideal bias
+references, and its later rounds simulated the sized CSA and read its revised benches. Its figures
+are therefore its own, and none of them is post-layout. Every fix it asks for is now in the plan.
 
 Each table gives the failing case of a finding, its severity as the review classes it, the fix or
 the reason for none, and the test or run that covers it. Tests run with ``make test``, which also
 runs ``make check-layout`` on every swept cell. A part that is not built yet carries the rule it
 must meet, and the row of ``signoff/pending`` that keeps the case open is named where there is
-one. The CSA's simulated figures below come from ``signoff run signoff/csa.toml`` on the
-schematic, because the CSA layout is not built yet.
+one. The CSA layout is not built yet, so the CSA's simulated figures below come from one run of
+``signoff run signoff/csa.toml`` on the schematics of ``csa``, ``csa_bias`` and ``csa_group`` at
+the committed sizing. Each is the worst over the five corners at -40, 27 and 85 C, both leakages
+and every injected charge, or over 40 mismatch samples where a row names samples. The hand
+figures come from ``make sizing``.
 
 First review
 ------------
@@ -37,8 +41,9 @@ from its section "Minor". What the review lists under "Found sound" needs no row
      - ``Msf`` is a lone device in its own n-well tied to ``out``, spaced from the VDD well, and
        ``Msb`` sits in the VDD well. The stack generator draws such a well with ``well="own"``.
      - On the schematic, ``tests/test_csa_sizing.py::test_follower_sits_in_its_own_well`` and
-       ``signoff run signoff/csa.toml`` (noise bench ``idd_ua``, worst 3.78 uA at ff_high, 85 C,
-       and inject bench, least 21.1 uV/e at sf_low, 85 C). The own well is tested by
+       ``signoff run signoff/csa.toml`` (noise bench ``idd_ua``, worst 3.53 uA at ff_high, 85 C
+       in the near pixel, and inject bench, least 22.10 uV/e at sf_low, 85 C, 200 e). The own
+       well is tested by
        ``tests/test_stack.py::test_own_well_has_its_tap_without_implant``. LVS of the CSA with
        bulk terminals is not yet built (pending rows ``csa:spec:supply_current`` and
        ``csa:spec:charge_gain``).
@@ -48,13 +53,17 @@ from its section "Minor". What the review lists under "Found sound" needs no row
        the bias cell's references were under-budgeted (Mp1 54 e and its reference 48 e at tt).
      - serious
      - ``laypix/csa/sizing.py`` budgets every device with the unshaped formulas and adds the
-       core-node MIM ``Cc``. The bias cell decouples each bias line with about 1 pF of MIM.
-     - ``make sizing`` prints each device's share, and
+       core-node MIM ``Cc``. The group part decouples ``vcp`` with 600 fF, ``vbn`` with 216 fF
+       and ``vbls`` with 96 fF of MIM to ground, and ``vbp`` with 216 fF and a PMOS gate to VDD,
+       within the group's MIM budget (E4).
+     - ``make sizing`` prints each device's share at tt, 27 C, and
        ``tests/test_csa_sizing.py::test_input_noise_floor_matches_kt_cf`` and
-       ``tests/test_csa_sizing.py::test_bias_decoupling_is_about_one_picofarad`` test the budget.
-       ``signoff run signoff/csa.toml``, noise bench, prints each device's share at every corner
-       through ``benches/noise_shares.py`` (``tests/test_noise_shares.py``), worst ENC 110.7 e
-       at sf_low, 85 C. The layout part is not yet built (pending row ``csa:spec:enc``).
+       ``tests/test_csa_sizing.py::test_leakage_share_matches_kt_cf_leak_over_headroom`` test the
+       budget. ``tests/test_csa_sizing.py::test_group_decoupling_sits_on_its_lines`` places each
+       line's capacitor. ``signoff run signoff/csa.toml``, noise bench, prints each device's share
+       at every corner through ``benches/noise_shares.py`` (``tests/test_noise_shares.py``), worst
+       ENC 106.4 e at sf_low, 85 C, 1 nA. The layout part is not yet built (pending row
+       ``csa:spec:enc``).
    * - R3
      - Because the white term does not depend on gm, cutting the input's W to a quarter (4 um to
        1 um) raises ENC by only 21 to 24 % (115 to 143 e at tt). The fault is caught only while
@@ -65,23 +74,31 @@ from its section "Minor". What the review lists under "Found sound" needs no row
        as a listed miss with both figures.
      - ``make sizing`` (column ``enc W/4``) and
        ``tests/test_csa_sizing.py::test_quarter_width_input_is_noisier``. The hand budget of
-       ``make sizing`` gives at most 94.4 e with the quarter-W input (ff_high, 85 C), so only the
-       noise bench on a patched copy can show the catch. That planted fault is not yet built and
-       is held open by the pending row ``csa:spec:charge_gain``.
+       ``make sizing`` gives at most 91.7 e with the quarter-W input (ff_high, 85 C), so only the
+       noise bench on a patched copy can show the catch. The nominal worst ENC of
+       ``signoff run signoff/csa.toml`` is 106.4 e (sf_low, 85 C, 1 nA), above the review's
+       97 e. That planted fault is not yet built and is held open by the pending row
+       ``csa:spec:charge_gain``.
    * - R4
      - ``Mf`` at W 0.15, L 2 um has about 11 mV of threshold sigma with its replicas. In 200
        samples at 1 nA, 23 to 27 shift by more than 20 mV at 85 C and at -40 C, and several do
        not return within 6 us. The diode-connected replica has only 34 mV across it at ff, 85 C,
        so ``Mf`` saturates at 4.7 nA instead of 3 nA.
      - serious
-     - K = 4, with ``Mf`` and its replica at W 0.5 um and L 4 um. A level shift holds the
-       replica's drain at least 150 mV above its source, and two binding mismatch rows (shift
-       and return, 40 samples each) are in the specification.
-     - ``tests/test_csa_sizing.py::test_feedback_ratio_is_k`` and
+     - Each pixel holds a replica ``Mfr`` of ``Mf`` (k = 1, both of two series units of W 1 um
+       and L 4 um) with its source on ``in``. The pixel's PMOS ``Mr`` feeds it 1.3 nA, so ``Mf``
+       saturates at 1.3 nA. The replica pushes that current into ``in``, which leaves ``Mf``
+       twice 1.3 nA less the leakage to spare at rest (1.6 nA at 1 nA). A level shift ``Mls``
+       over its sink ``Msk`` holds the replica's drain at least 150 mV above its source, and two
+       binding mismatch rows (shift and return, 40 samples each) are in the specification.
+     - ``tests/test_csa_sizing.py::test_feedback_and_replica_are_of_one_construction``,
+       ``tests/test_csa_sizing.py::test_mismatch_shift_and_return_match_hand_values`` and
        ``tests/test_csa_sizing.py::test_level_shift_holds_the_replica_drain_150_mv_up`` (every
-       process at 85 C). The mismatch rows run in ``signoff run signoff/csa.toml`` (leak and
-       recover benches), and ``make mc`` runs them on 500 samples at tt. The leak sweep to 6 nA
-       at ff_high, 85 C has not been run, and the layout part is not yet built (pending rows
+       process at 85 C). In ``signoff run signoff/csa.toml`` the leak bench holds the replica's
+       drain at least 180 mV up (ff_high, 85 C), and the mismatch rows give at most 18.3 mV of
+       shift (tt, 85 C) and 1.63 us of return (tt, -40 C). ``make mc`` runs them on 500 samples
+       at ss_low and sf_low, -40 and 85 C. The leak sweep to 6 nA at ff_high, 85 C has not been
+       run, and the layout part is not yet built (pending rows
        ``csa:spec:baseline_shift_mismatch`` and ``csa:spec:return_mismatch``).
    * - R5
      - A 1:1 mirror with one finger a unit lays out as dummy, reference, output, dummy, with
@@ -148,8 +165,10 @@ from its section "Minor". What the review lists under "Found sound" needs no row
      - The detector in every CSA bench is a reverse-biased diode carrying the set leakage, and
        the noise bench runs at 0 and 1 nA.
      - ``tests/test_csa_benches.py::test_shares_are_rf_and_the_detector`` (the diode's share
-       against the hand value at 0 and 1 nA), and the noise bench in
-       ``signoff run signoff/csa.toml`` on the schematic. The layout part is not yet built
+       against the hand value at 0 and 1 nA),
+       ``tests/test_csa_sizing.py::test_leakage_share_matches_kt_cf_leak_over_headroom`` (the
+       budget's leakage share), and the noise bench in ``signoff run signoff/csa.toml`` on the
+       schematic, worst ENC 106.4 e at sf_low, 85 C with 1 nA. The layout part is not yet built
        (pending row ``csa:spec:enc``).
    * - R11
      - The first cut measured the return to 10 mV, while the specification reads 1 % of the
@@ -160,7 +179,7 @@ from its section "Minor". What the review lists under "Found sound" needs no row
      - ``tests/test_csa_benches.py::test_return_at_a_constant_discharge`` and
        ``tests/test_csa_benches.py::test_return_is_the_last_fall_into_the_band`` (the hand
        return to 1 % of the step), and the recover bench in ``signoff run signoff/csa.toml``,
-       worst 0.78 us at ss_low, 27 C. The layout part is not yet built (pending row
+       worst 1.55 us at ss_low, -40 C. The layout part is not yet built (pending row
        ``csa:spec:return_to_baseline``).
 
 Second review
@@ -184,14 +203,17 @@ here.
        takes that much gate drive from Mf, and at 85 C its low 3-sigma saturation current falls
        from 2.2 nA to about 1.3 nA, so 1 nA of leakage moves the baseline by about 43 mV.
      - serious
-     - Every CSA bench feeds the bias cell's foot 20 mV wider than the pixel on both rails
-       (``vddf`` and ``gndf``). The bias cell's group part sits on the pixel's own rails, so
-       ``vfb`` is made against the pixel's ground.
-     - ``signoff run signoff/csa.toml``, all four benches and both mismatch rows (worst shift
-       10.6 mV, and 13.7 mV over 40 samples), and ``make mc``, on the schematic.
-       ``tests/test_csa_benches.py::test_shift_is_leakage_times_rf`` checks that the leak bench
-       puts the foot's ground 20 mV below the pixel's. The layout part is not yet built (pending
-       rows ``csa:spec:baseline_shift`` and ``csa:spec:baseline_shift_mismatch``).
+     - Every CSA bench feeds the foot part ``csa_bias`` from ``{vdd}`` and 0, and the far pixel
+       with its group part ``csa_group`` 20 mV inside each rail (C4). The group part sits on the
+       pixel's rails, and ``vfb`` is made in each pixel against its own ``in`` (B3), so the drop
+       takes no gate drive from ``Mf``.
+     - ``signoff run signoff/csa.toml``, all five benches and the mismatch rows (worst shift
+       16.9 mV at ss_low, 85 C, and 18.3 mV over 40 samples at tt, 85 C), and ``make mc``, on
+       the schematic. ``tests/test_csa_benches.py::test_supply_current_is_the_load_with_its_sign``
+       checks that the far pixel sits on 1.16 V of the foot's 1.2 V, and
+       ``tests/test_csa_benches.py::test_shift_is_leakage_times_rf`` reads the baseline on the
+       pixel's ground. The layout part is not yet built (pending rows ``csa:spec:baseline_shift``
+       and ``csa:spec:baseline_shift_mismatch``).
    * - 2
      - The ENC row divides by the small-signal gain, but a 1 ke hit saturates Mf and gives about
        5 % more gain, so ENC reads about 5 % low.
@@ -200,8 +222,11 @@ here.
        ``enc_e`` only where a 25 e injection gives the same gain within 1 %.
      - ``tests/test_csa_benches.py::test_gain_moving_with_charge_withholds_enc`` (1.1 % either
        way) and ``tests/test_csa_benches.py::test_gain_just_inside_one_percent_divides_enc_by_the_larger_gain``
-       (0.9 %), and the noise bench in ``signoff run signoff/csa.toml`` on the schematic. The
-       layout part is not yet built (pending row ``csa:spec:enc``).
+       (0.9 %), and the noise bench in ``signoff run signoff/csa.toml`` on the schematic, which
+       printed ENC at all 30 corner, temperature and leakage points (worst 106.4 e at sf_low,
+       85 C, 1 nA). The supply bench divides by the 50 e gain of its own deck as well
+       (``tests/test_csa_benches.py::test_supply_gain_is_q_over_cf``). The layout part is not yet
+       built (pending row ``csa:spec:enc``).
    * - 3
      - The column's supply capacitance (about 20 pF for 570 pixels) moves the LDO's output pole
        from 1.6 MHz to 80 kHz at zero load, so the bench's 60 degrees become about 16.
@@ -276,13 +301,19 @@ them wait for the CSA layout, which is not built yet.
        sits at 1.3 nA low 3-sigma (44 mV shift). A per-pixel input-node copy small enough for
        0.5 uA has 8.3 mV of threshold sigma against 3.6 mV for ``Min`` (1.7 nA, 28 mV).
      - serious
-     - Both rails drop 20 mV in every CSA bench, and bias currents go up the column from
-       high-impedance sources at the foot. One input-node copy at the size of ``Min``
-       (``Rin``) serves about 8 pixels.
-     - ``signoff run signoff/csa.toml``, all four benches with both drops and the two mismatch
-       rows, and ``make mc``, on the schematic. The bias cell layout and the pixel tile, which
-       share ``Rin`` among pixels, are not yet built (the ``csa:spec`` rows of the pending list and
-       ``pixel_tile:*``).
+     - Both rails drop 20 mV to the far pixel in every CSA bench, and bias currents go up the
+       column from thick-oxide NMOS sinks in the foot to the group part, which turns them into
+       lines on the pixels' rails. No copy of the input node is left. The reference of ``Mf`` is
+       made in each pixel against its own ``in`` by the replica ``Mfr`` (R4), fed by ``Mr``,
+       whose gate comes from a diode of ten units of ``Mr`` in the group part.
+     - ``signoff run signoff/csa.toml``, all five benches with both drops and the mismatch rows
+       (18.3 mV and 1.63 us over 40 samples), and ``make mc``, on the schematic.
+       ``tests/test_csa_sizing.py::test_feedback_and_replica_are_of_one_construction`` (both
+       sources on ``in``) and
+       ``tests/test_csa_sizing.py::test_mismatch_shift_and_return_match_hand_values`` (the spread
+       of Isat from ``Mf`` against ``Mfr`` and ``Mr`` against its diode). The layouts of
+       ``csa``, ``csa_bias`` and ``csa_group`` and the pixel tile are not yet built (the
+       ``csa:spec`` rows of the pending list and ``pixel_tile:*``).
    * - B4
      - Metal5 enclosure and MIM spacing merge bottom plates closer than 1.41 um. A 3 x 3 array
        of 5.3 fF units with grounded dummy tops hangs 42 fF on the bottom net of Cf and raises
@@ -291,7 +322,7 @@ them wait for the CSA layout, which is not built yet.
      - serious
      - Cf and Cc have no dummies, and ``in`` is on the top plate of Cf. Dummy units elsewhere
        have their own plates on ``b``, and coupling from ``in`` to ``core`` and ``out`` outside
-       Cf must stay under 0.25 fF.
+       Cf must stay under 0.05 fF (C2 lowered it from 0.25 fF).
      - ``tests/test_csa_sizing.py::test_feedback_capacitor_has_in_on_its_top_plate``,
        ``tests/test_mim.py::test_dummies_sit_on_their_own_metal5``,
        ``tests/test_mim.py::test_dummy_metal5_just_inside_the_gap_is_caught`` and
@@ -315,6 +346,242 @@ capacitance, so the follower's well on ``out`` and the VDD wells are missing fro
 and from the column's capacitance. Where a figure depends on them, the well diode must be added
 from the drawn area, which is not yet built. Cf and Cc fit in 20 x 25 um only over the
 transistors, and the stretch rows ``cell_width`` and ``cell_height`` judge this once the CSA
-layout exists. The quarter-W input fault moves the input's rest point by about 50 mV. ``Rin``
-has its own entry with the size of ``Min`` in ``laypix/csa/sizing.yaml``, so the planted fault
-must change both entries, or it is caught by a broken run rather than by noise.
+layout exists. The quarter-W input fault moves the input's rest point by about 50 mV. No copy of
+the input node exists any more, because the reference of ``Mf`` is made against the pixel's own
+``in``, so the reference follows the moved rest point and the planted fault changes only the
+entry of ``Min`` in ``laypix/csa/sizing.yaml``.
+
+Review of the sized CSA
+-----------------------
+
+Findings C1 to C5 come from the section "Review of the sized CSA" of "Design review of the
+plan". That round simulated the sized CSA on its schematic at the 15 corner and temperature
+points, with a loop-gain probe, a supply step, added parasitics and up to 1000 mismatch samples.
+What it found sound (the phase margin, the bias loops and power-up from zero) needs no row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - case
+     - failing case
+     - severity
+     - fix or rule
+     - covered by
+   * - C1
+     - The gain row was measured from 1 ke up. At rest ``Mf`` conducts about Isat / Ut, which
+       discharges Cf during the rise, so at sf_low, 85 C the gain is 21.08 uV/e at 1 ke and
+       20.49 uV/e at 200 e. Over 48 mismatch samples the least gain is 20.02 uV/e at 1 ke and
+       19.41 uV/e at 200 e, and about 4 % of pixels fall under 20 uV/e at 500 e.
+     - serious
+     - The inject bench adds 200 and 500 e to 1, 2, 5 and 10 ke, at 0 and 1 nA. The gain row is
+       also held in 40 mismatch samples (E3).
+     - ``tests/test_csa_benches.py::test_gain_is_q_over_cf_at_every_injection`` reads the gain
+       at all six charges and both leakages. In ``signoff run signoff/csa.toml`` the least gain
+       is 22.10 uV/e (sf_low, 85 C, 200 e), and 21.66 uV/e over 40 samples (sf_low, 85 C,
+       sample 8, 200 e). ``make mc`` runs the inject bench on 500 samples, and its figures are
+       in the CSA's design guide. The layout part is not yet built (pending rows
+       ``csa:spec:charge_gain`` and ``csa:spec:charge_gain_mismatch``).
+   * - C2
+     - Cf's extracted excess (2.45 % on the swept 1.8 um unit) with 0.25 fF from ``in`` to
+       ``core`` gives 20.07 uV/e at 1 ke and 19.55 uV/e at 200 e at sf_low, 85 C. With 3 fF more
+       on ``in``, 2 fF on ``core`` and 5 fF of follower well on ``out``, the gain falls to 19.68
+       and 19.15 uV/e. Coupling costs about 12 % of gain per fF, so the 0.25 fF allowance of B4
+       is larger than the gain margin.
+     - serious
+     - ``in`` runs under the plate of Cf, and its coupling to ``core`` and ``out`` outside Cf is
+       held under 0.05 fF. Cf is drawn so that it holds 5 fF together with the extracted
+       coupling and fringe.
+     - On the schematic, ``tests/test_csa_sizing.py::test_feedback_capacitor_has_in_on_its_top_plate``.
+       The layout of ``csa``, the extracted comparison at tt and the gain row after extraction
+       are not yet built (pending row ``csa:spec:charge_gain``).
+   * - C3
+     - ``vcp`` was decoupled to VDD, so ``fold`` followed VDD and the gate-drain overlap of
+       ``Min`` (2.6 fF) pushed charge into the loop. A 10 mV droop with a 1 to 30 ns edge gives
+       7.1 to 7.8 mV at ``out`` (about 360 e) at tt and sf_low, 85 C, and an 18 mV droop would
+       fire a whole column at a 6-sigma threshold.
+     - serious
+     - ``vcp`` is decoupled to ground by ``Cvcp`` (600 fF in the group part), and its diode
+       ``Dcp`` is narrow and long, so its gate couples little to VDD. The supply bench steps the
+       far pixel's supply down 10 mV in 1, 10 and 30 ns and prints the largest output move in
+       electrons (``edge_e``).
+     - ``tests/test_csa_sizing.py::test_group_decoupling_sits_on_its_lines`` (``Cvcp`` from
+       ``vcp`` to ``vss``),
+       ``tests/test_csa_benches.py::test_supply_edge_is_the_coupled_charge`` (a coupling of
+       either sign) and
+       ``tests/test_csa_benches.py::test_supply_edge_takes_the_larger_excursion_with_its_sign``
+       (an undershoot just inside and just past 100 e). The supply bench in
+       ``signoff run signoff/csa.toml`` gives at most 61.5 e (ss_low, 85 C) against the 100 e of
+       the stretch row ``supply_edge``. The figure after extraction waits for the CSA layout,
+       which the ``csa:spec`` rows of the pending list hold open.
+   * - C4
+     - The regulator holds the corner's supply at the foot, so the far pixel sees 1.10 V at a
+       1.14 V corner, while the benches gave the pixel 1.14 V and the foot 1.18 V. At 1.10 V,
+       ss_low, -40 C, the 10 ke gain falls from 23.3 to 22.0 uV/e (20.9 uV/e with the parasitics
+       of C2), ``out`` peaks 28 to 45 mV under VDD with ``Msb`` in triode, and the 1 nA
+       reference keeps 58 mV of room, where a PMOS mirror delivers 0.948 nA.
+     - serious
+     - Every CSA bench feeds the foot part ``csa_bias`` from ``{vdd}`` and 0, and the far pixel
+       with its group part ``csa_group`` 20 mV inside each rail. The noise bench adds a near
+       pixel for the supply current (E1). ``ibias`` and ``ifb`` reach the foot through PMOS
+       mirrors of kit devices fed by ideal currents, and the foot must leave each of them at
+       least 300 mV of room. The foot's mirrors are thick-oxide NMOS, whose current hardly
+       moves with drain voltage.
+     - ``tests/test_csa_sizing.py::test_ports_are_what_the_benches_instantiate`` (each of the
+       five benches holds all three cells),
+       ``tests/test_csa_sizing.py::test_schematics_hold_kit_devices_only`` (a foot of thick-oxide
+       NMOS only), ``tests/test_csa_benches.py::test_supply_current_is_the_load_with_its_sign``
+       (the far pixel on 1.16 V of a 1.2 V foot) and
+       ``tests/test_csa_benches.py::test_shift_is_leakage_times_rf`` (each reference's room
+       against the foot's supply). In ``signoff run signoff/csa.toml`` every binding row is met
+       on these rails, and the leak bench gives at least 461 mV of room for ``ibias`` and 576 mV
+       for ``ifb`` (ss_low, -40 C).
+       ``tests/test_csa_sizing.py::test_references_keep_300_mv_of_room_when_cold`` holds both
+       rooms to 300 mV at every corner at -40 C, where the foot's diodes take the most gate
+       voltage. The layouts of the three cells are not yet built (the ``csa:spec`` rows of the
+       pending list).
+   * - C5
+     - Return time goes as 1 / (Isat - leakage), so its spread is skewed. 40 samples at tt reach
+       1.20 us and 1000 samples at ss_low, -40 C reach 2.35 us, and a log-normal fit crosses
+       2.5 us at about 3.3 sigma and a 20 mV shift at about 3.6 sigma. The offset between
+       ``Min`` and its copy ``Rin`` (4.0 mV sigma) explains 87 % of the variance of ln Isat. The
+       supply current has 85 nA of sigma at ff_high, 85 C.
+     - serious
+     - The reference of ``Mf`` is made in each pixel against its own ``in`` (B3), which takes the
+       offset of an input-node copy out of Isat. ``make mc`` runs 500 samples of the inject,
+       leak and recover benches at ss_low and sf_low, -40 and 85 C.
+     - ``tests/test_csa_sizing.py::test_mismatch_shift_and_return_match_hand_values`` (the hand
+       spread of ln Isat from ``Mf`` against ``Mfr`` and ``Mr`` against its diode). Over 40
+       samples in ``signoff run signoff/csa.toml`` the worst shift is 18.3 mV (tt, 85 C) and the
+       worst return 1.63 us (tt, -40 C). ``make mc`` prints its summary through
+       ``laypix/csa/mc.py`` (``tests/test_csa_mc.py::test_well_formed_file_gives_the_worked_figures``),
+       and its figures are in the CSA's design guide. The baseline sigma of 5.93 mV (tt, 85 C)
+       misses the stretch limit of 5 mV and stays open as ``csa-stretch:baseline_sigma``. No
+       row samples the supply current. The layout part is not yet built (pending rows
+       ``csa:spec:baseline_shift_mismatch`` and ``csa:spec:return_mismatch``).
+
+Random draw of primitive sizes
+------------------------------
+
+Findings D1 to D3 come from the section "Random draw of primitive sizes" of "Design review of
+the plan". Twenty sizes outside the swept set were drawn at random and run through DRC and LVS,
+and garbled parameters each gave a clear error. The review gives these findings no severity.
+They belong to an issue of the primitives of their own and are not yet built. No swept size meets
+any of them, so no row of ``signoff/pending`` holds them open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - case
+     - failing case
+     - severity
+     - fix or rule
+     - covered by
+   * - D1
+     - A length or MIM side that is an odd multiple of 5 nm is refused. A p lv pair at W 2.885
+       and L 2.475 um and a MIM of 1.14 x 4.965 um fail with "shape (...) is off the 5 nm grid",
+       which names no parameter. Gate contacts are centred on the gate and MIM straps at half the
+       plate, which lands 2.5 nm off the grid.
+     - not classed
+     - Every size on the 5 nm grid must build, or the error must name the parameter.
+     - Not yet built. A template test of lengths and MIM sides in 5 nm steps, each built or
+       refused with the parameter's name, will cover it.
+   * - D2
+     - A p lv mirror at W 0.15 and L 0.13 um, ratio 6 and 5 fingers, has 67 Metal1 spacing
+       errors (M1.b, 0.18 um). The gate bar runs under every source and drain strip, 145 nm from
+       them at W 0.15 um.
+     - not classed
+     - The gate bar must keep M1.b at every width from the kit's minimum up.
+     - Not yet built. DRC of n and p lv mirrors at the kit's minimum W will cover it.
+   * - D3
+     - A p hv stack in its own n-well (4.33/3.025 and 1.445/1.7 um, built at lengths raised by
+       5 nm) fails NW.e1 (0.62 um) at the n-tap, because the NWell grows by 0.24 um round it even
+       under ThickGateOx.
+     - not classed
+     - The hv rules must apply to the own well and its tap.
+     - Not yet built. DRC of a p hv stack in its own well will cover it, beside
+       ``tests/test_stack.py::test_own_well_has_its_tap_without_implant``, which draws the lv
+       case.
+
+Review of the revised benches
+-----------------------------
+
+Findings E1 to E5 come from the section "Review of the revised benches" of "Design review of the
+plan". That round read the benches and the design as revised for C1 to C5, with hand figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - case
+     - failing case
+     - severity
+     - fix or rule
+     - covered by
+   * - E1
+     - With one bias cell per bench, a near pixel biased from the far group's lines gets 20 mV
+       more Vsg on ``Mp1`` and ``Msb``, which is 15 to 19 % more current and about 4.4 uA at
+       ff_high, 85 C. With the whole cell on the foot's rails, the far pixel repeats case 1 of
+       the second review.
+     - serious
+     - The far pixel has its group part on its own rails. The noise bench holds a near pixel
+       with a second group part and foot share on the foot's rails, and prints ``idd_ua`` for
+       both pixels.
+     - ``tests/test_csa_benches.py::test_supply_current_is_the_load_with_its_sign``,
+       ``tests/test_csa_benches.py::test_near_pixel_passes_the_current_limit_before_the_far_one``
+       (4.07 uA in the near pixel and 3.93 uA in the far one) and
+       ``tests/test_csa_benches.py::test_noise_reader_keeps_far_before_near``. In
+       ``signoff run signoff/csa.toml`` the supply current is at most 3.53 uA (ff_high, 85 C,
+       near pixel). The layout part is not yet built (pending row ``csa:spec:supply_current``).
+   * - E2
+     - The supply bench stepped only VDD. A column current step lifts the far ground as much as
+       it drops VDD, and a ground step moves ``in`` against the detector's capacitance (about
+       620 e per mV at 100 fF), which a VDD-only bench never shows.
+     - serious
+     - The supply bench also steps the far ground up 1 mV, with the detector's capacitance on
+       the sensor's bias node, and prints ``ground_edge_e``, which must match Cd times the
+       step. ``edge_e`` is divided by the 50 e gain of the same deck.
+     - ``tests/test_csa_benches.py::test_ground_edge_is_the_detector_charge`` ((Cdet + Ctest)
+       x 1 mV, and a coupling capacitor that joins it) and
+       ``tests/test_csa_benches.py::test_supply_gain_is_q_over_cf``. In
+       ``signoff run signoff/csa.toml`` the supply bench gives ``ground_edge_e`` of 670 to 687 e
+       over the corners, 2 to 5 % above (Cdet + Ctest) x 1 mV / q (656 e). No row judges it,
+       because it is the figure from which the column's ground impedance is budgeted.
+   * - E3
+     - Signoff samples at the typical corner unless a row names its corners, but the gain's
+       tail of C1 is at sf_low, 85 C (19.41 uV/e), and ``make mc`` ran no inject bench.
+     - serious
+     - The locked row ``charge_gain_mismatch`` names sf_low and ss_low at 85 C, and
+       ``make mc`` runs the inject bench too.
+     - ``signoff run signoff/csa.toml``, least 21.66 uV/e over 40 samples (sf_low, 85 C,
+       sample 8, 200 e). ``make mc`` runs the inject, leak and recover benches on 500 samples at
+       ss_low and sf_low, -40 and 85 C, and ``laypix/csa/mc.py`` takes the least gain of each
+       sample (``tests/test_csa_mc.py::test_values_in_either_order_give_the_same_figures`` and
+       ``tests/test_csa_mc.py::test_exactly_the_asked_count_passes_and_one_more_fails``). The
+       layout part is not yet built (pending row ``csa:spec:charge_gain_mismatch``).
+   * - E4
+     - The input-node copy and the group's references drew 3.3 to 7.7 uA per 8 pixels, which
+       takes the column to 2.2 to 2.5 mA against the regulator's 2 mA. Seven 1 pF lines per 8
+       pixels need about 580 um2 of MIM per pixel.
+     - serious
+     - The group part stays within 0.2 uA and 50 um2 of MIM per pixel. These and a drop of at
+       most 2 mV along a group set the group's size. The column's current stays within 2 mA,
+       and the far pixel's rails are taken at that current.
+     - ``make sizing`` prints the column's budget, which is 16 pixels a group, 0.035 uA and
+       46.6 um2 of MIM per pixel, 1.13 mV along a group and 565 pixels per column within 2 mA.
+       ``tests/test_csa_sizing.py::test_column_budget_of_the_committed_sizing`` and
+       ``tests/test_csa_sizing.py::test_pixels_per_column_matches_hand_value`` hold these
+       figures, and ``tests/test_csa_sizing.py::test_group_current_just_past_its_budget_fails``,
+       ``tests/test_csa_sizing.py::test_group_mim_just_past_its_budget_fails`` and
+       ``tests/test_csa_sizing.py::test_drop_along_a_group_just_past_its_budget_fails`` refuse a
+       sizing just past each budget. The group's layout is not yet built (the ``csa:spec`` rows
+       of the pending list and ``pixel_tile:*``).
+   * - E5
+     - An inject run took about 30 s on one thread, so 80 gain samples take 20 minutes on 2
+       cores, and the CSA sign-off grows to about 43 minutes and CI to about 74 against 60.
+     - serious
+     - Transients end soon after what they measure, and ``.ci/run`` is timed on 2 cores
+       whenever a bench, a sample row or a fault is added.
+     - The inject bench's transients end 140 ns after the step (``benches/inject.sp``). A timed
+       run of ``.ci/run`` on 2 cores is not yet built, and no pending row holds it open.

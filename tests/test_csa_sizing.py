@@ -587,3 +587,17 @@ def test_level_shift_holds_the_replica_drain_150_mv_up(netlists, tmp_path, proce
     say(f"  {process}, {vdd} V, cap {cap}, 85 C: replica drain {values} mV above its source")
     assert len(values) == 1
     assert values[0] >= 150
+
+
+@pytest.mark.parametrize("process, vdd, cap", corners_at_85())
+def test_references_keep_300_mv_of_room_when_cold(netlists, tmp_path, process, vdd, cap):
+    # The foot's diodes need the most gate voltage at -40 C, which leaves the periphery's mirrors least room
+    models = (f".lib cornerMOSlv.lib mos_{process}\n.lib cornerMOShv.lib mos_{process}\n"
+              f".lib cornerCAP.lib cap_{cap}\n.temp -40\n.param vdd={vdd}\n")
+    inserted = models + "\n".join(f".include {netlists / f'{cell}.spice'}" for cell in CELLS)
+    output = simulate(bench_deck(ROOT / "benches" / "leak.sp", inserted), tmp_path, kit=True)
+    rooms = {name: printed(output, name) for name in ("ibias_room_mv", "ifb_room_mv")}
+    say(f"  {process}, {vdd} V, cap {cap}, -40 C: room {rooms} mV")
+    for name, values in rooms.items():
+        assert len(values) == 1, name
+        assert values[0] >= 300, name
