@@ -572,8 +572,8 @@ plan". That round read the benches and the design as revised for C1 to C5, with 
        46.6 um2 of MIM per pixel, 1.13 mV along a group and 565 pixels per column within 2 mA.
        ``tests/test_csa_sizing.py::test_column_budget_of_the_committed_sizing`` and
        ``tests/test_csa_sizing.py::test_pixels_per_column_matches_hand_value`` hold these
-       figures, and ``tests/test_csa_sizing.py::test_group_current_just_past_its_budget_fails``,
-       ``tests/test_csa_sizing.py::test_group_mim_just_past_its_budget_fails`` and
+       figures, and ``tests/test_csa_sizing.py::test_group_budget_just_past_its_limit_fails``
+       (current and MIM) and
        ``tests/test_csa_sizing.py::test_drop_along_a_group_just_past_its_budget_fails`` refuse a
        sizing just past each budget. The group's layout is not yet built (the ``csa:spec`` rows
        of the pending list and ``pixel_tile:*``).

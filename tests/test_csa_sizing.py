@@ -530,22 +530,18 @@ def column_of(table, result, **changes):
     return sizing.column(design, sizing.group_devices(pixel, design), lines, PIXEL_UA)
 
 
-def test_group_current_just_past_its_budget_fails(table, result):
+@pytest.mark.parametrize("budget, inside, outside, says", [
     # Dcp's current fills the group to 0.2 uA per pixel at 2.737 uA
-    inside = column_of(table, result, i_cp_ua=2.736)
-    say(f"  Dcp at 2.736 uA: {inside['group_ua_per_pixel']} uA per pixel")
-    assert inside["group_ua_per_pixel"] <= 0.2
-    with pytest.raises(sizing.SizingError, match="draws 0.200 uA per pixel"):
-        column_of(table, result, i_cp_ua=2.738)
-
-
-def test_group_mim_just_past_its_budget_fails(table, result):
+    ("group_ua_per_pixel", dict(i_cp_ua=2.736), dict(i_cp_ua=2.738), "draws 0.200 uA per pixel"),
     # 746 um2 of MIM is within 50 um2 a pixel over 15 pixels, not over 14
-    inside = column_of(table, result, group_pixels=15)
-    say(f"  15 pixels: {inside['group_mim_um2_per_pixel']} um2 per pixel")
-    assert inside["group_mim_um2_per_pixel"] <= 50.0
-    with pytest.raises(sizing.SizingError, match="um2 of MIM per pixel"):
-        column_of(table, result, group_pixels=14)
+    ("group_mim_um2_per_pixel", dict(group_pixels=15), dict(group_pixels=14), "um2 of MIM per pixel"),
+])
+def test_group_budget_just_past_its_limit_fails(table, result, budget, inside, outside, says):
+    found = column_of(table, result, **inside)
+    say(f"  {inside}: {budget} {found[budget]}")
+    assert found[budget] <= result["design"][budget]
+    with pytest.raises(sizing.SizingError, match=says):
+        column_of(table, result, **outside)
 
 
 def test_drop_along_a_group_just_past_its_budget_fails(table, result):
@@ -562,7 +558,7 @@ def test_drop_along_a_group_just_past_its_budget_fails(table, result):
 
 # Level shift on the simulator
 
-def corners_at_85():
+def limit_corners():
     with open(sizing.LIMITS, "rb") as handle:
         limits = tomllib.load(handle)
     return [pytest.param(c["process"], c["vdd"], c.get("cap", "typ"), id=c["name"]) for c in limits["corner"]]
@@ -576,26 +572,27 @@ def netlists(tmp_path_factory):
     return folder
 
 
-@pytest.mark.parametrize("process, vdd, cap", corners_at_85())
+def leak_bench(netlists, folder, process, vdd, cap, temp):
+    """Output of the leak bench on the three netlists at one corner and temperature."""
+    models = (f".lib cornerMOSlv.lib mos_{process}\n.lib cornerMOShv.lib mos_{process}\n"
+              f".lib cornerCAP.lib cap_{cap}\n.temp {temp}\n.param vdd={vdd}\n")
+    inserted = models + "\n".join(f".include {netlists / f'{cell}.spice'}" for cell in CELLS)
+    return simulate(bench_deck(ROOT / "benches" / "leak.sp", inserted), folder, kit=True)
+
+
+@pytest.mark.parametrize("process, vdd, cap", limit_corners())
 def test_level_shift_holds_the_replica_drain_150_mv_up(netlists, tmp_path, process, vdd, cap):
     # Weak inversion at 85 C leaves the replica's own Vgs least, so the level shift must carry it
-    models = (f".lib cornerMOSlv.lib mos_{process}\n.lib cornerMOShv.lib mos_{process}\n"
-              f".lib cornerCAP.lib cap_{cap}\n.temp 85\n.param vdd={vdd}\n")
-    inserted = models + "\n".join(f".include {netlists / f'{cell}.spice'}" for cell in CELLS)
-    output = simulate(bench_deck(ROOT / "benches" / "leak.sp", inserted), tmp_path, kit=True)
-    values = printed(output, "replica_vds_mv")
+    values = printed(leak_bench(netlists, tmp_path, process, vdd, cap, 85), "replica_vds_mv")
     say(f"  {process}, {vdd} V, cap {cap}, 85 C: replica drain {values} mV above its source")
     assert len(values) == 1
     assert values[0] >= 150
 
 
-@pytest.mark.parametrize("process, vdd, cap", corners_at_85())
+@pytest.mark.parametrize("process, vdd, cap", limit_corners())
 def test_references_keep_300_mv_of_room_when_cold(netlists, tmp_path, process, vdd, cap):
     # The foot's diodes need the most gate voltage at -40 C, which leaves the periphery's mirrors least room
-    models = (f".lib cornerMOSlv.lib mos_{process}\n.lib cornerMOShv.lib mos_{process}\n"
-              f".lib cornerCAP.lib cap_{cap}\n.temp -40\n.param vdd={vdd}\n")
-    inserted = models + "\n".join(f".include {netlists / f'{cell}.spice'}" for cell in CELLS)
-    output = simulate(bench_deck(ROOT / "benches" / "leak.sp", inserted), tmp_path, kit=True)
+    output = leak_bench(netlists, tmp_path, process, vdd, cap, -40)
     rooms = {name: printed(output, name) for name in ("ibias_room_mv", "ifb_room_mv")}
     say(f"  {process}, {vdd} V, cap {cap}, -40 C: room {rooms} mV")
     for name, values in rooms.items():
