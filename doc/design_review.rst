@@ -528,9 +528,8 @@ plan". That round read the benches and the design as revised for C1 to C5, with 
      - The far pixel has its group part on its own rails. The noise bench holds a near pixel
        with a second group part and foot share on the foot's rails, and prints ``idd_ua`` for
        both pixels.
-     - ``tests/test_csa_benches.py::test_supply_current_is_the_load_with_its_sign``,
-       ``tests/test_csa_benches.py::test_near_pixel_passes_the_current_limit_before_the_far_one``
-       (4.07 uA in the near pixel and 3.93 uA in the far one) and
+     - ``tests/test_csa_benches.py::test_supply_current_is_the_load_with_its_sign`` (at the load
+       just past the limit, 4.07 uA in the near pixel and 3.93 uA in the far one) and
        ``tests/test_csa_benches.py::test_noise_reader_keeps_far_before_near``. In
        ``signoff run signoff/csa.toml`` the supply current is at most 3.53 uA (ff_high, 85 C,
        near pixel). The layout part is not yet built (pending row ``csa:spec:supply_current``).

@@ -388,29 +388,25 @@ def test_gain_just_inside_one_percent_divides_enc_by_the_larger_gain(noise):
         assert figures["enc_e"] == pytest.approx(hand, rel=0.003)
 
 
-def test_supply_current_is_the_load_with_its_sign(noise):
+@pytest.mark.parametrize("case, ohm", [("ideal", LOAD_OHM), ("load_past", LOAD_PAST_OHM)])
+def test_supply_current_is_the_load_with_its_sign(noise, case, ohm):
     # The far pixel's load sees its 1.16 V, the near pixel's the foot's 1.2 V. The group part's own
-    # 1 uA is left out, as it is fed beside the pixel's ammeter.
-    far, near = 1e6 * (PIXEL_VDD - PIXEL_GND) / LOAD_OHM, 1e6 * VDD / LOAD_OHM
-    for figures in read_noise(noise["ideal"]):
-        say(f"{LOAD_OHM:g} ohm on vdd: idd {figures['idd_far_ua']} and {figures['idd_near_ua']} uA, hand {far:.4f} and {near:.4f} uA")
+    # 1 uA is left out, as it is fed beside the pixel's ammeter. At the past load the near pixel draws
+    # 4.07 uA, past the 4 uA limit, while the far one draws 3.93 uA.
+    far, near = 1e6 * (PIXEL_VDD - PIXEL_GND) / ohm, 1e6 * VDD / ohm
+    for figures in read_noise(noise[case]):
+        say(f"{ohm:g} ohm on vdd: idd {figures['idd_far_ua']} and {figures['idd_near_ua']} uA, hand {far:.4f} and {near:.4f} uA")
         assert figures["idd_far_ua"] == pytest.approx(far, rel=1e-4)
         assert figures["idd_near_ua"] == pytest.approx(near, rel=1e-4)
+        if case == "load_past":
+            assert figures["idd_far_ua"] < 4 < figures["idd_near_ua"]
+
+
+def test_supply_current_pushed_into_vdd_reads_negative(noise):
     for figures in read_noise(noise["falling_gain"]):
         say(f"{1e6 * PUSHED_A:g} uA pushed into vdd: idd {figures['idd_far_ua']} and {figures['idd_near_ua']} uA")
         assert figures["idd_far_ua"] == pytest.approx(-1e6 * PUSHED_A, rel=1e-4)
         assert figures["idd_near_ua"] == pytest.approx(-1e6 * PUSHED_A, rel=1e-4)
-
-
-def test_near_pixel_passes_the_current_limit_before_the_far_one(noise):
-    # On the foot's full 1.2 V the near pixel's load draws 4.07 uA, past the 4 uA limit, while the
-    # far pixel's draws 3.93 uA on its 1.16 V
-    far, near = 1e6 * (PIXEL_VDD - PIXEL_GND) / LOAD_PAST_OHM, 1e6 * VDD / LOAD_PAST_OHM
-    for figures in read_noise(noise["load_past"]):
-        say(f"{LOAD_PAST_OHM:g} ohm on vdd: idd {figures['idd_far_ua']} and {figures['idd_near_ua']} uA, hand {far:.4f} and {near:.4f} uA")
-        assert figures["idd_far_ua"] == pytest.approx(far, rel=1e-4)
-        assert figures["idd_near_ua"] == pytest.approx(near, rel=1e-4)
-        assert figures["idd_far_ua"] < 4 < figures["idd_near_ua"]
 
 
 def test_enc_without_schematic_device_names(tmp_path):
