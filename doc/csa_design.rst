@@ -1,0 +1,704 @@
+Pixel CSA design guide
+======================
+
+The pixel's charge-sensitive amplifier is a folded cascode. Electrons collected on ``in`` pull
+the gate of the NMOS input ``Min`` down, and the folded current that ``Min`` gives up is steered
+through the PMOS cascode ``Mp2`` onto the core node, so the core steps up. The feedback capacitor
+``Cf`` (5 fF) sits between ``in`` and the core, and sets the gain. ``Mp1`` is the folding current
+source, ``Mn3`` the core's NMOS load, and ``Cc`` (10 fF) on the core limits the bandwidth. A PMOS
+source follower ``Msf`` in its own n-well drives ``out``, with its current source ``Msb`` in the
+VDD well. The NMOS ``Mf`` from the core to ``in`` discharges ``Cf`` after a hit and carries the
+detector's leakage.
+
+The circuit and the chosen point
+--------------------------------
+
+You build the CSA from three cells. ``csa`` is the pixel. ``csa_group`` sits among 16 pixels on
+their rails and turns the column's currents into the pixels' bias lines, with diodes made of
+series units of the pixel's devices. ``csa_bias`` is the column's foot, on the foot's rails,
+and holds thick-oxide NMOS mirrors of the periphery's ``ibias`` and ``ifb`` that sink one current
+for each bias line of a group.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 54
+
+   * - port
+     - cell
+     - meaning
+   * - ``in``
+     - ``csa``
+     - detector input, on the top plate of ``Cf``
+   * - ``out``
+     - ``csa``
+     - follower output to the comparator
+   * - ``vdd``, ``vss``
+     - ``csa``, ``csa_group``
+     - the pixels' rails
+   * - ``vss``
+     - ``csa_bias``
+     - the foot's ground
+   * - ``ibias``, ``ifb``
+     - ``csa_bias``
+     - 0.5 uA and 1 nA references from the periphery
+   * - ``vbp``, ``vcp``, ``vbn``, ``vbsf``
+     - ``csa``, ``csa_group``
+     - bias lines of ``Mp1``, ``Mp2``, ``Mn3`` and ``Msb``
+   * - ``vbfb``, ``vbls``
+     - ``csa``, ``csa_group``
+     - gate lines of the pixel's reference source ``Mr`` and of the level shift's sink ``Msk``
+   * - ``vbp``, ``vcp``, ``vbsf``, ``vbfb``
+     - ``csa_bias``
+     - the column wires on which the foot sinks each line's current from the group
+
+The ground port is ``vss`` in every cell, because ngspice takes a net named ``gnd`` as its node 0,
+even a subcircuit's port.
+
+The pixel's devices are listed below with the current each carries at rest. Sizes and currents
+come from ``make sizing``, which sizes ``Mp2`` and ``Mn3`` from their gm/Id targets at tt, 27 C and
+takes the other widths as chosen. A device of two series units is written ``Mf_1`` and ``Mf_2``
+in the netlist, from its source up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 7 7 7 7 10 40
+
+   * - device
+     - type
+     - W (um)
+     - L (um)
+     - fingers
+     - series
+     - current
+     - role
+   * - ``Min``
+     - sg13_lv_nmos
+     - 2.33
+     - 0.4
+     - 2
+     - 1
+     - 2.7 uA
+     - input, gate on in
+   * - ``Mp1``
+     - sg13_lv_pmos
+     - 3.015
+     - 4
+     - 1
+     - 1
+     - 3 uA
+     - folded current source, gate vbp
+   * - ``Mp2``
+     - sg13_lv_pmos
+     - 1.105
+     - 0.5
+     - 1
+     - 1
+     - 0.3 uA
+     - folding cascode, gate vcp
+   * - ``Mn3``
+     - sg13_lv_nmos
+     - 1.63
+     - 4
+     - 1
+     - 1
+     - 0.3 uA
+     - core load, gate vbn
+   * - ``Msf``
+     - sg13_lv_pmos
+     - 4
+     - 0.3
+     - 1
+     - 1
+     - 0.45 uA
+     - source follower in its own n-well on out
+   * - ``Msb``
+     - sg13_lv_pmos
+     - 1.2
+     - 4
+     - 1
+     - 1
+     - 0.45 uA
+     - follower current source in the VDD well
+   * - ``Mf``
+     - sg13_lv_nmos
+     - 1
+     - 4
+     - 1
+     - 2
+     - 1.3 nA
+     - feedback from core to in, gate vfb
+   * - ``Mfr``
+     - sg13_lv_nmos
+     - 1
+     - 4
+     - 1
+     - 2
+     - 1.3 nA
+     - feedback replica from fmid to in, gate vfb, pushing iref into in
+   * - ``Mls``
+     - sg13_lv_nmos
+     - 0.3
+     - 4
+     - 1
+     - 1
+     - 0.05 uA
+     - level shift, gate fmid, source vfb
+   * - ``Msk``
+     - sg13_lv_nmos
+     - 0.5
+     - 4
+     - 1
+     - 1
+     - 0.05 uA
+     - sink of the level shift, gate vbls
+   * - ``Mr``
+     - sg13_lv_pmos
+     - 1
+     - 16
+     - 1
+     - 1
+     - 1.3 nA
+     - the pixel's feedback reference source into fmid, gate vbfb
+
+The pixel's capacitors are square cap_cmim units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitor
+     - side (um)
+     - capacitance (fF)
+     - role
+   * - ``Cf``
+     - 1.775
+     - 5.01
+     - feedback, top plate on in
+   * - ``Cc``
+     - 2.53
+     - 10.01
+     - core node to vss
+   * - ``Cfm``
+     - 3.945
+     - 23.98
+     - replica drain fmid to vss
+   * - ``Cvf``
+     - 3.945
+     - 23.98
+     - feedback gate vfb to vss
+
+``Cc`` is the largest whole-fF value whose worst hand rise time stays within 68 % of the 25 ns
+limit (``make sizing``). ``Cfm`` and ``Cvf`` hold the replica's drain and ``Mf``'s gate still
+during a hit.
+
+The foot carries these devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 7 7 7 7 10 40
+
+   * - device
+     - type
+     - W (um)
+     - L (um)
+     - fingers
+     - series
+     - current
+     - role
+   * - ``Nr``
+     - sg13_hv_nmos
+     - 1
+     - 2
+     - 10
+     - 1
+     - 0.5 uA
+     - ibias diode
+   * - ``Nbp``
+     - sg13_hv_nmos
+     - 1
+     - 2
+     - 6
+     - 1
+     - 0.3 uA
+     - sink of the vbp line
+   * - ``Ncp``
+     - sg13_hv_nmos
+     - 1
+     - 2
+     - 2
+     - 1
+     - 0.1 uA
+     - sink of the vcp line
+   * - ``Nbsf``
+     - sg13_hv_nmos
+     - 1
+     - 2
+     - 1
+     - 1
+     - 0.05 uA
+     - sink of the vbsf line
+   * - ``Nfr``
+     - sg13_hv_nmos
+     - 4
+     - 20
+     - 1
+     - 1
+     - 1 nA
+     - ifb diode
+   * - ``Nfb``
+     - sg13_hv_nmos
+     - 4
+     - 20
+     - 13
+     - 1
+     - 0.013 uA
+     - sink of the vbfb line
+
+The group part carries these devices and decoupling capacitors. ``Pbn`` and ``Pls`` are the feeds
+of the ``vbn`` and ``vbls`` diodes, and ``Cbp`` is a PMOS gate that decouples ``vbp`` to VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 7 7 7 7 10 40
+
+   * - device
+     - type
+     - W (um)
+     - L (um)
+     - fingers
+     - series
+     - current
+     - role
+   * - ``Dbp``
+     - sg13_lv_pmos
+     - 3.015
+     - 4
+     - 1
+     - 10
+     - 0.3 uA
+     - vbp diode, series units of Mp1
+   * - ``Dbsf``
+     - sg13_lv_pmos
+     - 1.2
+     - 4
+     - 1
+     - 9
+     - 0.05 uA
+     - vbsf diode, series units of Msb
+   * - ``Pbn``
+     - sg13_lv_pmos
+     - 1.2
+     - 4
+     - 1
+     - 9
+     - 0.05 uA
+     - vbn feed, series units of Msb on vbsf
+   * - ``Dbn``
+     - sg13_lv_nmos
+     - 1.63
+     - 4
+     - 1
+     - 6
+     - 0.05 uA
+     - vbn diode, series units of Mn3
+   * - ``Dcp``
+     - sg13_lv_pmos
+     - 0.15
+     - 20
+     - 1
+     - 1
+     - 0.1 uA
+     - vcp diode, narrow and long for Mp1's room
+   * - ``Dbfb``
+     - sg13_lv_pmos
+     - 1
+     - 16
+     - 10
+     - 1
+     - 0.013 uA
+     - vbfb diode, units of Mr
+   * - ``Pls``
+     - sg13_lv_pmos
+     - 1.2
+     - 4
+     - 1
+     - 9
+     - 0.05 uA
+     - vbls feed, series units of Msb on vbsf
+   * - ``Dls``
+     - sg13_lv_nmos
+     - 0.5
+     - 4
+     - 1
+     - 1
+     - 0.05 uA
+     - vbls diode, a copy of Msk
+   * - ``Cbp``
+     - sg13_lv_pmos
+     - 10
+     - 10
+     - 1
+     - 1
+     - none (a gate)
+     - vbp decoupling to vdd, a PMOS gate
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitor
+     - side (um)
+     - capacitance (fF)
+     - role
+   * - ``Cvcp``
+     - 19.945
+     - 599.9
+     - decoupling of vcp to vss
+   * - ``Cvbp``
+     - 11.945
+     - 215.94
+     - decoupling of vbp to vdd
+   * - ``Cvbn``
+     - 11.945
+     - 215.94
+     - decoupling of vbn to vss
+   * - ``Cvbls``
+     - 7.945
+     - 95.96
+     - decoupling of vbls to vss
+
+The feedback reference
+----------------------
+
+``Mf`` must saturate at a known current, because that current sets the baseline shift with
+leakage, the return after a large hit and the gain for small charges. The pixel makes ``Mf``'s
+gate against its input node.
+
+``Mr`` sources ``iref`` (1.3 nA, ``iref_na`` in the sizing) into the node ``fmid``. Its gate line
+``vbfb`` comes from the group's diode ``Dbfb`` of ten units of ``Mr``, which carries the foot's
+13 nA. The replica ``Mfr`` is a copy of ``Mf`` (two series units of W 1 um, L 4 um) with its drain
+on ``fmid``, its gate on ``vfb`` and its source on ``in``. The level shift ``Mls`` follows
+``fmid`` down to ``vfb`` over its 50 nA sink ``Msk``. When ``Mfr`` carries less than ``iref``,
+``fmid`` rises and lifts ``vfb`` until ``Mfr`` carries exactly ``iref``. The level shift holds
+``fmid`` one gate-source voltage above ``vfb``, so the replica stays saturated (419 mV from drain
+to source in ``make study``, chosen point, leak bench at ss_low, 85 C).
+
+``Mf`` shares the gate ``vfb`` and the source ``in`` with ``Mfr`` and has the same size, so it
+saturates at k times ``iref`` with k = 1. The replica also pushes ``iref`` into ``in``. At rest
+``Mf`` therefore has H = 2 iref - leak to spare, 2.6 nA without leakage and 1.6 nA at 1 nA.
+Three figures turn on H:
+
+- the baseline shift with leakage, about Ut ln(H(0) / H(1 nA)),
+- the return after a 10 ke hit, about Q / H,
+- the gain for small charges, because ``Mf``'s rest conductance H / Ut discharges ``Cf`` during
+  the rise.
+
+A larger ``iref`` gives a smaller shift and a faster return, and costs gain at 200 e.
+
+The reference is made on ``in`` itself to avoid an offset between ``Min`` and a copy of it. The
+design review found that the offset between ``Min`` and the input-node copy of the earlier
+reference set 87 % of the variance of ln Isat, the log of ``Mf``'s saturation current. With the
+replica's source on the pixel's own ``in`` that term is gone. What is left is the offset between
+``Mf`` and ``Mfr`` and the spread of ``Mr``'s current, which is why both are long devices.
+
+The trade study
+---------------
+
+``make study`` builds one-change variants of the chosen point with the sizing's functions,
+writes each variant's netlists into ``build/study/NAME``, simulates them with ``signoff sim`` on
+the schematic and writes ``doc/csa_study.csv``. It runs outside CI and took 41 minutes at
+``-j 3``. Each variant is simulated as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - temperature
+     - samples
+     - figures
+   * - inject
+     - sf_low
+     - 85 C
+     - 40
+     - gain at 200 e at both leakages, least gain at any charge, greatest rise, least 200 e gain
+       over the samples
+   * - noise
+     - sf_low
+     - 85 C
+     - none
+     - ENC at 1 nA with each device's share, supply current
+   * - leak
+     - ss_low
+     - 85 C
+     - none
+     - shift from 0 to 1 nA
+   * - recover
+     - ss_low
+     - -40 C
+     - none
+     - return after 10 ke
+   * - leak
+     - tt
+     - 85 C
+     - 40
+     - greatest shift over the samples
+   * - recover
+     - tt
+     - -40 C
+     - 40
+     - greatest return over the samples
+
+Every figure in the next table comes from ``make study`` for the named variant. Gain, rise and
+ENC are at sf_low, 85 C, the shift at ss_low, 85 C and the return at ss_low, -40 C. The three
+columns headed "40 samples" are the worst of 40 mismatch samples, the shift at tt, 85 C, the
+return at tt, -40 C and the 200 e gain at sf_low, 85 C. The limits are 20 uV/e for the gain,
+25 ns for the rise, 120 e for ENC, 20 mV for the shift and 2.5 us for the return.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - H at 1 nA (nA)
+     - gain at 200 e (uV/e)
+     - rise (ns)
+     - ENC (e)
+     - shift (mV)
+     - return (us)
+     - 40 samples shift (mV)
+     - 40 samples return (us)
+     - 40 samples gain at 200 e (uV/e)
+   * - chosen point
+     - 1.6
+     - 22.1
+     - 21.46
+     - 106.4
+     - 16.92
+     - 1.553
+     - 18.32
+     - 1.626
+     - 21.66
+   * - iref 1.1 nA
+     - 1.2
+     - 22.55
+     - 21.72
+     - 106.3
+     - 21.12
+     - 2.099
+     - 23.02
+     - 2.305
+     - 22.13
+   * - iref 1.2 nA
+     - 1.4
+     - 22.32
+     - 21.59
+     - 106.2
+     - 18.77
+     - 1.783
+     - 20.39
+     - 1.907
+     - 21.89
+   * - iref 1.4 nA
+     - 1.8
+     - 21.88
+     - 21.34
+     - 106.8
+     - 15.4
+     - 1.377
+     - 16.64
+     - 1.417
+     - 21.44
+   * - iref 1.6 nA
+     - 2.2
+     - 21.48
+     - 21.1
+     - 108
+     - 13.09
+     - 1.128
+     - 14.09
+     - 1.127
+     - 21.02
+   * - Cc 7 fF
+     - 1.6
+     - 22.51
+     - 18.95
+     - 109.2
+     - 16.92
+     - 1.553
+     - 18.32
+     - 1.625
+     - 22.08
+   * - Cc 13 fF
+     - 1.6
+     - 21.71
+     - 24.16
+     - 104.3
+     - 16.92
+     - 1.552
+     - 18.32
+     - 1.626
+     - 21.27
+   * - Min, 1 finger
+     - 1.6
+     - 21.93
+     - 22.33
+     - 112.7
+     - 16.98
+     - 2.065
+     - 18.39
+     - 1.633
+     - 21.46
+   * - Min, 4 fingers
+     - 1.6
+     - 21.59
+     - 22.2
+     - 105.2
+     - 16.86
+     - 1.466
+     - 18.24
+     - 1.624
+     - 21.15
+
+In every variant the least gain at any charge is the gain at 200 e, because larger charges
+saturate ``Mf`` and lose less of their step. The supply current is 3.46 uA in all variants
+(``make study``, noise bench at sf_low, 85 C, the greater of the far and near pixel).
+
+**The reference current.** Each 0.1 nA of ``iref`` adds 0.2 nA to H. Going from 1.1 to 1.6 nA
+costs 1.07 uV/e of gain at 200 e (22.55 to 21.48 uV/e) and buys 8 mV of shift (21.1 to 13.1 mV)
+and 0.97 us of return (2.10 to 1.13 us). At 1.1 nA the shift at ss_low, 85 C misses its limit,
+and at 1.2 nA the greatest shift over 40 samples (20.4 mV) misses it. The chosen 1.3 nA is the
+least reference current of the study that holds both shift rows, with 1.7 mV to spare over the
+samples. ENC barely moves with ``iref`` (106.2 to 108.0 e).
+
+**The core capacitor.** ``Cc`` sets the core's bandwidth, so it trades rise time and gain
+against noise. From 7 to 13 fF the rise grows from 18.95 to 24.16 ns and the gain at 200 e falls
+from 22.51 to 21.71 uV/e, because ``Mf`` has longer to discharge ``Cf`` before the peak. ENC
+falls from 109.2 to 104.3 e. Shift and return do not depend on ``Cc``. At 13 fF the rise is
+within 0.84 ns of its limit at sf_low, 85 C, before any parasitics of the layout are added, and
+10 fF keeps 3.5 ns.
+
+**The input device.** ``Min`` keeps its finger (W 2.33 um, L 0.4 um) and changes its finger
+count. One finger raises ENC to 112.7 e and slows the rise to 22.3 ns, and four fingers lower
+ENC to 105.2 e but add gate capacitance on ``in``, so the rise is 22.2 ns and the gain at 200 e
+falls to 21.59 uV/e. Two fingers give the highest gain and the fastest rise of the three. A
+single-finger input also rests ``in`` 35 mV higher (``make study``, leak bench at ss_low, 85 C,
+306 against 272 mV), and its return at ss_low, -40 C grows to 2.07 us. At tt, -40 C it returns
+as fast as the chosen point (``make study``, recover bench, 1.27 us for both).
+
+At the chosen point the noise at 1 nA of leakage divides among the devices as follows (``make
+study``, chosen point, noise bench at sf_low, 85 C). The shares add in power to the ENC of
+106.4 e. The foot, the group part and the periphery's mirrors are lumped, and ``ddet`` is the
+detector leakage's shot noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - share (e)
+     - of the noise power
+   * - ``Min``
+     - 58.9
+     - 30.7 %
+   * - ``Mp1``
+     - 47.1
+     - 19.6 %
+   * - ``Mf``
+     - 40.5
+     - 14.5 %
+   * - ``Mfr``
+     - 29.2
+     - 7.5 %
+   * - ``Mn3``
+     - 27.1
+     - 6.5 %
+   * - ``ddet``
+     - 24.3
+     - 5.2 %
+   * - ``Msf``
+     - 22.5
+     - 4.5 %
+   * - ``Msb``
+     - 20.1
+     - 3.6 %
+   * - group
+     - 16.5
+     - 2.4 %
+   * - ``Mp2``
+     - 14
+     - 1.7 %
+   * - ``Mr``
+     - 11.6
+     - 1.2 %
+   * - foot
+     - 10.3
+     - 0.9 %
+   * - periphery
+     - 9.52
+     - 0.8 %
+   * - ``Msk``
+     - 7.27
+     - 0.5 %
+   * - ``Mls``
+     - 6.83
+     - 0.4 %
+
+The capacitors and the near pixel add under 0.02 e each. ``Min`` and ``Mp1`` give half of the
+noise power. The feedback reference (``Mfr``, ``Mr``, ``Mls`` and ``Msk``) adds 33 e in power,
+which is the price of making the reference on ``in``.
+
+The group and column budget
+---------------------------
+
+A group is 16 pixels with one group part among them. The figures below come from the
+``column`` section of ``laypix/csa/sizing.yaml`` (``make sizing``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+     - limit
+   * - group part's current, per group
+     - 0.563 uA
+     -
+   * - group part's current, per pixel
+     - 0.0352 uA
+     - 0.2 uA
+   * - group part's MIM, per group
+     - 746.3 um2
+     -
+   * - group part's MIM, per pixel
+     - 46.6 um2
+     - 50 um2
+   * - pixel supply current at tt, 27 C (hand budget)
+     - 3.501 uA
+     -
+   * - pixels per column within the regulator's 2 mA
+     - 565
+     -
+   * - drop along the group next to the foot
+     - 1.13 mV
+     - 2 mV
+
+Each rail drops 20 mV along the column. Next to the foot a rail carries the whole column's
+current, so the drop along the first group is twice the column's average for 16 pixels, which is
+2 x 20 mV x 16 / 565.
+
+Mismatch results
+----------------
+
+``make mc`` runs the inject, leak and recover benches on 500 mismatch samples at ss_low and
+sf_low, -40 and 85 C, on the schematic, and summarises them with ``python -m laypix.csa.mc``. For
+each sample the summary takes the least gain over every injected charge and leakage, the
+greatest shift and the greatest return. It prints the least, the greatest and the sigma of that
+figure over the samples, with the sample count, for each corner and temperature. It stops with an
+error when a row is missing, a line or a value is garbled, or a corner and temperature has fewer
+samples than asked.
+
+The 500-sample run of this revision gave no summary (``make mc``, 500 samples, exit 1). Sample
+110 at ss_low, -40 C found no operating point in any of the three benches, and ngspice named the
+detector diode ``ddet`` in each first operating point. signoff therefore wrote no values for the
+three mismatch rows, and the summary stops at the missing gain row.
+
+Results on the corrected benches
+--------------------------------
+
+The lead fills this section from the sign-off run.
