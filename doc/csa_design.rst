@@ -404,8 +404,8 @@ The trade study
 
 ``make study`` builds one-change variants of the chosen point with the sizing's functions,
 writes each variant's netlists into ``build/study/NAME``, simulates them with ``signoff sim`` on
-the schematic and writes ``doc/csa_study.csv``. It runs outside CI and took 41 minutes at
-``-j 3``. Each variant is simulated as follows.
+the schematic and writes ``doc/csa_study.csv``. It runs outside CI and took 59 minutes at
+``-j 2`` on two cores. Each variant is simulated as follows.
 
 .. list-table::
    :header-rows: 1
@@ -468,7 +468,7 @@ return at tt, -40 C and the 200 e gain at sf_low, 85 C. The limits are 20 uV/e f
      - 40 samples gain at 200 e (uV/e)
    * - chosen point
      - 1.6
-     - 22.1
+     - 22.09
      - 21.46
      - 106.4
      - 16.92
@@ -508,14 +508,14 @@ return at tt, -40 C and the 200 e gain at sf_low, 85 C. The limits are 20 uV/e f
      - 21.44
    * - iref 1.6 nA
      - 2.2
-     - 21.48
+     - 21.47
      - 21.1
      - 108
      - 13.09
      - 1.128
      - 14.09
      - 1.127
-     - 21.02
+     - 21.01
    * - Cc 7 fF
      - 1.6
      - 22.51
@@ -562,7 +562,7 @@ saturate ``Mf`` and lose less of their step. The supply current is 3.46 uA in al
 (``make study``, noise bench at sf_low, 85 C, the greater of the far and near pixel).
 
 **The reference current.** Each 0.1 nA of ``iref`` adds 0.2 nA to H. Going from 1.1 to 1.6 nA
-costs 1.07 uV/e of gain at 200 e (22.55 to 21.48 uV/e) and buys 8 mV of shift (21.1 to 13.1 mV)
+costs 1.08 uV/e of gain at 200 e (22.55 to 21.47 uV/e) and buys 8 mV of shift (21.1 to 13.1 mV)
 and 0.97 us of return (2.10 to 1.13 us). At 1.1 nA the shift at ss_low, 85 C misses its limit,
 and at 1.2 nA the greatest shift over 40 samples (20.4 mV) misses it. The chosen 1.3 nA is the
 least reference current of the study that holds both shift rows, with 1.7 mV to spare over the
@@ -701,4 +701,105 @@ three mismatch rows, and the summary stops at the missing gain row.
 Results on the corrected benches
 --------------------------------
 
-The lead fills this section from the sign-off run.
+``signoff run signoff/csa.toml`` holds the schematics of ``csa``, ``csa_bias`` and ``csa_group``
+to every row of the specification until the layout exists. Its run of the chosen point gave the
+worst figures below over the five corners at -40, 27 and 85 C, both leakages and every charge,
+and over 40 mismatch samples (at tt for the shift and return rows, at sf_low and ss_low, 85 C for
+the gain row). The aim is 10 % inside each binding limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - aim
+     - worst
+     - margin to the limit
+     - where
+   * - charge gain
+     - at least 20 uV/e
+     - 22
+     - 22.09 uV/e
+     - 10.5 %
+     - sf_low, 85 C, 200 e, no leakage
+   * - charge gain, 40 samples
+     - at least 20 uV/e
+     - 22
+     - 21.66 uV/e
+     - 8.3 %
+     - sf_low, 85 C, sample 8, 200 e
+   * - ENC
+     - at most 120 e
+     - 108
+     - 106.4 e
+     - 11.3 %
+     - sf_low, 85 C, 1 nA
+   * - rise time
+     - at most 25 ns
+     - 22.5
+     - 21.46 ns
+     - 14.2 %
+     - sf_low, 85 C, 10 ke
+   * - supply current
+     - at most 4 uA
+     - 3.6
+     - 3.53 uA
+     - 11.7 %
+     - ff_high, 85 C, near pixel
+   * - baseline shift
+     - at most 20 mV
+     - 18
+     - 16.9 mV
+     - 15.4 %
+     - ss_low, 85 C
+   * - baseline shift, 40 samples
+     - at most 20 mV
+     - 18
+     - 18.3 mV
+     - 8.4 %
+     - tt, 85 C, sample 2
+   * - return to baseline
+     - at most 2.5 us
+     - 2.25
+     - 1.55 us
+     - 37.9 %
+     - ss_low, -40 C
+   * - return, 40 samples
+     - at most 2.5 us
+     - 2.25
+     - 1.63 us
+     - 35.0 %
+     - tt, -40 C, sample 2
+   * - supply edge (stretch)
+     - at most 100 e
+     -
+     - 61.5 e
+     - 38.5 %
+     - ss_low, 85 C
+   * - baseline sigma (stretch)
+     - at most 5 mV
+     -
+     - 5.93 mV
+     - missed by 0.93 mV
+     - tt, 85 C
+
+The same run shows the rest of the corrected benches. The far pixel's ground stepped up by 1 mV
+moves the output by 670 to 687 e, against 656 e for the detector's and the test capacitor's
+charge, (100 + 5.15) fF x 1 mV / q. The periphery's mirrors keep at least 461 mV (``ibias``) and
+576 mV (``ifb``) across their output devices, both at ss_low, -40 C, and the replica's drain stays
+at least 180 mV above its source (ff_high, 85 C).
+
+Two mismatch rows miss their aim, the 200 e gain by 1.5 % and the shift by 0.3 mV, and the trade
+study shows why the chosen point cannot meet both with ENC inside its own aim. Per 0.1 nA of
+``iref`` the samples' least gain falls 0.22 uV/e and their greatest shift 1.7 mV. Per fF less of
+``Cc`` the gain rises 0.14 uV/e and ENC 0.9 e. The shift's aim needs ``iref`` of at least
+1.32 nA, which leaves the samples' gain at about 21.6 uV/e, and the 0.4 uV/e still missing would
+take ``Cc`` under 7.3 fF, where ENC reaches about 109 e. These three figures are interpolated
+from the study's one-change variants and were not simulated. The input device gives no way out:
+four fingers lower ENC by 1.2 e but cost 0.5 uV/e of gain. The chosen point keeps ENC and every
+nominal row inside its aim, and leaves the two mismatch rows 8.3 and 8.4 % inside their limits.
+
+The baseline sigma (a stretch row) is set by the offsets of ``Min``, ``Msf`` and ``Msb``, which
+move the output's rest level directly. A larger follower would lower its own offset but load the
+core and ``out``, which slows the 10 ke rise. The trade study does not cover the follower, and the
+row stays missed.

@@ -42,7 +42,7 @@ from its section "Minor". What the review lists under "Found sound" needs no row
        ``Msb`` sits in the VDD well. The stack generator draws such a well with ``well="own"``.
      - On the schematic, ``tests/test_csa_sizing.py::test_follower_sits_in_its_own_well`` and
        ``signoff run signoff/csa.toml`` (noise bench ``idd_ua``, worst 3.53 uA at ff_high, 85 C
-       in the near pixel, and inject bench, least 22.10 uV/e at sf_low, 85 C, 200 e). The own
+       in the near pixel, and inject bench, least 22.09 uV/e at sf_low, 85 C, 200 e). The own
        well is tested by
        ``tests/test_stack.py::test_own_well_has_its_tap_without_implant``. LVS of the CSA with
        bulk terminals is not yet built (pending rows ``csa:spec:supply_current`` and
@@ -378,7 +378,7 @@ What it found sound (the phase margin, the bias loops and power-up from zero) ne
        also held in 40 mismatch samples (E3).
      - ``tests/test_csa_benches.py::test_gain_is_q_over_cf_at_every_injection`` reads the gain
        at all six charges and both leakages. In ``signoff run signoff/csa.toml`` the least gain
-       is 22.10 uV/e (sf_low, 85 C, 200 e), and 21.66 uV/e over 40 samples (sf_low, 85 C,
+       is 22.09 uV/e (sf_low, 85 C, 200 e), and 21.66 uV/e over 40 samples (sf_low, 85 C,
        sample 8, 200 e). ``make mc`` runs the inject bench on 500 samples, and its figures are
        in the CSA's design guide. The layout part is not yet built (pending rows
        ``csa:spec:charge_gain`` and ``csa:spec:charge_gain_mismatch``).

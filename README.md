@@ -210,7 +210,7 @@ each binding limit.
 
 | row | limit | aim | worst | where |
 |---|---|---|---|---|
-| charge gain | at least 20 uV/e | 22 | 22.10 uV/e | sf_low, 85 C, 200 e, no leakage |
+| charge gain | at least 20 uV/e | 22 | 22.09 uV/e | sf_low, 85 C, 200 e, no leakage |
 | charge gain, 40 samples | at least 20 uV/e | 22 | 21.66 uV/e | sf_low, 85 C, sample 8, 200 e |
 | ENC | at most 120 e | 108 | 106.4 e | sf_low, 85 C, 1 nA |
 | rise time | at most 25 ns | 22.5 | 21.46 ns | sf_low, 85 C, 10 ke |
