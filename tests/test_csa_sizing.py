@@ -600,14 +600,14 @@ def test_references_keep_300_mv_of_room_when_cold(netlists, tmp_path, process, v
         assert values[0] >= 300, name
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: 1 of 499 samples of make mc at ss_low, -40 C returns in 2.56 us, "
+@pytest.mark.xfail(strict=True, reason="listed miss: 1 of 500 samples of make mc at ss_low, -40 C returns in 2.56 us, "
                                        "past the 2.5 us limit; its Mr carries 18 % less than its share of the group's diode")
 def test_cold_tail_sample_returns_within_the_limit(netlists, tmp_path):
     # Sample 329 of the 500 at ss_low, -40 C, drawn as signoff draws it: the mismatch libraries, the seed,
     # and the cells in the order foot, group, pixel ahead of the bench
     models = "".join(f".lib {name} {kind}_ss_mismatch\n" for name, kind in (("cornerMOSlv.lib", "mos"), ("cornerMOShv.lib", "mos")))
     models += (".lib cornerRES.lib res_wcs_mismatch\n.lib cornerCAP.lib cap_wcs_mismatch\n.lib cornerHBT.lib hbt_typ_mismatch\n"
-               ".lib cornerDIO.lib dio_ss\n.option seed=329 rshunt=1e15\n.temp -40\n.param vdd=1.14\n")
+               ".lib cornerDIO.lib dio_ss\n.option seed=329 rshunt=1e15 noopiter\n.temp -40\n.param vdd=1.14\n")
     inserted = models + "\n".join(f".include {netlists / f'{cell}.spice'}" for cell in ("csa_bias", "csa_group", "csa"))
     output = simulate(bench_deck(ROOT / "benches" / "recover.sp", inserted), tmp_path, kit=True)
     values = printed(output, "return_us")
