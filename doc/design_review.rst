@@ -455,7 +455,11 @@ What it found sound (the phase margin, the bias loops and power-up from zero) ne
        samples in ``signoff run signoff/csa.toml`` the worst shift is 18.3 mV (tt, 85 C) and the
        worst return 1.63 us (tt, -40 C). ``make mc`` prints its summary through
        ``laypix/csa/mc.py`` (``tests/test_csa_mc.py::test_well_formed_file_gives_the_worked_figures``),
-       and its figures are in the CSA's design guide. The baseline sigma of 5.93 mV (tt, 85 C)
+       and its figures are in the CSA's design guide. Its run of 2026-12-20 (500 samples at each of
+       ss_low and sf_low, -40 and 85 C) finds the greatest shift 19.19 mV (ss_low, 85 C) and the
+       greatest return 2.56 us in one sample, 329 at ss_low, -40 C, past the 2.5 us limit; the
+       next is 2.17 us. That sample stays a listed miss
+       (``tests/test_csa_sizing.py::test_cold_tail_sample_returns_within_the_limit``). The baseline sigma of 5.93 mV (tt, 85 C)
        misses the stretch limit of 5 mV and stays open as ``csa-stretch:baseline_sigma``. No
        row samples the supply current. The layout part is not yet built (pending rows
        ``csa:spec:baseline_shift_mismatch`` and ``csa:spec:return_mismatch``).
