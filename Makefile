@@ -44,10 +44,11 @@ signoff: layouts netlists
 		signoff run $$config || exit 1; \
 	done
 
-# Run 500 mismatch samples of the inject, leak and recover benches at ss_low and sf_low, -40 and 85 C, outside CI
+# Run 500 mismatch samples of the inject, leak and recover benches at ss_low and sf_low, -40 and 85 C, outside CI;
+# the summary prints even when a row is missed, and make then fails with signoff's status
 mc: netlists
-	signoff sim signoff/csa.toml inject leak recover --schematic --corner ss_low,sf_low --at temp=-40,85 --samples 500 --out build/mc $(if $(JOBS),-j $(JOBS))
-	$(PYTHON) -m laypix.csa.mc build/mc/spec/values.csv
+	status=0; signoff sim signoff/csa.toml inject leak recover --schematic --corner ss_low,sf_low --at temp=-40,85 --samples 500 --out build/mc $(if $(JOBS),-j $(JOBS)) || status=$$?; \
+	$(PYTHON) -m laypix.csa.mc build/mc/spec/values.csv && exit $$status
 
 # Simulate one-change variants of the CSA's chosen point and write doc/csa_study.csv, outside CI
 study:

@@ -693,10 +693,122 @@ figure over the samples, with the sample count, for each corner and temperature.
 error when a row is missing, a line or a value is garbled, or a corner and temperature has fewer
 samples than asked.
 
-The 500-sample run of this revision gave no summary (``make mc``, 500 samples, exit 1). Sample
-110 at ss_low, -40 C found no operating point in any of the three benches, and ngspice named the
-detector diode ``ddet`` in each first operating point. signoff therefore wrote no values for the
-three mismatch rows, and the summary stops at the missing gain row.
+The run of 2026-12-20 (``make mc JOBS=6`` on this revision, 2000 runs of each bench, 1 h 54 min on
+six cores while ``.ci/run`` ran on the other two) ran every sample at every corner and temperature
+and gave the summary below. Its ``signoff sim`` reports the return row missed, for one sample, so
+``make`` ends with its status after the summary.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure of each sample
+     - corner
+     - temperature
+     - least
+     - greatest
+     - sigma
+     - samples
+   * - least gain (uV/e)
+     - ss_low
+     - -40 C
+     - 22.17
+     - 24.04
+     - 0.305
+     - 500
+   * - least gain (uV/e)
+     - ss_low
+     - 85 C
+     - 21.38
+     - 22.72
+     - 0.211
+     - 500
+   * - least gain (uV/e)
+     - sf_low
+     - -40 C
+     - 22
+     - 23.84
+     - 0.301
+     - 500
+   * - least gain (uV/e)
+     - sf_low
+     - 85 C
+     - 21.37
+     - 22.73
+     - 0.215
+     - 500
+   * - greatest shift (mV)
+     - ss_low
+     - -40 C
+     - 10.52
+     - 18.21
+     - 1.11
+     - 500
+   * - greatest shift (mV)
+     - ss_low
+     - 85 C
+     - 14.87
+     - 19.19
+     - 0.862
+     - 500
+   * - greatest shift (mV)
+     - sf_low
+     - -40 C
+     - 9.853
+     - 14.61
+     - 0.953
+     - 500
+   * - greatest shift (mV)
+     - sf_low
+     - 85 C
+     - 14.57
+     - 18.73
+     - 0.837
+     - 500
+   * - greatest return (us)
+     - ss_low
+     - -40 C
+     - 1.19
+     - 2.563
+     - 0.187
+     - 500
+   * - greatest return (us)
+     - ss_low
+     - 85 C
+     - 1.218
+     - 1.719
+     - 0.0983
+     - 500
+   * - greatest return (us)
+     - sf_low
+     - -40 C
+     - 1.098
+     - 1.847
+     - 0.151
+     - 500
+   * - greatest return (us)
+     - sf_low
+     - 85 C
+     - 1.182
+     - 1.662
+     - 0.0941
+     - 500
+
+The least gain of a sample is at 200 e in 1990 of the 2000 samples and at 10 ke in the other 10
+(ss_low, -40 C). It stays above the 20 uV/e limit by 6.9 % in the worst sample (21.37 uV/e,
+sf_low, 85 C, sample 456). The 22 uV/e aim is missed in 187 samples at sf_low, 85 C, 170 at
+ss_low, 85 C and one at sf_low, -40 C (counted from the run's inject logs). The greatest shift is 19.19 mV (ss_low, 85 C, sample 97),
+inside the 20 mV limit and past the 18 mV aim. The return is inside its limit in 1999 of the 2000
+samples. Sample 329 at ss_low, -40 C returns in 2.56 us, past the 2.5 us limit; the next sample
+there returns in 2.17 us. That sample is a listed miss:
+``tests/test_csa_sizing.py::test_cold_tail_sample_returns_within_the_limit`` draws it as signoff
+draws it and expects it inside the limit (strict xfail). Its ``Mr`` carries 18 % less current than
+its share of the group's diode, which leaves ``Mf`` little current above the 1 nA leakage.
+
+Two samples at -40 C found no operating point with ngspice's defaults. Sample 110 at ss_low needed
+a 1e15 ohm shunt on every node, and, with the shunt, the leak bench of sample 337 at sf_low needed
+each operating point to start from gmin stepping (``noopiter``). Both options stand in
+``signoff/csa.toml`` for every CSA deck. The sign-off's figures did not move with ``noopiter``
+(``.ci/run`` of the same day: least gain 22.094 uV/e, worst shift 16.9158 mV, as before).
 
 Results on the corrected benches
 --------------------------------
