@@ -794,12 +794,12 @@ and gave the summary below. Its ``signoff sim`` reports the return row missed, f
      - 500
 
 The least gain of a sample is at 200 e in 1990 of the 2000 samples and at 10 ke in the other 10
-(ss_low, -40 C). It stays above the 20 uV/e limit by 6.9 % in the worst sample (21.37 uV/e,
-sf_low, 85 C, sample 456). The 22 uV/e aim is missed in 187 samples at sf_low, 85 C, 170 at
-ss_low, 85 C and one at sf_low, -40 C (counted from the run's inject logs). The greatest shift is 19.19 mV (ss_low, 85 C, sample 97),
-inside the 20 mV limit and past the 18 mV aim. The return is inside its limit in 1999 of the 2000
-samples. Sample 329 at ss_low, -40 C returns in 2.56 us, past the 2.5 us limit; the next sample
-there returns in 2.17 us. That sample is a listed miss:
+(ss_low, -40 C). It stays above the 20 uV/e limit by 6.9 % in the worst sample (21.37 uV/e, sf_low,
+85 C, sample 456). The 22 uV/e aim is missed in 187 samples at sf_low, 85 C, 170 at ss_low, 85 C and
+one at sf_low, -40 C (counted from the run's inject logs). The greatest shift is 19.19 mV (ss_low,
+85 C, sample 97), inside the 20 mV limit and past the 18 mV aim. The return is inside its limit in
+1999 of the 2000 samples. Sample 329 at ss_low, -40 C returns in 2.56 us, past the 2.5 us limit; the
+next sample there returns in 2.17 us. That sample is a listed miss:
 ``tests/test_csa_sizing.py::test_cold_tail_sample_returns_within_the_limit`` draws it as signoff
 draws it and expects it inside the limit (strict xfail). Its ``Mr`` carries 18 % less current than
 its share of the group's diode, which leaves ``Mf`` little current above the 1 nA leakage.
