@@ -5,7 +5,7 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CONFIGS = signoff/primitives.toml signoff/csa.toml
 SOURCES = $(shell find laypix -name '*.py')
 
-.PHONY: all layouts netlists sizing check-layout doc-images test signoff mc study clean
+.PHONY: all layouts netlists sizing check-layout doc-images test signoff mc study draw clean
 
 all: layouts netlists
 
@@ -53,6 +53,12 @@ mc: netlists
 # Simulate one-change variants of the CSA's chosen point and write doc/csa_study.csv, outside CI
 study:
 	$(PYTHON) -m laypix.csa.study $(if $(JOBS),-j $(JOBS))
+
+# Draw random sizes of every primitive family from SEED, build them under build/draw and score their
+# DRC and LVS, outside CI: a score, not a gate
+draw:
+	$(if $(SEED),,$(error make draw needs a seed: make draw SEED=N))
+	$(PYTHON) -m laypix.random_draw --seed $(SEED) --out build/draw $(if $(COUNT),--count $(COUNT))
 
 clean:
 	rm -rf build

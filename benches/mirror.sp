@@ -67,6 +67,12 @@ Xphv_r4_f1 in_phv_r4_f1 out_phv_r4_f1 vdd_hv vdd_hv mirror_phv_r4_f1
 Ehold_phv_r4_f1 hold_phv_r4_f1 0 in_phv_r4_f1 0 1
 Vout_phv_r4_f1 out_phv_r4_f1 hold_phv_r4_f1 0
 
+Iref_plv_w0p15_l0p13_r6_f5 sense_plv_w0p15_l0p13_r6_f5 0 5u
+Vin_plv_w0p15_l0p13_r6_f5 in_plv_w0p15_l0p13_r6_f5 sense_plv_w0p15_l0p13_r6_f5 0
+Xplv_w0p15_l0p13_r6_f5 in_plv_w0p15_l0p13_r6_f5 out_plv_w0p15_l0p13_r6_f5 vdd vdd mirror_plv_w0p15_l0p13_r6_f5
+Ehold_plv_w0p15_l0p13_r6_f5 hold_plv_w0p15_l0p13_r6_f5 0 in_plv_w0p15_l0p13_r6_f5 0 1
+Vout_plv_w0p15_l0p13_r6_f5 out_plv_w0p15_l0p13_r6_f5 hold_plv_w0p15_l0p13_r6_f5 0
+
 .control
 set num_threads=1
 op
@@ -74,9 +80,9 @@ op
 * Print each output current and ratio error
 * Print the error's magnitude, because a signed -5 % would meet a lone max of 1 %.
 * Keep the ratios in the order of the cells they belong to.
-set ratios = ( 1 3 4 8 3 8 1 4 1 4 )
+set ratios = ( 1 3 4 8 3 8 1 4 1 4 6 )
 let k = 0
-foreach cell nlv_r1_f2 nlv_r3_f2 nlv_r4_f1 nlv_r8_f1 nhv_r3_f2 nhv_r8_f1 plv_r1_f2 plv_r4_f1 phv_r1_f2 phv_r4_f1
+foreach cell nlv_r1_f2 nlv_r3_f2 nlv_r4_f1 nlv_r8_f1 nhv_r3_f2 nhv_r8_f1 plv_r1_f2 plv_r4_f1 phv_r1_f2 phv_r4_f1 plv_w0p15_l0p13_r6_f5
   let k = k + 1
   let iout = i(vout_$cell)
   let error = 100 * abs(iout / ($ratios[$&k] * i(vin_$cell)) - 1)

@@ -50,6 +50,15 @@ Ep_phv_w2_f4 inp_phv_w2_f4 cm_phv_w2_f4 vid 0 0.5
 En_phv_w2_f4 inn_phv_w2_f4 cm_phv_w2_f4 vid 0 -0.5
 Xphv_w2_f4 inp_phv_w2_f4 inn_phv_w2_f4 outp_phv_w2_f4 outn_phv_w2_f4 tail_phv_w2_f4 vdd_hv pair_phv_w2_f4
 
+* The long p pair's gates sit 0.2 V lower, since its source-gate voltage is larger at 10 uA a side
+Itail_plv_w2p885_l2p475_f2 vdd tail_plv_w2p885_l2p475_f2 20u
+Rp_plv_w2p885_l2p475_f2 outp_plv_w2p885_l2p475_f2 0 20k
+Rn_plv_w2p885_l2p475_f2 outn_plv_w2p885_l2p475_f2 0 20k
+Vcm_plv_w2p885_l2p475_f2 cm_plv_w2p885_l2p475_f2 0 {vdd - 1.0}
+Ep_plv_w2p885_l2p475_f2 inp_plv_w2p885_l2p475_f2 cm_plv_w2p885_l2p475_f2 vid 0 0.5
+En_plv_w2p885_l2p475_f2 inn_plv_w2p885_l2p475_f2 cm_plv_w2p885_l2p475_f2 vid 0 -0.5
+Xplv_w2p885_l2p475_f2 inp_plv_w2p885_l2p475_f2 inn_plv_w2p885_l2p475_f2 outp_plv_w2p885_l2p475_f2 outn_plv_w2p885_l2p475_f2 tail_plv_w2p885_l2p475_f2 vdd pair_plv_w2p885_l2p475_f2
+
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 .control
@@ -61,7 +70,7 @@ set num_threads=1
 dc Vid -5m 5m 5u
 
 * Print the tail voltage at zero input, then the offset's magnitude in mV
-foreach cell nlv_w1_f2 nlv_w2_f4 plv_w1_f4 nhv_w1_f2 phv_w2_f4
+foreach cell nlv_w1_f2 nlv_w2_f4 plv_w1_f4 nhv_w1_f2 phv_w2_f4 plv_w2p885_l2p475_f2
   meas dc crossing_$cell when v(outp_$cell)=v(outn_$cell)
   meas dc rest_$cell find v(tail_$cell) at=0
   let offset = 1000 * abs(crossing_$cell)

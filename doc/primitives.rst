@@ -25,9 +25,18 @@ Devices and sizes
 
 You choose the device with ``polarity`` (``"n"`` or ``"p"``) and ``flavour`` (``"lv"`` for
 sg13_lv, ``"hv"`` for sg13_hv). Widths and lengths are given in um. A finger width under 0.3 um
-is rounded half up to 10 nm (0.155 um becomes 0.16 um), and every other width and every length is
-rounded to the 5 nm placement grid. A size under the kit's minimum is refused, and so is a width at
-which the PCell draws no source or drain contact.
+is rounded half up to 10 nm (0.155 um becomes 0.16 um), because the PCell draws no contacts on
+such a finger otherwise, and every other width and every length is rounded to the 5 nm placement
+grid. Every width and length on that grid at or above the kit's minimum builds. A size under the
+kit's minimum is refused, and so is a width at which the PCell draws no source or drain contact.
+
+A length that is an odd multiple of 5 nm (0.135 um, 2.475 um) puts the middle of the gate between
+two grid points. The gate contact is then centred on the grid point just left of the middle, the
+same in every finger of the cell, so that matched fingers stay alike. On a finger narrower than a
+contact with its enclosure (W under 0.3 um in lv), the PCell's source and drain strips start 20 nm
+above the Activ's lower edge, and the gate contact is lowered until its Metal1 keeps the kit's
+Metal1 space (M1.b, 0.18 um) from them, its poly reaching up to the gate. A gate bar that joins
+the gate contacts of a row, as in the mirror, then keeps that space too.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +54,9 @@ which the PCell draws no source or drain contact.
      - 0.30
      - 0.40
 
-A refused parameter raises ``laypix.tech.ParameterError`` with a message that names it. Counts
-must be whole numbers. Thick-gate oxide is drawn over every hv device.
+A refused parameter raises ``laypix.tech.ParameterError`` with a message that names it and says
+why, for example ``nmos: L 0.125 um is under the kit's minimum 0.13 um`` or, in a stack,
+``stage 2: pmosHV: W 0.25 um is under the kit's minimum 0.3 um``. Counts must be whole numbers. Thick-gate oxide is drawn over every hv device.
 
 The mirror, the pair and the stack place dummies at both ends of their rows. A dummy sits on its
 own Activ with drain, gate and source on the bulk net, so LVS drops it and no signal net touches
@@ -62,7 +72,7 @@ the sign-off run in `Sign-off results`_ judged.
 Current mirror
 --------------
 
-``laypix.primitives.mirror.mirror(name, polarity="n", flavour="lv", w=1.0, l=1.0, fingers=1,
+``laypix.primitives.mirror.mirror(name, polarity="n", flavour="lv", w=1.0, l=1.0, fingers=2,
 ratio=1, dummies=1, ring_contacts=1)``
 
 The mirror is one row of unit fingers of W x L, each on its own Activ. The reference has
@@ -73,8 +83,9 @@ Metal1 strap below the row joins every active gate with the reference drains and
 ``in``. Sources and outputs run on two Metal2 tracks above the row. The dummies are tied to the
 ring on Metal1.
 
-An odd ratio with an odd finger count has no symmetric placement in one row, so it is refused.
-Use an even finger count for an odd ratio.
+An odd ratio with an odd finger count has no symmetric placement in one row, so it is refused
+with both parameters named (``fingers 3 with ratio 5: ...``). Use an even finger count for an odd
+ratio. The default of two fingers builds at every ratio.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +112,7 @@ Use an even finger count for an odd ratio.
      - channel length
    * - ``fingers``
      -
-     - 1 or more (1)
+     - 1 or more (2)
      - fingers of the reference
    * - ``ratio``
      -
@@ -231,7 +242,10 @@ them and joined to a Metal1 bulk bar below the gate pads.
 A PMOS stack with ``well="own"`` sits in an n-well of its own, on a net other than VDD if you
 wish. Its n-tap lies under the bulk bar and is the port ``b``. The cell keeps 1.8 um of p-well
 (NW.b1) from that n-well to its edge, so that a neighbouring well is far enough. With
-``ring=True`` a p+ ring surrounds it, and that ring is the port ``sub``.
+``ring=True`` a p+ ring surrounds it, and that ring is the port ``sub``. In an hv stack the
+thick-gate oxide covers the whole well, tap included, so the NWell encloses the tap by the hv
+rule's 0.62 um (NW.e1) instead of the lv rule's 0.24 um (NW.e); the hv PCells draw their own
+NWell 0.62 um round each device (NW.c1).
 
 .. list-table::
    :header-rows: 1
@@ -402,7 +416,19 @@ dummy has its own plates, both on ``b``, and keeps a Metal5 gap of at least 1.41
 active plate, so that no bottom plate merges. A Metal1 frame through the dummies' via stacks ties them, and it is
 bridged to the p+ ring. An array without dummies (the CSA's Cf and Cc) sets ``dummies=False``.
 
-Unlike the transistor sizes, a unit side is not rounded. A side off the 5 nm grid is refused.
+Unlike the transistor sizes, a unit side is not rounded. A side off the 5 nm grid is refused,
+and a refusal names the side, ``w`` or ``l``. A side that is an odd multiple of 5 nm (the CSA's
+feedback unit of 1.775 um) builds: the straps through a unit are centred on the grid point just
+below or left of its middle, the same in every unit.
+
+A unit narrower than TopMetal1's least width (1.64 um) has a top pad, and under the last column a
+strap, that reach past its MIM. The units of a row are then set apart far enough that this metal
+keeps TopMetal1's space to MIM (MIM.e, 0.6 um) from the next unit. That metal also lies over the
+bottom plate, which adds to the array's capacitance: a 2 x 2 array of 1.14 x 4.965 um units adds
+6.3 % between its plates after extraction, over the 5 % of the specification's
+``mim_capacitance`` row (a listed miss,
+``tests/test_mim_extracted.py::test_narrow_unit_array_keeps_its_wiring_share``). A lone unit of
+that size adds 3.3 %, and a 2 x 2 array of 1.775 um units 3.8 %.
 
 .. list-table::
    :header-rows: 1

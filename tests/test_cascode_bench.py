@@ -39,14 +39,16 @@ def cascade(stages):
     return rout, rout / stages[0][1]
 
 
-def stand_in(name, stages, polarity):
+def stand_in(name, stages, polarity, own=False):
     """Linear stand-in for one stack: each stage a VCCS gm from its gate plus ro; (None, None) is a wire.
 
     The lower stage conducts from 0.5 V of gate drive on, so that the bench's sweep finds its current
-    on a rising edge whatever the resistances.
+    on a rising edge whatever the resistances. A stack in its own well has the ring's port sub too.
     """
     count = len(stages)
-    lines = [f".subckt {name} {' '.join(ports(count))}", "Rbulk b 0 1g"]
+    lines = [f".subckt {name} {' '.join(ports(count, own))}", "Rbulk b 0 1g"]
+    if own:
+        lines.append("Rsub sub 0 1g")
     if polarity == "n":
         lines.append("Voffset g1 g1x 0.5")
     else:
@@ -74,7 +76,8 @@ def stand_ins(two, three, skip=()):
         if name in skip:
             continue
         sizes = STACKS[name]
-        parts.append(stand_in(name, two if len(sizes["stages"]) == 2 else three, sizes["polarity"]))
+        parts.append(stand_in(name, two if len(sizes["stages"]) == 2 else three, sizes["polarity"],
+                              own=sizes.get("well") == "own"))
     return "\n".join(parts)
 
 

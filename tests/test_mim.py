@@ -215,11 +215,12 @@ def test_oblong_units_keep_their_sides():
 # Refused parameters
 
 @pytest.mark.parametrize("kwargs, words", [
-    (dict(w=1.13), "under the kit's minimum MIM width of 1.14 um"),
+    (dict(w=1.13), "unit w 1.13 um is under the kit's minimum MIM side of 1.14 um"),
     (dict(w=1.14), "under the kit's minimum MIM area"),
-    (dict(w=2.0, l=1.0), "under the kit's minimum MIM width"),
+    (dict(w=2.0, l=1.0), "unit l 1.0 um is under the kit's minimum MIM side"),
     (dict(w=80.0), "over the kit's maximum MIM area"),
-    (dict(w=2.0001), "off the 5 nm grid"),
+    (dict(w=2.0001), "unit w 2.0001 um is off the 5 nm grid"),
+    (dict(w=2.0, l=3.0025), "unit l 3.0025 um is off the 5 nm grid"),
     (dict(w="2"), "must be a number"),
     (dict(rows=0), "rows must be at least 1"),
     (dict(columns=1.5), "columns must be a whole number"),

@@ -46,10 +46,15 @@ def over_limit(figures):
     return sorted(cell for cell, (_, _, error) in figures.items() if error > LIMIT_PCT)
 
 
-def unit_ff(name):
+def sides(name):
+    """Unit width and length in um; a unit without l is square."""
     sizes = MIMS[name]
-    side = round(1000 * sizes["w"])
-    return mim_template().capacitance_ff({"w": side, "l": side})
+    return sizes["w"], sizes.get("l", sizes["w"])
+
+
+def unit_ff(name):
+    w, l = sides(name)
+    return mim_template().capacitance_ff({"w": round(1000 * w), "l": round(1000 * l)})
 
 
 def units(name):
@@ -65,7 +70,7 @@ def stand_ins(errors=None, skip=()):
             continue
         lines = [f".subckt {name} top bot b"]
         for k in range(units(name)):
-            lines.append(f"XU{k} top bot cap_cmim w={sizes['w']}u l={sizes['w']}u")
+            lines.append(f"XU{k} top bot cap_cmim w={sides(name)[0]}u l={sides(name)[1]}u")
         if errors.get(name):
             lines.append(f"Cextra top bot {errors[name] * units(name) * unit_ff(name)!r}f")
         lines.append(f".ends {name}")
@@ -94,10 +99,10 @@ def test_bench_places_every_swept_array_and_its_unit():
     deck = BENCH.read_text().lower()
     for name, sizes in MIMS.items():
         suffix = name[len("mim_"):]
-        say(f"{name}: unit {sizes['w']} um")
+        say(f"{name}: unit {sides(name)[0]} x {sides(name)[1]} um")
         assert len(re.findall(rf"(?m)^x\S* top_{suffix} bot_{suffix} 0 {name}\s*$", deck)) == 1, f"{name} is not placed once"
         lone = re.findall(rf"(?m)^x\S* topu_{suffix} botu_{suffix} cap_cmim w=(\S+)u l=(\S+)u\s*$", deck)
-        assert [tuple(float(v) for v in pair) for pair in lone] == [(sizes["w"], sizes["w"])]
+        assert [tuple(float(v) for v in pair) for pair in lone] == [sides(name)]
 
 
 def test_bench_counts_units_in_cell_order():
@@ -113,7 +118,8 @@ def test_bench_counts_units_in_cell_order():
 def test_exact_stand_ins_read_zero(exact):
     for name, (array, unit, error) in exact.items():
         assert error < 1e-6
-        assert array == pytest.approx(units(name) * unit, rel=1e-6)
+        # ngspice prints six significant digits, so the array and units x unit agree to a few 1e-6
+        assert array == pytest.approx(units(name) * unit, rel=1e-5)
     assert over_limit(exact) == []
 
 

@@ -23,7 +23,7 @@ def test_sequences_read_the_same_from_either_end(fingers, ratio):
 
 @pytest.mark.parametrize("ratio", [1, 3, 5, 7])
 def test_odd_ratio_at_one_finger_is_refused(ratio):
-    with pytest.raises(ParameterError, match="no symmetric placement in one row"):
+    with pytest.raises(ParameterError, match=f"fingers 1 with ratio {ratio}: .*no symmetric placement in one row"):
         mirror("m", ratio=ratio, fingers=1)
 
 

@@ -11,7 +11,7 @@ DUMMY_GAP = 1410
 
 
 def _unit(name, value):
-    """A unit side in um as nm on the grid."""
+    """A unit side in um as nm on the grid; name is the parameter, w or l."""
     if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
         raise ParameterError(f"unit {name} must be a number of um, got {value!r}")
     nm = value * 1000
@@ -31,12 +31,13 @@ def _down(value):
 def unit_size(w, l):
     """Unit width and length in nm, checked against the kit's cmim limits."""
     r = rules()
-    width, length = _unit("width", w), _unit("length", l)
+    width, length = _unit("w", w), _unit("l", l)
     least = r["Mim_a"]
-    if width < least or length < least:
-        raise ParameterError(
-            f"unit {width / 1000} x {length / 1000} um is under the kit's minimum MIM width of {least / 1000} um"
-        )
+    for key, side in (("w", width), ("l", length)):
+        if side < least:
+            raise ParameterError(
+                f"unit {key} {side / 1000} um is under the kit's minimum MIM side of {least / 1000} um"
+            )
 
     # Areas in the rule table read 1000 times too large, so nm2 against value * 1000
     area = width * length
@@ -67,11 +68,16 @@ def unit_gap(width, length, pad):
     """Gaps in nm between neighbouring active units in x and y.
 
     The row strap covers pads up to its own width, so a row has notches only where its pads are taller.
-    Rows are joined at one end only, so their pads keep the TopMetal1 space.
+    Rows are joined at one end only, so their pads keep the TopMetal1 space. A unit narrower than
+    TopMetal1's least width has its pad, and the strap up the last column, reaching past its MIM
+    towards the next column, which keeps the TopMetal1 space to MIM (MIM.e) from that column's MIM.
     """
     r = rules()
     pad_x, pad_y = pad[2] - pad[0], pad[3] - pad[1]
-    gap_x = r["Mim_b"]
+    half = r["TM1_a"] // 2
+    mx = middle(width)
+    reach_x = max(0, -pad[0], pad[2] - width, half - mx, half - (width - mx))
+    gap_x = max(r["Mim_b"], r["Mim_e"] + reach_x)
     if pad_y > r["TM1_a"]:
         gap_x = max(gap_x, r["TM1_b"] + pad_x - width)
     gap_y = max(r["Mim_b"], r["TM1_b"] + max(pad_y, r["TM1_a"]) - length)
@@ -89,9 +95,17 @@ def dummy_gap(width, length, pad):
     return tuple(gaps)
 
 
+def middle(side):
+    """Offset in nm of a unit's strap centre from its lower or left edge: the grid point at the middle of the side,
+    or the one just below it where a side that is an odd multiple of 5 nm puts the middle between grid points."""
+    return _down(side // 2)
+
+
 def _overhang(pad, width, length, half):
     """Largest reach of a unit's TopMetal1 beyond its MIM, pad or a strap through its centre."""
-    return max(0, -pad[0], -pad[1], pad[2] - width, pad[3] - length, half - width // 2, half - length // 2)
+    mx, my = middle(width), middle(length)
+    return max(0, -pad[0], -pad[1], pad[2] - width, pad[3] - length, half - mx, half - my,
+               half - (width - mx), half - (length - my))
 
 
 def mim(name, w=2.0, l=None, rows=2, columns=2, dummies=True, ring=True, ring_contacts=1):
@@ -124,8 +138,8 @@ def mim(name, w=2.0, l=None, rows=2, columns=2, dummies=True, ring=True, ring_co
             cell.place(tmpl, params, (x, y), f"C{row}_{column}")
             if grown:
                 topmetal.append(cell.rect("TopMetal1", (pad[0] + x, pad[1] + y, pad[2] + x, pad[3] + y), "top"))
-    xs = [column * pitch_x + width // 2 for column in range(columns)]
-    ys = [row * pitch_y + length // 2 for row in range(rows)]
+    xs = [column * pitch_x + middle(width) for column in range(columns)]
+    ys = [row * pitch_y + middle(length) for row in range(rows)]
     array = (0, 0, (columns - 1) * pitch_x + width, (rows - 1) * pitch_y + length)
 
     # Join the bottom plates on one Metal5 plate
@@ -213,7 +227,7 @@ def _draw_dummies(cell, tmpl, params, active, pad, grown, rows, columns):
         count += 1
         if grown:
             cell.rect("TopMetal1", (pad[0] + x, pad[1] + y, pad[2] + x, pad[3] + y), "b")
-        cx, cy = x + width // 2, y + length // 2
+        cx, cy = x + middle(width), y + middle(length)
 
         # Stack on the outer side
         sx, sy = {"down": (cx, y - reach), "up": (cx, y + length + reach),

@@ -28,11 +28,16 @@ def sequence(reference, output):
     return left + centre + left[::-1]
 
 
-def mirror(name, polarity="n", flavour="lv", w=1.0, l=1.0, fingers=1, ratio=1, dummies=1, ring_contacts=1):
+def mirror(name, polarity="n", flavour="lv", w=1.0, l=1.0, fingers=2, ratio=1, dummies=1, ring_contacts=1):
     """Current mirror 1:ratio of unit fingers W x L, reference `in` diode-connected, in its guard ring."""
     whole("ratio", ratio, 1, 8)
     whole("fingers", fingers, 1)
     whole("dummies", dummies, 1)
+    if fingers % 2 and ratio % 2:
+        raise ParameterError(
+            f"fingers {fingers} with ratio {ratio}: an odd finger count and an odd ratio have no symmetric "
+            "placement in one row; use an even finger count for an odd ratio"
+        )
     tmpl = template(polarity, flavour)
     params = {"w": finger_width(w), "l": channel_length(l)}
     order = ["D"] * dummies + sequence(fingers, ratio * fingers) + ["D"] * dummies

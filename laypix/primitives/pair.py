@@ -4,7 +4,7 @@ from laypix.draw import Cell
 from laypix.netlist import Subcircuit
 from laypix.primitives import Built, finger_row, whole
 from laypix.primitives.ring import draw_ring
-from laypix.tech import GRID, ParameterError, channel_length, finger_width, routing_grid, rules, snap, template
+from laypix.tech import GRID, ParameterError, channel_length, finger_width, gate_centre, routing_grid, rules, snap, template
 
 PORTS = ["inp", "inn", "outp", "outn", "tail", "b"]
 
@@ -51,7 +51,7 @@ def pair(name, polarity="n", flavour="lv", w=1.0, l=0.5, fingers=2, dummies=1, r
     pitch, left_strip, right_strip, gate_shapes, pad = row.pitch, row.left_strip, row.right_strip, row.gate_shapes, row.pad
     active_width = row.active_width
     gate = row.geometry.boxes("GatPoly")[0]
-    finger_centre = snap((gate[0] + gate[2]) / 2)
+    finger_centre = gate_centre(gate)
     height = params["w"]
 
     # Track heights relative to a row's origin, Metal2 pitch apart

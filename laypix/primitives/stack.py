@@ -61,8 +61,11 @@ def stack(name, polarity="n", flavour="lv", stages=((1.0, 1.0),), well="ring", d
 
     # Per-stage geometry: Activ width, source/drain strips, contacts, gate contact shapes
     shapes = []
-    for p in params:
-        geometry = tmpl.geometry(p)
+    for k, p in enumerate(params, 1):
+        try:
+            geometry = tmpl.geometry(p)
+        except ParameterError as error:
+            raise ParameterError(f"stage {k}: {error}") from error
         strips = sorted(set(geometry.boxes("Metal1")))
         contacts = sorted(set(geometry.boxes("Cont")))
         shapes.append(dict(
@@ -153,7 +156,8 @@ def stack(name, polarity="n", flavour="lv", stages=((1.0, 1.0),), well="ring", d
             cell.rect("Metal1", joint, f"n{k}")
             cell.port(f"n{k}", "Metal1", joint)
 
-    # Well of its own: n-tap under the bulk bar, NWell over it all
+    # Well of its own: n-tap under the bulk bar, NWell over it all. Under ThickGateOx the NWell
+    # encloses the tap by NW.e1 rather than NW.e; the hv PCells draw their NWell to NW.c1 themselves.
     outline = None
     if well == "own":
         cell.rect("Activ", bar)
@@ -161,7 +165,7 @@ def stack(name, polarity="n", flavour="lv", stages=((1.0, 1.0),), well="ring", d
         y = (bar[1] + bar[3]) // 2
         for cx in contacts_along(bar[0] + r["Cnt_c"], bar[2] - r["Cnt_c"], size, space):
             cell.rect("Cont", (cx - size // 2, y - size // 2, cx + size // 2, y + size // 2))
-        nwell = union(cell.instance_boxes("NWell") + [grow(bar, r["NW_e"])])
+        nwell = union(cell.instance_boxes("NWell") + [grow(bar, r["NW_e1"] if tmpl.hv else r["NW_e"])])
         cell.rect("NWell", nwell)
         if tmpl.hv:
             cell.rect("ThickGateOx", union([nwell, grow(bar, r["TGO_c"])]))

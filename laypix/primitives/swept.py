@@ -15,6 +15,8 @@ MIRRORS = {
     "mirror_nhv_r8_f1": dict(polarity="n", flavour="hv", w=1.0, l=1.0, fingers=1, ratio=8),
     "mirror_phv_r1_f2": dict(polarity="p", flavour="hv", w=1.0, l=1.0, fingers=2, ratio=1),
     "mirror_phv_r4_f1": dict(polarity="p", flavour="hv", w=1.0, l=1.0, fingers=1, ratio=4),
+    # The kit's least lv finger, whose gate contact must keep Metal1 space below the strips
+    "mirror_plv_w0p15_l0p13_r6_f5": dict(polarity="p", flavour="lv", w=0.15, l=0.13, fingers=5, ratio=6),
 }
 
 # Rings alone around a small device, one of each well type and flavour; the lv ones at
@@ -34,6 +36,8 @@ PAIRS = {
     "pair_plv_w1_f4": dict(polarity="p", flavour="lv", w=1.0, l=0.5, fingers=4),
     "pair_nhv_w1_f2": dict(polarity="n", flavour="hv", w=1.0, l=1.0, fingers=2),
     "pair_phv_w2_f4": dict(polarity="p", flavour="hv", w=2.0, l=1.0, fingers=4),
+    # A length that is an odd multiple of 5 nm, which puts the gate's centre between grid points
+    "pair_plv_w2p885_l2p475_f2": dict(polarity="p", flavour="lv", w=2.885, l=2.475, fingers=2),
 }
 
 # Cascode stacks, stages (W, L) in um from the source up; one lone device in its own n-well
@@ -45,6 +49,11 @@ STACKS = {
     "stack_plv_s1_own": dict(polarity="p", flavour="lv", stages=((4.0, 0.3),), well="own"),
     "stack_nhv_s3": dict(polarity="n", flavour="hv", stages=((1.0, 1.0), (1.0, 1.0), (1.0, 1.0))),
     "stack_phv_s2": dict(polarity="p", flavour="hv", stages=((1.0, 1.0), (1.0, 0.5))),
+    # Two stages sharing diffusion at a length that is an odd multiple of 5 nm
+    "stack_nlv_s2_w1_l0p495": dict(polarity="n", flavour="lv", stages=((1.0, 0.495), (1.0, 0.495))),
+    # Thick-oxide stack in a well of its own: the hv n-well rules round its tap (NW.e1)
+    "stack_phv_own_w4p33_l3p025_w1p445_l1p7": dict(polarity="p", flavour="hv", stages=((4.33, 3.025), (1.445, 1.7)),
+                                                    well="own"),
 }
 
 # MIM unit arrays, square units of w um
@@ -54,6 +63,10 @@ MIMS = {
     "mim_w5_r1c4_d": dict(w=5.0, rows=1, columns=4, dummies=True),
     "mim_w1p8_r1c1": dict(w=1.8, rows=1, columns=1, dummies=False),
     "mim_w1p8_r1c2": dict(w=1.8, rows=1, columns=2, dummies=False),
+    # Unit sides that are odd multiples of 5 nm, which put a unit's middle between grid points: the kit's
+    # least side by 4.965 um in its dummy ring, and the CSA's feedback unit of 1.775 um in a 2 x 2 array
+    "mim_w1p14_l4p965_r1c1_d": dict(w=1.14, l=4.965, rows=1, columns=1, dummies=True),
+    "mim_w1p775_r2c2_d": dict(w=1.775, rows=2, columns=2, dummies=True),
 }
 
 FAMILIES = {

@@ -260,22 +260,40 @@ class MosTemplate(ParameterizedInstanceTemplate):
         return pins
 
     def gate_contact(self, params):
-        """Poly pad, contact and Metal1 pad below the finger, as (layer, box) in instance coordinates."""
+        """Poly pad, contact and Metal1 pad below the finger, as (layer, box) in instance coordinates.
+
+        The pad is centred on the gate, half a grid unit to the left where an L that is an odd
+        multiple of 5 nm puts the gate's centre between grid points; every finger of one size is
+        drawn alike, so matched fingers stay alike. The Metal1 pad keeps the kit's Metal1 space
+        (M1.b) below the source and drain strips, which start above the Activ's lower edge on a
+        finger narrower than a contact's enclosure; the poly pad then reaches up to the gate.
+        """
         geometry = self.geometry(params)
         r = rules()
         gate = geometry.boxes("GatPoly")[0]
-        centre = (gate[0] + gate[2]) // 2
+        centre = gate_centre(gate)
         poly_bottom = gate[1]
         cont = r["Cnt_a"]
         enclosure = r["Cnt_d"]
         pad = cont + 2 * enclosure
         half = snap(pad / 2)
-        pad_box = (centre - half, poly_bottom - pad, centre + half, poly_bottom)
-        cy = poly_bottom - pad // 2
-        cont_box = (centre - cont // 2, cy - cont // 2, centre + cont // 2, cy + cont // 2)
         metal_half = max(r["M1_a"], r["V1_a"] + 2 * r["V1_c"]) // 2
+
+        # Lower the contact where its Metal1 would come nearer than M1.b to a strip
+        strip_bottom = min(b[1] for b in geometry.boxes("Metal1"))
+        cut_top = poly_bottom - enclosure
+        lowest = strip_bottom - r["M1_b"] - r["M1_c1"]
+        if cut_top > lowest:
+            cut_top = GRID * (lowest // GRID)
+        cont_box = (centre - cont // 2, cut_top - cont, centre + cont // 2, cut_top)
+        pad_box = (centre - half, cont_box[1] - enclosure, centre + half, poly_bottom)
         metal_box = (centre - metal_half, cont_box[1] - r["M1_c1"], centre + metal_half, cont_box[3] + r["M1_c1"])
         return [("GatPoly", pad_box), ("Cont", cont_box), ("Metal1", metal_box)]
+
+
+def gate_centre(gate):
+    """The grid point at the middle of a gate, or the one just left of it where the middle is off the grid."""
+    return GRID * ((gate[0] + gate[2]) // (2 * GRID))
 
 
 class _PassiveTemplate(ParameterizedInstanceTemplate):
