@@ -33,14 +33,13 @@ def mirror(name, polarity="n", flavour="lv", w=1.0, l=1.0, fingers=2, ratio=1, d
     whole("ratio", ratio, 1, 8)
     whole("fingers", fingers, 1)
     whole("dummies", dummies, 1)
-    if fingers % 2 and ratio % 2:
-        raise ParameterError(
-            f"fingers {fingers} with ratio {ratio}: an odd finger count and an odd ratio have no symmetric "
-            "placement in one row; use an even finger count for an odd ratio"
-        )
+    try:
+        row = sequence(fingers, ratio * fingers)
+    except ParameterError as error:
+        raise ParameterError(f"fingers {fingers} with ratio {ratio}: {error}") from error
     tmpl = template(polarity, flavour)
     params = {"w": finger_width(w), "l": channel_length(l)}
-    order = ["D"] * dummies + sequence(fingers, ratio * fingers) + ["D"] * dummies
+    order = ["D"] * dummies + row + ["D"] * dummies
 
     r = rules()
     cell = Cell(name)
