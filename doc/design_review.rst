@@ -470,8 +470,10 @@ Random draw of primitive sizes
 Findings D1 to D3 come from the section "Random draw of primitive sizes" of "Design review of
 the plan". Twenty sizes outside the swept set were drawn at random and run through DRC and LVS,
 and garbled parameters each gave a clear error. The review gives these findings no severity.
-They belong to an issue of the primitives of their own and are not yet built. No swept size meets
-any of them, so no row of ``signoff/pending`` holds them open.
+Each failing case is now a cell of the swept set, signed off with the rest in the run named in
+the user guide of the primitives ("Sign-off results", commit e3e423a). ``make draw SEED=N``
+repeats such a draw as a score outside CI (user guide of the primitives, "Random draws of
+sizes").
 
 .. list-table::
    :header-rows: 1
@@ -488,25 +490,42 @@ any of them, so no row of ``signoff/pending`` holds them open.
        which names no parameter. Gate contacts are centred on the gate and MIM straps at half the
        plate, which lands 2.5 nm off the grid.
      - not classed
-     - Every size on the 5 nm grid must build, or the error must name the parameter.
-     - Not yet built. A template test of lengths and MIM sides in 5 nm steps, each built or
-       refused with the parameter's name, will cover it.
+     - Every size on the 5 nm grid builds: the gate contact and the MIM straps sit on the grid
+       point just left of or below an off-grid middle, the same in every finger and unit. A
+       refused size names its parameter and why (``stage 2: pmosHV: L 0.395 um is under the
+       kit's minimum 0.4 um``, ``unit l 1.135 um is under the kit's minimum MIM side``,
+       ``fingers 3 with ratio 5: ...``).
+     - Swept cells ``pair_plv_w2p885_l2p475_f2``, ``stack_nlv_s2_w1_l0p495``,
+       ``stack_phv_own_w4p33_l3p025_w1p445_l1p7``, ``mim_w1p14_l4p965_r1c1_d`` and
+       ``mim_w1p775_r2c2_d`` (DRC, LVS, extraction and benches);
+       ``tests/test_sizes.py`` (every family at an odd-5-nm length or side, every shape on the
+       grid, the pair's centroids, refused sizes naming their parameter). A 2 x 2 array of the
+       1.14 x 4.965 um unit builds clean but adds 6.3 % between its plates, over the 5 % of
+       ``mim_capacitance``: a listed miss,
+       ``tests/test_mim_extracted.py::test_narrow_unit_array_keeps_its_wiring_share``.
    * - D2
      - A p lv mirror at W 0.15 and L 0.13 um, ratio 6 and 5 fingers, has 67 Metal1 spacing
        errors (M1.b, 0.18 um). The gate bar runs under every source and drain strip, 145 nm from
        them at W 0.15 um.
      - not classed
-     - The gate bar must keep M1.b at every width from the kit's minimum up.
-     - Not yet built. DRC of n and p lv mirrors at the kit's minimum W will cover it.
+     - Below a finger narrower than 0.3 um the gate contact is lowered until its Metal1 keeps
+       M1.b from the source and drain strips, its poly reaching up to the gate, so a gate bar
+       of mirror, pair or stack keeps it too.
+     - Swept cell ``mirror_plv_w0p15_l0p13_r6_f5`` (DRC clean, ratio error at most 0.0214 %);
+       ``tests/test_sizes.py::test_gate_contact_keeps_metal1_space_from_the_strips`` (n and p lv,
+       W 0.15 to 0.3 um) and ``test_narrow_mirror_gate_bar_keeps_metal1_space``. The same case
+       on commit 6f43ab6 gave the 67 M1.b errors again, and a narrow n lv pair 16.
    * - D3
      - A p hv stack in its own n-well (4.33/3.025 and 1.445/1.7 um, built at lengths raised by
        5 nm) fails NW.e1 (0.62 um) at the n-tap, because the NWell grows by 0.24 um round it even
        under ThickGateOx.
      - not classed
-     - The hv rules must apply to the own well and its tap.
-     - Not yet built. DRC of a p hv stack in its own well will cover it, beside
-       ``tests/test_stack.py::test_own_well_has_its_tap_without_implant``, which draws the lv
-       case.
+     - In an hv stack the NWell encloses the own well's tap by NW.e1 (0.62 um); the hv PCells
+       draw their NWell to NW.c1 themselves.
+     - Swept cell ``stack_phv_own_w4p33_l3p025_w1p445_l1p7`` at the review's own sizes (DRC
+       clean); ``tests/test_sizes.py::test_hv_own_well_encloses_its_tap_by_nw_e1`` beside
+       ``test_lv_own_well_keeps_its_tap_enclosure``. The case at 3.03 um on commit 6f43ab6 failed
+       NW.e1 again.
 
 Review of the revised benches
 -----------------------------

@@ -66,7 +66,7 @@ MIM array take ``ring=False``, which leaves the ring to the block that places th
 on the dummies' tie. The mirror always draws its ring.
 
 The pictures below show one swept size of each primitive. They are rendered by ``doc/render.py``
-from the GDS that ``make layouts`` built from the primitives of commit 9b1a9a8, the same GDS that
+from the GDS that ``make layouts`` built from the primitives of commit e3e423a, the same GDS that
 the sign-off run in `Sign-off results`_ judged.
 
 Current mirror
@@ -425,10 +425,13 @@ A unit narrower than TopMetal1's least width (1.64 um) has a top pad, and under 
 strap, that reach past its MIM. The units of a row are then set apart far enough that this metal
 keeps TopMetal1's space to MIM (MIM.e, 0.6 um) from the next unit. That metal also lies over the
 bottom plate, which adds to the array's capacitance: a 2 x 2 array of 1.14 x 4.965 um units adds
-6.3 % between its plates after extraction, over the 5 % of the specification's
-``mim_capacitance`` row (a listed miss,
-``tests/test_mim_extracted.py::test_narrow_unit_array_keeps_its_wiring_share``). A lone unit of
-that size adds 3.3 %, and a 2 x 2 array of 1.775 um units 3.8 %.
+6.3 % between its plates after extraction at tt, and 7.0 % in the MIM bench at ff_cold, over the
+5 % of the specification's ``mim_capacitance`` row. That array is therefore not in the swept set,
+and it stays a listed miss
+(``tests/test_mim_extracted.py::test_narrow_unit_array_keeps_its_wiring_share``, which extracts it
+with ``signoff extract``). In the sign-off run of `Sign-off results`_ a lone unit of that size in
+its dummy ring (``mim_w1p14_l4p965_r1c1_d``) reads 3.29 % at tt and 3.64 % at ff_cold, and a
+2 x 2 array of 1.775 um units (``mim_w1p775_r2c2_d``) 3.82 % and 4.22 %.
 
 .. list-table::
    :header-rows: 1
@@ -488,9 +491,11 @@ Swept set
 ---------
 
 The swept set is listed in ``laypix/primitives/swept.py`` and in ``signoff/primitives.toml``. It
-holds 31 cells, each in its guard ring so that every bulk is tied. A name gives the family, the
-device type and flavour, then the sizes (``r`` ratio, ``f`` fingers, ``w`` width in um, ``s``
-stages, ``d`` with dummies).
+holds 37 cells, each in its guard ring so that every bulk is tied. A name gives the family, the
+device type and flavour, then the sizes (``r`` ratio, ``f`` fingers, ``w`` width and ``l`` length
+in um with ``p`` for the point, ``s`` stages, ``own`` in its own n-well, ``d`` with dummies).
+Six cells hold the failing cases of the random draw of the design review (D1 to D3): lengths and
+MIM sides that are odd multiples of 5 nm, the narrow lv mirror and the hv stack in its own well.
 
 .. list-table::
    :header-rows: 1
@@ -500,35 +505,42 @@ stages, ``d`` with dummies).
      - cells
      - sizes
    * - mirror
-     - 10
+     - 11
      - units of 1 um x 1 um. ``mirror_nlv_r1_f2``, ``mirror_nlv_r3_f2``, ``mirror_nlv_r4_f1``,
        ``mirror_nlv_r8_f1``, ``mirror_plv_r1_f2``, ``mirror_plv_r4_f1``, ``mirror_nhv_r3_f2``,
-       ``mirror_nhv_r8_f1``, ``mirror_phv_r1_f2``, ``mirror_phv_r4_f1``
+       ``mirror_nhv_r8_f1``, ``mirror_phv_r1_f2``, ``mirror_phv_r4_f1``; and
+       ``mirror_plv_w0p15_l0p13_r6_f5`` at the kit's least lv finger, 1:6 with 5 reference
+       fingers (D2)
    * - pair
-     - 5
+     - 6
      - ``pair_nlv_w1_f2`` (L 0.5 um), ``pair_nlv_w2_f4`` (L 1 um), ``pair_plv_w1_f4`` (L 0.5 um),
-       ``pair_nhv_w1_f2`` (L 1 um), ``pair_phv_w2_f4`` (L 1 um)
+       ``pair_nhv_w1_f2`` (L 1 um), ``pair_phv_w2_f4`` (L 1 um), ``pair_plv_w2p885_l2p475_f2``
+       (W 2.885 um, L 2.475 um, D1)
    * - stack
-     - 7
+     - 9
      - ``stack_nlv_s1`` (0.5/4), ``stack_nlv_s2`` (2/0.5, 2/0.5), ``stack_nlv_s2_taper`` (2/1,
        1/0.5), ``stack_plv_s2`` (2/2, 2/0.5), ``stack_plv_s1_own`` (4/0.3 in its own n-well),
-       ``stack_nhv_s3`` (three of 1/1), ``stack_phv_s2`` (1/1, 1/0.5), as W/L in um from the
-       source up
+       ``stack_nhv_s3`` (three of 1/1), ``stack_phv_s2`` (1/1, 1/0.5),
+       ``stack_nlv_s2_w1_l0p495`` (1/0.495, 1/0.495 on one diffusion, D1),
+       ``stack_phv_own_w4p33_l3p025_w1p445_l1p7`` (4.33/3.025, 1.445/1.7 in its own n-well, D1
+       and D3), as W/L in um from the source up
    * - ring
      - 4
      - ``ring_p_nlv`` (0.16/0.13), ``ring_n_plv`` (0.16/0.13), ``ring_p_nhv`` (0.5/0.45),
        ``ring_n_phv`` (0.5/0.4), a p+ or n-well ring around one device of W/L in um
    * - MIM
-     - 5
+     - 7
      - ``mim_w2_r2c2_d``, ``mim_w3_r3c3_d``, ``mim_w5_r1c4_d`` with dummies, ``mim_w1p8_r1c1``,
-       ``mim_w1p8_r1c2`` without
+       ``mim_w1p8_r1c2`` without; ``mim_w1p14_l4p965_r1c1_d`` (one 1.14 x 4.965 um unit) and
+       ``mim_w1p775_r2c2_d`` (2 x 2 units of 1.775 um, the CSA's feedback unit), both with
+       dummies (D1)
 
 Sign-off results
 ----------------
 
 The figures in this section come from ``signoff run signoff/primitives.toml`` on 2026-12-20, run
-on the primitives of commit 9b1a9a8 with the own layout checks and the planted open ring added. A
-run on commit 9b1a9a8 alone gave the same 66 figures. The last line was::
+on the primitives of commit e3e423a, which added the six cells of D1 to D3 to the swept set. It
+gave 93 figures. The last line was::
 
    SIGNOFF PASS primitives: 6 passed; not applicable: lef, rebuilt, goals
 
@@ -543,30 +555,30 @@ Every cell of the swept set passed DRC, LVS and extraction.
      - lvs
      - pex
    * - mirror
-     - 10
-     - 10 passed
-     - 10 passed
-     - 10 passed
+     - 11
+     - 11 passed
+     - 11 passed
+     - 11 passed
    * - pair
-     - 5
-     - 5 passed
-     - 5 passed
-     - 5 passed
+     - 6
+     - 6 passed
+     - 6 passed
+     - 6 passed
    * - stack
-     - 7
-     - 7 passed
-     - 7 passed
-     - 7 passed
+     - 9
+     - 9 passed
+     - 9 passed
+     - 9 passed
    * - ring
      - 4
      - 4 passed
      - 4 passed
      - 4 passed
    * - MIM
-     - 5
-     - 5 passed
-     - 5 passed
-     - 5 passed
+     - 7
+     - 7 passed
+     - 7 passed
+     - 7 passed
 
 The benches ran on the netlists of the sign-off's own extraction (resistance and capacitance, and
 capacitance only for the MIM arrays, because Magic writes no resistor for a cell without MOS
@@ -604,9 +616,9 @@ The MIM bench compares the array's capacitance with the unit count times one kit
 alone in the same deck. Error figures are magnitudes.
 
 Each corner column gives the worst cell of the family at that corner. The worst mirror, pair and
-MIM cells are the same at every corner (``mirror_nlv_r8_f1``, ``pair_nlv_w2_f4`` and
-``mim_w2_r2c2_d``). The least cascode ratio is that of ``stack_nlv_s2`` at tt and ss_hot and that
-of ``stack_phv_s2`` at ff_cold.
+MIM cells are the same at every corner (``mirror_plv_w0p15_l0p13_r6_f5``, ``pair_nlv_w2_f4`` and
+``mim_w1p775_r2c2_d``). The least cascode ratio is that of ``stack_nlv_s2`` at tt and ss_hot and
+that of ``stack_phv_s2`` at ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -618,10 +630,10 @@ of ``stack_phv_s2`` at ff_cold.
      - worst
      - limit
    * - mirror ratio error (%)
-     - 0.0142
-     - 0.0121
-     - 0.0175
-     - 0.0175 at ff_cold
+     - 0.0184
+     - 0.0163
+     - 0.0214
+     - 0.0214 at ff_cold
      - at most 1
    * - pair offset (mV)
      - 5.0e-5
@@ -636,14 +648,24 @@ of ``stack_phv_s2`` at ff_cold.
      - 26.5 at ss_hot
      - at least 10 (stretch)
    * - MIM capacitance error (%)
-     - 2.93
-     - 2.67
-     - 3.24
-     - 3.24 at ff_cold
+     - 3.82
+     - 3.49
+     - 4.22
+     - 4.22 at ff_cold
      - at most 5
 
-Every MIM array reads above its unit count (1.58 % to 3.24 % over all cells and corners), because
-Magic counts TopMetal1 over Metal5 as capacitance between the plates even above the MIM.
+Every MIM array reads above its unit count (1.58 % to 4.22 % over all cells and corners), because
+Magic counts TopMetal1 over Metal5 as capacitance between the plates even above the MIM. Small
+units read the most, because their 1.64 um TopMetal1 straps and pads cover much of each unit and
+cross the gaps between units over the bottom plate.
+
+The six cells added for D1 to D3 read, at tt, ss_hot and ff_cold: ``mirror_plv_w0p15_l0p13_r6_f5``
+0.0184, 0.0163 and 0.0214 %; ``pair_plv_w2p885_l2p475_f2`` 2.5e-6, 2.9e-6 and 2.3e-6 mV;
+``stack_nlv_s2_w1_l0p495`` a cascode ratio of 33.3, 27.3 and 42.8, and
+``stack_phv_own_w4p33_l3p025_w1p445_l1p7`` 704, 1116 and 102, with its upper gate 0.9 V beyond the
+lower one (0.6 V for the other hv stacks) so that its narrower upper stage keeps the lower one
+saturated; ``mim_w1p14_l4p965_r1c1_d`` 3.29, 3.01 and 3.64 % and ``mim_w1p775_r2c2_d`` 3.82, 3.49
+and 4.22 %.
 
 Not judged by this run
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -684,3 +706,59 @@ A ``[[fault]]`` of the sign-off plants ``tests/faults/ring_open.patch``, which l
 side of every ring, and it passes only when ``make check-layout`` fails on the patched layout and
 names the ring (``mirror_nlv_r1_f2: ring 'b' (p+) Activ band is open``). The run named in
 `Sign-off results`_ caught it.
+
+Random draws of sizes
+---------------------
+
+``make draw SEED=N`` draws sizes of every family from the seed N (five of each, or ``COUNT`` of
+each), builds them under ``build/draw``, runs ``signoff run`` with ``--only drc,lvs`` on a
+configuration of the cells that built, and prints how many were drawn, built, refused, DRC-clean
+and LVS-clean, with every refusal and failure and the size that caused it. Widths and lengths are
+drawn on the 5 nm grid from the kit's least (one lv width in three under 0.3 um) up to 10 um and
+5 um, MIM sides from 1.14 um to 10 um, with random device types, flavours, finger counts, ratios,
+stages, own wells, rows, columns and dummies. The draw is a score, not a gate, and CI does not run
+it. It fails only when it cannot judge the cells: no report, or a built cell without a DRC or LVS
+verdict in it.
+
+The draws of 2026-12-20 on commit 5a4bf05:
+
+.. list-table::
+   :header-rows: 1
+
+   * - draw
+     - drawn
+     - built
+     - refused
+     - DRC-clean
+     - LVS-clean
+   * - ``make draw SEED=1``
+     - 25
+     - 25
+     - 0
+     - 25
+     - 25
+   * - ``make draw SEED=2``
+     - 25
+     - 23
+     - 2
+     - 23
+     - 23
+   * - ``make draw SEED=3``
+     - 25
+     - 23
+     - 2
+     - 23
+     - 23
+   * - ``make draw SEED=4 COUNT=20``
+     - 100
+     - 94
+     - 6
+     - 94
+     - 94
+
+Every refusal was a mirror with an odd finger count and an odd ratio, which has no symmetric
+placement in one row. An earlier run of the draw of seed 4 with 20 of each family, on the
+generators before the MIM spacing of commit e3e423a, built a 3 x 2 array of 1.4 x 2.265 um MIM units
+whose column strap came 0.48 um from the next column's MIM, and DRC failed it on MIM.e (0.6 um).
+Units narrower than TopMetal1's least width are now set apart for that rule, and
+``tests/test_sizes.py::test_narrow_units_keep_topmetal1_space_to_mim`` holds the case.

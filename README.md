@@ -34,6 +34,7 @@ a block.
 | `make sizing` | sizes the CSA afresh, rewrites `laypix/csa/sizing.yaml` and prints its budgets |
 | `make mc` | runs the inject, leak and recover benches on 500 mismatch samples at ss_low and sf_low, -40 and 85 C, and prints the least, greatest and sigma of the gain, shift and return (not part of CI) |
 | `make study` | runs the CSA's trade study and rewrites `doc/csa_study.csv` (not part of CI) |
+| `make draw SEED=N` | draws random sizes of every primitive family, builds them under `build/draw`, runs DRC and LVS on them and prints how many built, were refused and came out clean, with each failure; a score, not a gate (not part of CI) |
 
 `.ci/run` does all three from a clean checkout and prints `signoff/pending`.
 
@@ -49,7 +50,9 @@ a block.
 | lone device in its ring | `laypix.primitives.ring.ringed_device` | `d`, `g`, `s`, `ring` |
 
 Each generator returns the layout and the schematic netlist from one parameter set. Transistor
-sizes are in um and are rounded to the 5 nm grid, and a MIM unit side off that grid is refused. The pair, stack and MIM generators take `ring=False`, which
+sizes are in um and are rounded to the 5 nm grid (widths under 0.3 um to 10 nm), and a MIM unit
+side off that grid is refused. Every size on the grid at or above the kit's minimum builds, odd
+multiples of 5 nm included, or is refused with an error that names the parameter and why. The pair, stack and MIM generators take `ring=False`, which
 leaves the guard ring to the block and labels the bulk `b` on the dummies' tie. A stack in its own
 n-well labels `b` on its n-tap, and a MIM array with neither ring nor dummies has no `b`.
 
@@ -88,10 +91,12 @@ CSA's Cf and Cc are drawn without dummies. The MIM cells are extracted with `par
 because Magic's resistance extraction writes no resistor for a cell without MOS devices.
 
 Magic counts TopMetal1 over Metal5 as capacitance between the plates even above the MIM, so the
-extracted arrays read 1.6 % to 3.2 % above their unit count times one kit unit (`signoff run
-signoff/primitives.toml`, all three corners). The array of 2 um units with dummies
-(`mim_w2_r2c2_d`) reads the most, 3.24 % at ff_cold, because its 1.64 um TopMetal1 straps cover
-much of each unit.
+extracted arrays read 1.6 % to 4.2 % above their unit count times one kit unit (`signoff run
+signoff/primitives.toml` of 2026-12-20 on commit e3e423a, all three corners). The 2 x 2 array of
+1.775 um units (`mim_w1p775_r2c2_d`) reads the most, 4.22 % at ff_cold, because its 1.64 um
+TopMetal1 straps cover much of each unit. Units narrower than 1.64 um read more: a 2 x 2 array of
+1.14 x 4.965 um units reads 7.0 % at ff_cold, over the 5 % limit, and stays a listed miss
+(`tests/test_mim_extracted.py`).
 
 ### Own layout checks
 
