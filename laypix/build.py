@@ -15,12 +15,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     names = args.cells or swept.names()
     for name in names:
-        built = swept.build(name)
-        gds = write_gds(built.cell.design, os.path.join(args.out, "gds", f"{name}.gds"))
-        os.makedirs(os.path.join(args.out, "netlist"), exist_ok=True)
-        built.schematic.write(os.path.join(args.out, "netlist", f"{name}.spice"))
+        gds = write(swept.build(name), name, args.out)
         print(f"built {name}: {gds}", flush=True)
     return 0
+
+
+def write(built, name, out):
+    """Write a built cell's GDS to OUT/gds and its schematic to OUT/netlist; returns the GDS path."""
+    gds = write_gds(built.cell.design, os.path.join(out, "gds", f"{name}.gds"))
+    os.makedirs(os.path.join(out, "netlist"), exist_ok=True)
+    built.schematic.write(os.path.join(out, "netlist", f"{name}.spice"))
+    return gds
 
 
 if __name__ == "__main__":

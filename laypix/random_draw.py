@@ -19,15 +19,11 @@ import subprocess
 import sys
 from dataclasses import dataclass, field
 
+from laypix.primitives import swept
 from laypix.tech import GRID, ParameterError, pcell_minimum, rules, template
 
-FAMILIES = {
-    "mirror": ("laypix.primitives.mirror", "mirror"),
-    "pair": ("laypix.primitives.pair", "pair"),
-    "stack": ("laypix.primitives.stack", "stack"),
-    "ring": ("laypix.primitives.ring", "ringed_device"),
-    "mim": ("laypix.primitives.mim", "mim"),
-}
+# Generator of each family, as the swept set names them: (module, function)
+FAMILIES = {family: (module, function) for family, (_, module, function) in swept.FAMILIES.items()}
 
 # Largest sizes drawn, in nm; the least are the kit's
 MOST_W = 10000
@@ -114,7 +110,7 @@ class Outcome:
 
 def build(drawn, out):
     """Write the GDS and schematic of every size that builds; a refusal keeps its message."""
-    from laypix.export import write_gds
+    from laypix.build import write
 
     outcome = Outcome()
     for name, family, size in drawn:
@@ -124,9 +120,7 @@ def build(drawn, out):
         except ParameterError as error:
             outcome.refused[name] = str(error)
             continue
-        write_gds(built.cell.design, os.path.join(out, "gds", f"{name}.gds"))
-        os.makedirs(os.path.join(out, "netlist"), exist_ok=True)
-        built.schematic.write(os.path.join(out, "netlist", f"{name}.spice"))
+        write(built, name, out)
         outcome.built.append(name)
     return outcome
 

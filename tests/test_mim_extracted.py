@@ -13,8 +13,7 @@ import subprocess
 import pytest
 
 from benchlib import say
-from laypix.export import write_gds
-from laypix.primitives.mim import mim
+from laypix import random_draw
 from laypix.tech import mim_template
 
 LIMIT_PCT = 5.0
@@ -56,15 +55,10 @@ def wiring_share_pct(text, units, unit_ff):
 
 def extracted(tmp_path, name, **size):
     """Magic's netlist of one array, written by `signoff extract` from a configuration of that cell alone."""
-    built = mim(name, **size)
-    write_gds(built.cell.design, str(tmp_path / f"{name}.gds"))
-    built.schematic.write(str(tmp_path / f"{name}.spice"))
-    (tmp_path / "one.toml").write_text(
-        'kind = "analog"\nkit = "ihp-sg13g2"\n[library]\n'
-        f'cells = ["{name}"]\nlayout = "{tmp_path}/{{cell}}.gds"\nschematic = "{tmp_path}/{{cell}}.spice"\n'
-        'parasitics = "c"\n'
-    )
-    done = subprocess.run(["signoff", "extract", str(tmp_path / "one.toml"), name], cwd=tmp_path,
+    outcome = random_draw.build([(name, "mim", size)], str(tmp_path))
+    assert outcome.built == [name], outcome.refused
+    config = random_draw.write_config(str(tmp_path / "one.toml"), [name], str(tmp_path), str(tmp_path))
+    done = subprocess.run(["signoff", "extract", config, name], cwd=tmp_path,
                           capture_output=True, text=True, timeout=TIMEOUT_S)
     assert done.returncode == 0, done.stdout + done.stderr
     return (tmp_path / "build" / "extracted" / f"{name}.spice").read_text()
