@@ -720,7 +720,7 @@ stages, own wells, rows, columns and dummies. The draw is a score, not a gate, a
 it. It fails only when it cannot judge the cells: no report, or a built cell without a DRC or LVS
 verdict in it.
 
-The draws of 2026-12-20 on commit 5a4bf05:
+The draws of 2026-12-20 on commit f09c2a3:
 
 .. list-table::
    :header-rows: 1
