@@ -73,6 +73,16 @@ Xplv_w0p15_l0p13_r6_f5 in_plv_w0p15_l0p13_r6_f5 out_plv_w0p15_l0p13_r6_f5 vdd vd
 Ehold_plv_w0p15_l0p13_r6_f5 hold_plv_w0p15_l0p13_r6_f5 0 in_plv_w0p15_l0p13_r6_f5 0 1
 Vout_plv_w0p15_l0p13_r6_f5 out_plv_w0p15_l0p13_r6_f5 hold_plv_w0p15_l0p13_r6_f5 0
 
+* A block's n mirror 1:2, its output held at its input by the gate of the block's p stack, and
+* the stack's current read at the block's vdd
+Iref_block vdd sense_block 2u
+Vin_block sense_block in_block 0
+Vout_block vdd supply_block 0
+Vcascode_block g2_block 0 {vdd - 0.9}
+* Keep the gate between the rails, where the stack's devices stay models of real gates
+Bgate_block g1_block 0 V = max(0, min({vdd}, {vdd} / 2 + 1000 * (v(out_block) - v(in_block))))
+Xblock in_block out_block g1_block g2_block supply_block 0 block_mirror_nlv_r2_stack_plv_s2
+
 .control
 set num_threads=1
 op
@@ -90,6 +100,11 @@ foreach cell nlv_r1_f2 nlv_r3_f2 nlv_r4_f1 nlv_r8_f1 nhv_r3_f2 nhv_r8_f1 plv_r1_
   echo "iout_ua_mirror_$cell = $&iout_ua"
   echo "ratio_error_pct = $&error"
 end
+let iout = i(vout_block)
+let error = 100 * abs(iout / (2 * i(vin_block)) - 1)
+let iout_ua = 1e6 * iout
+echo "iout_ua_block_mirror_nlv_r2_stack_plv_s2 = $&iout_ua"
+echo "ratio_error_pct = $&error"
 .endc
 
 .end

@@ -6,7 +6,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
-from laypix.tech import GRID, LAYERS, ParameterError, rules, templates
+from laypix.tech import GRID, LAYERS, LIBRARY, MARKERS, SPACING, ParameterError, rules, templates
 
 # Metals from bottom to top, and the cut above each
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
@@ -164,3 +164,45 @@ class Cell:
             raise ParameterError(f"{self.name} is empty")
         array = np.array(boxes)
         return (int(array[:, 0].min()), int(array[:, 1].min()), int(array[:, 2].max()), int(array[:, 3].max()))
+
+    def shapes_by_layer(self):
+        """Every drawn shape, PCells included, as layer name -> boxes in cell coordinates."""
+        names = {value: key for key, value in LAYERS.items()}
+        found = {}
+        for rect in self.design.rects.values():
+            found.setdefault(rect.layer[0], []).append(tuple(int(v) for v in rect.xy.flatten()))
+        for instance in self.design.instances.values():
+            if instance.libname != LIBRARY:
+                raise ParameterError(f"{self.name}: instance {instance.name} is no {LIBRARY} PCell")
+            template = templates()[instance.cellname]
+            geometry = template.geometry({k: instance.params[k] for k in ("w", "l")})
+            x, y = (int(v) for v in instance.xy)
+            for key, boxes in geometry.shapes.items():
+                # Skip markers, and pins and labels (datatypes 2 and 25), which lie on drawn shapes
+                if key in MARKERS.values() or key[1] in (2, 25):
+                    continue
+                name = names.get(key)
+                if name is None:
+                    raise ParameterError(f"{self.name}: {instance.cellname} draws layer {key[0]}/{key[1]}, which laypix can't space")
+                found.setdefault(name, []).extend((b[0] + x, b[1] + y, b[2] + x, b[3] + y) for b in boxes)
+        return found
+
+    def keep_out(self, wider=None):
+        """Box that holds every drawn shape grown by half of its layer's spacing rule.
+
+        wider gives a layer a margin of its own in nm, such as a well on a net of its own.
+        Pin and text layers are left out, as their shapes lie on drawn metal.
+        """
+        r = rules()
+        wider = wider or {}
+        boxes = []
+        for layer, shapes in self.shapes_by_layer().items():
+            if "." in layer:
+                continue
+            if layer not in SPACING:
+                raise ParameterError(f"{self.name}: no spacing rule is known for {layer}")
+            margin = wider.get(layer, GRID * -(-r[SPACING[layer]] // (2 * GRID)))
+            boxes.extend(grow(box, margin) for box in shapes)
+        if not boxes:
+            raise ParameterError(f"{self.name} is empty")
+        return union(boxes)

@@ -18,6 +18,7 @@ class RingResult(Verdict):
     cell: str
     name: str
     kind: str
+    scope: str = "all"
     failures: list = field(default_factory=list)
 
     def line(self):
@@ -25,13 +26,24 @@ class RingResult(Verdict):
         if self.passed:
             layers = list(BANDS[self.kind]) + (["NWell"] if self.kind == "n" else [])
             bands = ", ".join(layers[:-1]) + " and " + layers[-1]
-            return f"{head} closed on {bands}, encloses every device"
+            every = "every device" if self.scope == "all" else f"every {self.scope.upper()} device"
+            return f"{head} closed on {bands}, encloses {every}"
         return f"{head} " + "; ".join(self.failures)
 
 
-def devices(layout, cell):
-    """Gate regions of every transistor and the MIM of every capacitor, merged."""
+# Devices a ring must enclose: every one, or the transistors of one type where a block rings each group
+SCOPES = ("all", "nmos", "pmos")
+
+
+def devices(layout, cell, scope="all"):
+    """Gate regions of every transistor and the MIM of every capacitor, or the gates of one type, merged."""
+    if scope not in SCOPES:
+        raise CheckError(f"ring scope must be one of {', '.join(SCOPES)}, got {scope!r}")
     gates = region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
+    if scope == "nmos":
+        return gates - region(layout, cell, "pSD")
+    if scope == "pmos":
+        return gates & region(layout, cell, "pSD")
     return gates + region(layout, cell, "MIM")
 
 
@@ -45,18 +57,18 @@ def _under(layer_region, point):
     return layer_region.interacting(probe)
 
 
-def check_ring(layout, cell, name, kind):
-    """Judge one ring, found by its label on Metal1, layer by layer."""
+def check_ring(layout, cell, name, kind, scope="all"):
+    """Judge one ring, found by its label on Metal1, layer by layer, round every device of its scope."""
     if kind not in BANDS:
         raise CheckError(f"ring kind must be 'p' or 'n', got {kind!r}")
-    result = RingResult(cell.name, name, kind)
+    result = RingResult(cell.name, name, kind, scope)
     points = labels(layout, cell, "Metal1.text").get(name, [])
     if len(points) != 1:
         raise CheckError(f"{cell.name}: ring '{name}' needs exactly one label on Metal1, found {len(points)}")
     point = points[0]
-    inside = devices(layout, cell)
+    inside = devices(layout, cell, scope)
     if inside.is_empty():
-        raise CheckError(f"{cell.name}: no device to enclose")
+        raise CheckError(f"{cell.name}: no device to enclose" + ("" if scope == "all" else f" of type {scope}"))
 
     # Each band layer: one polygon at the label with exactly one hole, around every device.
     # Metal1 straps from the band to dummies close loops of their own, which can even run
@@ -122,8 +134,11 @@ def pmos_active(layout, cell):
 
 
 def check(path, cell_name, rings):
-    """Judge every named ring of a cell in a GDS; rings is a list of (label, kind)."""
+    """Judge every named ring of a cell in a GDS; rings is a list of (label, kind) or (label, kind, scope)."""
     if not rings:
         raise CheckError(f"{cell_name}: no ring named to check")
+    for ring in rings:
+        if not isinstance(ring, (tuple, list)) or len(ring) not in (2, 3):
+            raise CheckError(f"{cell_name}: a ring is (label, kind) or (label, kind, scope), got {ring!r}")
     layout, cell = load(path, cell_name)
-    return [check_ring(layout, cell, name, kind) for name, kind in rings]
+    return [check_ring(layout, cell, *ring) for ring in rings]

@@ -2,9 +2,32 @@
 
 from dataclasses import dataclass
 
+import numpy as np
+from laygo2.object.physical import Pin
+from laygo2.object.template import NativeInstanceTemplate
+
 from laypix.draw import Cell
 from laypix.netlist import Subcircuit
-from laypix.tech import ParameterError, rules, snap
+from laypix.tech import CELL_LIBRARY, ParameterError, rules, snap
+
+
+class PrimitiveTemplate(NativeInstanceTemplate):
+    """A built cell as a laygo2 template, its origin at the lower left of its keep-out box.
+
+    offset moves the cell's own coordinates into the template's.
+    """
+
+    def __init__(self, built, box):
+        self.built = built
+        self.offset = (-box[0], -box[1])
+        dx, dy = self.offset
+        pins = {}
+        for pin in built.cell.design.pins.values():
+            (x0, y0), (x1, y1) = pin.xy
+            pins[pin.netname] = Pin(xy=np.array([[x0 + dx, y0 + dy], [x1 + dx, y1 + dy]]), layer=list(pin.layer),
+                                    netname=pin.netname, name=pin.netname)
+        size = [[0, 0], [box[2] - box[0], box[3] - box[1]]]
+        super().__init__(libname=CELL_LIBRARY, cellname=built.cell.name, bbox=np.array(size), pins=pins)
 
 
 @dataclass
@@ -14,6 +37,19 @@ class Built:
     cell: Cell
     schematic: Subcircuit
     params: dict
+
+    def template(self):
+        """The cell as a laygo2 NativeInstanceTemplate, with its ports as pins.
+
+        Its bbox holds every drawn shape grown by half of its layer's spacing rule, so two templates
+        placed side by side keep every spacing. A PMOS in a well of its own keeps NW.b1 to any
+        other well whose owner keeps half of NW.b.
+        """
+        r = rules()
+        wider = {}
+        if self.params.get("well") == "own":
+            wider["NWell"] = r["NW_b1"] - r["NW_b"] // 2
+        return PrimitiveTemplate(self, self.cell.keep_out(wider))
 
 
 def whole(name, value, low=None, high=None):

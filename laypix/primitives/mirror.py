@@ -3,7 +3,7 @@
 from laypix.draw import Cell
 from laypix.netlist import Subcircuit
 from laypix.primitives import Built, finger_row, whole
-from laypix.primitives.ring import draw_ring
+from laypix.primitives.ring import band_width, draw_ring
 from laypix.tech import GRID, ParameterError, channel_length, finger_width, routing_grid, rules, template
 
 PORTS = ["in", "out", "s", "b"]
@@ -28,11 +28,13 @@ def sequence(reference, output):
     return left + centre + left[::-1]
 
 
-def mirror(name, polarity="n", flavour="lv", w=1.0, l=1.0, fingers=2, ratio=1, dummies=1, ring_contacts=1):
-    """Current mirror 1:ratio of unit fingers W x L, reference `in` diode-connected, in its guard ring."""
+def mirror(name, polarity="n", flavour="lv", w=1.0, l=1.0, fingers=2, ratio=1, dummies=1, ring=True, ring_contacts=1):
+    """Current mirror 1:ratio of unit fingers W x L, reference `in` diode-connected, in its guard ring or without one."""
     whole("ratio", ratio, 1, 8)
     whole("fingers", fingers, 1)
     whole("dummies", dummies, 1)
+    if not isinstance(ring, bool):
+        raise ParameterError(f"ring must be True or False, got {ring!r}")
     try:
         row = sequence(fingers, ratio * fingers)
     except ParameterError as error:
@@ -103,13 +105,24 @@ def mirror(name, polarity="n", flavour="lv", w=1.0, l=1.0, fingers=2, ratio=1, d
     if tmpl.hv:
         cell.cover("ThickGateOx")
 
-    # Guard ring of the bulk's type, dummies tied to it
-    _, hole = draw_ring(cell, "p" if polarity == "n" else "n", cell.extent(), contacts=ring_contacts, port="b")
-    for bar in drops:
-        if bar[0] < (in_bar[0] + in_bar[2]) / 2:
-            cell.rect("Metal1", (hole[0] - GRID, bar[1], bar[0], bar[3]))
-        else:
-            cell.rect("Metal1", (bar[2], bar[1], hole[2] + GRID, bar[3]))
+    if ring:
+        # Guard ring of the bulk's type, dummies tied to it
+        _, hole = draw_ring(cell, "p" if polarity == "n" else "n", cell.extent(), contacts=ring_contacts, port="b")
+        for bar in drops:
+            if bar[0] < (in_bar[0] + in_bar[2]) / 2:
+                cell.rect("Metal1", (hole[0] - GRID, bar[1], bar[0], bar[3]))
+            else:
+                cell.rect("Metal1", (bar[2], bar[1], hole[2] + GRID, bar[3]))
+    else:
+        # Join the dummies by a bar under the gate bar and label the bulk there; one NWell over a PMOS row
+        if polarity == "p":
+            cell.cover("NWell")
+        top = pad[1] - r["M1_b"]
+        bulk = (min(bar[0] for bar in drops), top - band_width(1), max(bar[2] for bar in drops), top)
+        cell.rect("Metal1", bulk, "b")
+        for bar in drops:
+            cell.rect("Metal1", (bar[0], bulk[1], bar[2], bar[3]), "b")
+        cell.port("b", "Metal1", bulk)
 
     # Schematic from the same parameters
     sub = Subcircuit(name, PORTS)
@@ -117,4 +130,5 @@ def mirror(name, polarity="n", flavour="lv", w=1.0, l=1.0, fingers=2, ratio=1, d
     sub.mosfet("R", "in", "in", "s", "b", model, params["w"], params["l"], m=fingers)
     sub.mosfet("O", "out", "in", "s", "b", model, params["w"], params["l"], m=ratio * fingers)
     sub.mosfet("D", "b", "b", "b", "b", model, params["w"], params["l"], m=2 * dummies)
-    return Built(cell, sub, dict(polarity=polarity, flavour=flavour, w=w, l=l, fingers=fingers, ratio=ratio, dummies=dummies))
+    return Built(cell, sub, dict(polarity=polarity, flavour=flavour, w=w, l=l, fingers=fingers, ratio=ratio, dummies=dummies,
+                                 ring=ring, ring_contacts=ring_contacts))

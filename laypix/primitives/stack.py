@@ -186,6 +186,9 @@ def stack(name, polarity="n", flavour="lv", stages=((1.0, 1.0),), well="ring", d
             _, hole = draw_ring(cell, "p" if polarity == "n" else "n", cell.extent(), contacts=ring_contacts, port="b")
             cell.rect("Metal1", (bar[0], hole[1] - GRID, bar[2], bar[1]))
         else:
+            # One NWell over a PMOS row, which the block's n-well ring fills round
+            if polarity == "p":
+                cell.cover("NWell")
             cell.port("b", "Metal1", bar)
         outline = cell.extent()
 

@@ -13,6 +13,14 @@ from laygo2.object.template import NativeInstanceTemplate, ParameterizedInstance
 
 KIT = "ihp-sg13g2"
 LIBRARY = "SG13_dev"
+VIA_LIBRARY = "laypix_vias"
+CELL_LIBRARY = "laypix"
+
+# Metals the routing grids use, from the bottom
+METAL_ORDER = ("Metal1", "Metal2", "Metal3")
+
+# Span of a grid given by its tracks, which must lie within half of it either side of the origin
+TRACK_SPAN = 20_000_000
 
 # GDS layer and datatype of every layer the library draws
 LAYERS = {
@@ -49,6 +57,32 @@ LAYERS = {
     "TopMetal1.text": (126, 25),
     "PolyRes": (128, 0),
     "Vmim": (129, 0),
+}
+
+# Marker layers the PCells draw inside their devices, which keep no spacing of their own
+MARKERS = {"HeatTrans": (51, 0), "Substrate": (40, 0)}
+
+# Spacing rule of each drawn layer; a template's bbox holds its shapes grown by half of it
+SPACING = {
+    "Activ": "Act_b",
+    "GatPoly": "Gat_b",
+    "Cont": "Cnt_b",
+    "pSD": "pSD_b",
+    "NWell": "NW_b",
+    "ThickGateOx": "TGO_b",
+    "Metal1": "M1_b",
+    "Via1": "V1_b",
+    "Metal2": "Mn_b",
+    "Via2": "Vn_b",
+    "Metal3": "Mn_b",
+    "Via3": "Vn_b",
+    "Metal4": "Mn_b",
+    "Via4": "Vn_b",
+    "Metal5": "Mn_b",
+    "MIM": "Mim_b",
+    "Vmim": "TV1_b",
+    "TopVia1": "TV1_b",
+    "TopMetal1": "TM1_b",
 }
 
 # Placement grid of the kit, in nm, the unit of every coordinate here
@@ -412,29 +446,73 @@ def placement_grid():
     return PlacementGrid(name="placement", vgrid=gx, hgrid=gy)
 
 
+# Vias of the routing grids, drawn as plain shapes: Metal2 runs vertically and Metal3 horizontally.
+# via1_v suits a Metal1 pin taller than it is wide, via1_h a wider one.
+VIAS = ("via1_v", "via1_h", "via2")
+
+
+def via_shapes(name):
+    """Shapes of a routing via centred on the origin, as (layer, box)."""
+    r = rules()
+    cut = {"via1_v": r["V1_a"], "via1_h": r["V1_a"], "via2": r["Vn_a"]}
+    if name not in cut:
+        raise ParameterError(f"no routing via {name!r}, only {', '.join(VIAS)}")
+    half = cut[name] // 2
+
+    def box(x, y):
+        return (-half - x, -half - y, half + x, half + y)
+
+    # Metal2 pads are as wide as a vertical Metal2 wire and end where its extension ends
+    metal2 = box(r["Vn_c"], r["Vn_c1"])
+    if name == "via2":
+        return [("Via2", box(0, 0)), ("Metal2", metal2), ("Metal3", box(r["Vn_c1"], r["Vn_c"]))]
+    metal1 = box(r["V1_c"], r["V1_c1"]) if name == "via1_v" else box(r["V1_c1"], r["V1_c"])
+    return [("Via1", box(0, 0)), ("Metal1", metal1), ("Metal2", metal2)]
+
+
 def _via_template(name):
-    return NativeInstanceTemplate(libname="laypix_vias", cellname=name)
+    return NativeInstanceTemplate(libname=VIA_LIBRARY, cellname=name)
 
 
-def routing_grid(lower, upper):
-    """Routing grid at the kit's minimum pitch: lower metal vertical, upper horizontal."""
+def _tracks(name, positions, pitch):
+    """A one-dimensional grid at the kit's minimum pitch, or with a track at each given position."""
+    if positions is None:
+        return OneDimGrid(name=name, scope=[0, pitch], elements=[0])
+    positions = sorted(set(int(p) for p in positions))
+    for p in positions:
+        if p % GRID:
+            raise ParameterError(f"track at {p} nm is off the {GRID} nm grid")
+        if not -TRACK_SPAN // 2 <= p < TRACK_SPAN // 2:
+            raise ParameterError(f"track at {p} nm is beyond the {TRACK_SPAN // 1000000} mm a grid spans")
+    return OneDimGrid(name=name, scope=[0, TRACK_SPAN], elements=sorted(p % TRACK_SPAN for p in positions))
+
+
+def routing_grid(lower, upper, xs=None, ys=None, via=None):
+    """Routing grid, lower metal vertical and upper horizontal, at the kit's minimum pitch or on given tracks.
+
+    A wire ends half a cut and the kit's end enclosure past its last track, so that it covers its via's pad.
+    """
     r = rules()
     metals = {"Metal1": (r["M1_a"], r["M1_b"]), "Metal2": (r["Mn_a"], r["Mn_b"]), "Metal3": (r["Mn_a"], r["Mn_b"])}
-    if lower not in metals or upper not in metals:
-        raise ParameterError(f"routing is on Metal1 to Metal3, not {lower} and {upper}")
+    if lower not in metals or upper not in metals or METAL_ORDER.index(upper) != METAL_ORDER.index(lower) + 1:
+        raise ParameterError(f"routing is on Metal1 to Metal3, one metal over the next, not {lower} and {upper}")
     vpitch = sum(metals[lower])
     hpitch = sum(metals[upper])
-    gx = OneDimGrid(name=f"{lower}_x", scope=[0, vpitch], elements=[0])
-    gy = OneDimGrid(name=f"{upper}_y", scope=[0, hpitch], elements=[0])
-    via_name = {"Metal1": "via1", "Metal2": "via2"}[lower]
+    gx = _tracks(f"{lower}_x", xs, vpitch)
+    gy = _tracks(f"{upper}_y", ys, hpitch)
+    via_name = via or {"Metal1": "via1_v", "Metal2": "via2"}[lower]
+    if via_name not in VIAS:
+        raise ParameterError(f"no routing via {via_name!r}, only {', '.join(VIAS)}")
+    lower_cut = r["V1_a"] if lower == "Metal1" else r["Vn_a"]
+    end = lower_cut // 2 + r["Vn_c1"]
     return RoutingGrid(
         name=f"{lower}_{upper}",
         vgrid=gx,
         hgrid=gy,
         vwidth=CircularMapping([metals[lower][0]]),
         hwidth=CircularMapping([metals[upper][0]]),
-        vextension=CircularMapping([r["V1_c1"]]),
-        hextension=CircularMapping([r["Vn_c1"]]),
+        vextension=CircularMapping([end]),
+        hextension=CircularMapping([end]),
         vlayer=CircularMapping([[lower, "drawing"]], dtype=object),
         hlayer=CircularMapping([[upper, "drawing"]], dtype=object),
         pin_vlayer=CircularMapping([[lower, "pin"]], dtype=object),
