@@ -35,6 +35,13 @@ class Member:
         (x0, y0), (x1, y1) = self.instance.bbox
         return (int(x0), int(y0), int(x1), int(y1))
 
+    @property
+    def extent(self):
+        """The box of the member's drawn shapes in block coordinates."""
+        x, y = (int(v) for v in self.instance.xy)
+        x0, y0, x1, y1 = self.template.extent
+        return (x0 + x, y0 + y, x1 + x, y1 + y)
+
     def pin(self, port):
         """Layer and box of a port's pin in block coordinates."""
         if port not in self.instance.pins:
@@ -136,7 +143,8 @@ class Block:
             raise ParameterError(f"{self.name}: net {net} has a ring already")
         if not members:
             raise ParameterError(f"{self.name}: a ring needs members to enclose")
-        inner = union([member.box for member in members])
+        # Clear the members' drawn shapes as a primitive's own ring does, not their keep-out boxes
+        inner = union([member.extent for member in members])
         outer, hole = draw_ring(self.cell, kind, inner, contacts=contacts, port=net)
         self.rings[net] = (kind, outer, hole)
         self.wired.add(net)

@@ -14,13 +14,16 @@ from laypix.tech import CELL_LIBRARY, ParameterError, rules, snap
 class PrimitiveTemplate(NativeInstanceTemplate):
     """A built cell as a laygo2 template, its origin at the lower left of its keep-out box.
 
-    offset moves the cell's own coordinates into the template's.
+    offset moves the cell's own coordinates into the template's, and extent is the box of its drawn
+    shapes in the template's coordinates.
     """
 
     def __init__(self, built, box):
         self.built = built
         self.offset = (-box[0], -box[1])
         dx, dy = self.offset
+        x0, y0, x1, y1 = built.cell.extent()
+        self.extent = (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
         pins = {}
         for pin in built.cell.design.pins.values():
             (x0, y0), (x1, y1) = pin.xy

@@ -33,55 +33,54 @@ def mirror_stack(name, flavour="lv", w=1.0, l=1.0, fingers=2, ratio=2, stages=((
     gates = [f"g{k}" for k in range(1, len(stages) + 1)]
     block = Block(name, ["in", "out", *gates, "vdd", "vss"])
 
-    # NMOS group at the bottom in its p+ ring
+    # NMOS group on the left in its p+ ring
     m = block.place(sink, "M", (0, 0), nets={"in": "in", "out": "out", "s": "vss", "b": "vss"})
     p_outer, p_hole = block.ring("p", [m], "vss")
 
-    # PMOS group above, its n-well ring one NW.f from the p+ ring
+    # PMOS group on the right, its n-well ring one NW.f from the p+ ring, drawn shapes level with the mirror's
     gap = r["NW_f1"] if flavour == "hv" else r["NW_f"]
-    base = p_outer[3] + gap + ring_reach("n")
+    template = source.template()
+    x = p_outer[2] + gap + ring_reach("n") - template.extent[0]
+    y = m.extent[1] - template.extent[1]
     nets = {"s": "vdd", "d": "out", "b": "vdd", **{g: g for g in gates}}
-    width = int(source.template().bbox()[1][0])
-    s = block.place(source, "S", (snap((m.box[0] + m.box[2] - width) / 2), base), nets=nets)
+    s = block.place(source, "S", (GRID * -(-x // GRID), y), nets=nets)
     n_outer, n_hole = block.ring("n", [s], "vdd")
+    via_reach = r["V1_a"] // 2 + r["V1_c1"]
 
-    # Mirror: sources and dummies down to the p+ ring, the reference out below the ring
-    below = p_outer[1] - 2 * r["Mn_b"] - r["Mn_a"]
+    # Mirror: reference down to the p+ ring's outer edge, sources and dummies down onto the ring
     _, in_bar = m.pin("in")
     _, s_track = m.pin("s")
     _, b_bar = m.pin("b")
     ring_y = (p_outer[1] + p_hole[1]) // 2
     x_in = _middle(in_bar)[0]
-    block.wire("in", [(x_in, _middle(in_bar)[1]), (x_in, below)], start=("M", "in"))
+    block.wire("in", [(x_in, _middle(in_bar)[1]), (x_in, p_outer[1] + end_reach())], start=("M", "in"))
     x_s = _near(s_track, s_track[0])
     block.wire("vss", [(x_s, _from(s_track, False)), (x_s, ring_y)], start=("M", "s"), end="ring")
     x_b = _near(b_bar, b_bar[2])
     block.wire("vss", [(x_b, _middle(b_bar)[1]), (x_b, ring_y)], start=("M", "b"), end="ring")
 
-    # Mirror output up to the stack's drain, across on Metal3 above the p+ ring
+    # Mirror output up to a Metal3 run across both rings, down onto the top of the stack's drain
     _, out_track = m.pin("out")
     _, drain = s.pin("d")
+    x_o = _near(out_track, out_track[2])
     x_d = _middle(drain)[0]
-    x_o = _near(out_track, x_d)
-    channel = p_outer[3] + r["Mn_b"] + r["Mn_a"]
-    y_d = drain[1] + (r["V1_a"] // 2 + r["V1_c1"])
-    block.wire("out", [(x_o, _from(out_track, True)), (x_o, channel), (x_d, channel), (x_d, y_d)],
+    y_d = drain[3] - via_reach
+    across = snap(max(_from(out_track, True) + r["Mn_a"] + r["Mn_b"], y_d + 3 * via_reach))
+    block.wire("out", [(x_o, _from(out_track, True)), (x_o, across), (x_d, across), (x_d, y_d)],
                start=("M", "out"), end=("S", "d"))
 
-    # Stack: source up to the n-well ring, dummies down to it, gates out above the ring
-    top_ring_y = (n_hole[3] + n_outer[3]) // 2
+    # Stack: source up onto the n-well ring, dummies down onto it, gates up to the ring's outer edge
     _, source_strip = s.pin("s")
     x_src = _middle(source_strip)[0]
-    block.wire("vdd", [(x_src, source_strip[3] - (r["V1_a"] // 2 + r["V1_c1"])), (x_src, top_ring_y)],
+    block.wire("vdd", [(x_src, source_strip[3] - via_reach), (x_src, (n_hole[3] + n_outer[3]) // 2)],
                start=("S", "s"), end="ring")
     _, bulk = s.pin("b")
     x_bulk = _near(bulk, bulk[0])
     block.wire("vdd", [(x_bulk, _middle(bulk)[1]), (x_bulk, (n_outer[1] + n_hole[1]) // 2)], start=("S", "b"), end="ring")
-    above = n_outer[3] + 2 * r["Mn_b"] + r["Mn_a"]
     for gate in gates:
         _, pad = s.pin(gate)
         x_g, y_g = _middle(pad)
-        block.wire(gate, [(x_g, y_g), (x_g, above)], start=("S", gate))
+        block.wire(gate, [(x_g, y_g), (x_g, n_outer[3] - end_reach())], start=("S", gate))
 
     return block.finish(dict(flavour=flavour, w=w, l=l, fingers=fingers, ratio=ratio, stages=tuple(stages)))
 
@@ -97,10 +96,9 @@ def abutted_x(name, w=0.5, l=4.0):
     outer, hole = block.ring("p", [a, b], "vss")
     via_reach = r["V1_a"] // 2 + r["V1_c1"]
 
-    # Gates joined on Metal3 below the ring's inside, sources above, drains out above the ring
+    # Gates joined on Metal3 inside the ring's lower side, sources across its top, drains up to its outer edge
     low = hole[1] + r["Mn_b"] + r["Mn_a"]
-    high = outer[3] + 2 * r["Mn_b"] + r["Mn_a"]
-    above = high + 2 * (r["Mn_b"] + r["Mn_a"])
+    high = above = outer[3] - end_reach()
     ga, gb = (_middle(m.pin("g1")[1]) for m in (a, b))
     block.wire("g", [ga, (ga[0], low), (gb[0], low), gb], start=("A", "g1"), end=("B", "g1"))
     sa, sb = (m.pin("s")[1] for m in (a, b))
@@ -136,10 +134,10 @@ def abutted_y(name, w=1.0, l=1.0, cascode=(1.0, 0.5)):
     via_reach = r["V1_a"] // 2 + r["V1_c1"]
     bottom_ring = (outer[1] + hole[1]) // 2
     top_ring = (outer[3] + hole[3]) // 2
-    below = outer[1] - 2 * r["Mn_b"] - r["Mn_a"]
-    above = outer[3] + 2 * r["Mn_b"] + r["Mn_a"]
+    below = outer[1] + end_reach()
+    above = outer[3] - end_reach()
 
-    # Mirror: reference out below the ring, sources and dummies down to it
+    # Mirror: reference down to the ring's outer edge, sources and dummies down onto the ring
     _, in_bar = m.pin("in")
     x_in = _middle(in_bar)[0]
     block.wire("in", [(x_in, _middle(in_bar)[1]), (x_in, below)], start=("M", "in"))
@@ -159,7 +157,7 @@ def abutted_y(name, w=1.0, l=1.0, cascode=(1.0, 0.5)):
     block.wire("mid", [(x_o, _from(out_track, True)), (x_o, joint), (x_c, joint), (x_c, source_strip[1] + via_reach)],
                start=("M", "out"), end=("C", "s"))
 
-    # Cascode: drain and gate out above the ring, dummies up to it
+    # Cascode: drain and gate up to the ring's outer edge, dummies up onto the ring
     _, drain = c.pin("d")
     x_d = _middle(drain)[0]
     block.wire("out", [(x_d, drain[3] - via_reach), (x_d, above)], start=("C", "d"))
