@@ -6,7 +6,8 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
-from laypix.tech import GRID, LAYERS, LIBRARY, MARKERS, SPACING, ParameterError, rules, templates
+from laypix.tech import (CELL_LIBRARY, GRID, LAYERS, LIBRARY, MARKERS, SPACING, VIA_LIBRARY, ParameterError, rules,
+                         templates, via_shapes)
 
 # Metals from bottom to top, and the cut above each
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
@@ -23,6 +24,30 @@ def _box(box):
         if v % GRID:
             raise ParameterError(f"shape {box} is off the {GRID} nm grid")
     return x0, y0, x1, y1
+
+
+def _rect_box(rect):
+    """A rectangle's box, a routed wire's grown by its extensions."""
+    (x0, y0), (x1, y1) = rect.bbox
+    hx, hy = int(rect.hextension), int(rect.vextension)
+    return (int(x0) - hx, int(y0) - hy, int(x1) + hx, int(y1) + hy)
+
+
+def _placed_shapes(owner, instance):
+    """Shapes of a routing via or of a placed cell, as layer name -> boxes in the owner's coordinates."""
+    x, y = (int(v) for v in instance.xy)
+    found = {}
+    if instance.libname == VIA_LIBRARY:
+        for layer, box in via_shapes(instance.cellname):
+            found.setdefault(layer, []).append((box[0] + x, box[1] + y, box[2] + x, box[3] + y))
+        return found
+    template = getattr(instance, "template", None)
+    if instance.libname != CELL_LIBRARY or template is None:
+        raise ParameterError(f"{owner}: instance {instance.name} is neither a kit PCell, a placed cell nor a via")
+    dx, dy = template.offset[0] + x, template.offset[1] + y
+    for layer, boxes in template.built.cell.shapes_by_layer().items():
+        found[layer] = [(b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy) for b in boxes]
+    return found
 
 
 def union(boxes):
@@ -151,29 +176,32 @@ class Cell:
         return self.rect(layer, (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes)))
 
     def extent(self):
-        """Bounding box of everything drawn so far, PCells included."""
-        boxes = []
-        for rect in self.design.rects.values():
-            boxes.append(tuple(int(v) for v in rect.xy.flatten()))
+        """Bounding box of everything drawn so far, PCells, placed cells and vias included."""
+        boxes = [_rect_box(rect) for rect in self.design.rects.values()]
         for instance in self.design.instances.values():
-            template = templates()[instance.cellname]
-            bbox = template.geometry({k: instance.params[k] for k in ("w", "l")}).bbox
             x, y = (int(v) for v in instance.xy)
-            boxes.append((bbox[0][0] + x, bbox[0][1] + y, bbox[1][0] + x, bbox[1][1] + y))
+            if instance.libname == LIBRARY:
+                template = templates()[instance.cellname]
+                bbox = template.geometry({k: instance.params[k] for k in ("w", "l")}).bbox
+                boxes.append((bbox[0][0] + x, bbox[0][1] + y, bbox[1][0] + x, bbox[1][1] + y))
+            else:
+                boxes.extend(box for shapes in _placed_shapes(self.name, instance).values() for box in shapes)
         if not boxes:
             raise ParameterError(f"{self.name} is empty")
         array = np.array(boxes)
         return (int(array[:, 0].min()), int(array[:, 1].min()), int(array[:, 2].max()), int(array[:, 3].max()))
 
     def shapes_by_layer(self):
-        """Every drawn shape, PCells included, as layer name -> boxes in cell coordinates."""
+        """Every drawn shape, PCells, placed cells and vias included, as layer name -> boxes in cell coordinates."""
         names = {value: key for key, value in LAYERS.items()}
         found = {}
         for rect in self.design.rects.values():
-            found.setdefault(rect.layer[0], []).append(tuple(int(v) for v in rect.xy.flatten()))
+            found.setdefault(rect.layer[0], []).append(_rect_box(rect))
         for instance in self.design.instances.values():
             if instance.libname != LIBRARY:
-                raise ParameterError(f"{self.name}: instance {instance.name} is no {LIBRARY} PCell")
+                for layer, boxes in _placed_shapes(self.name, instance).items():
+                    found.setdefault(layer, []).extend(boxes)
+                continue
             template = templates()[instance.cellname]
             geometry = template.geometry({k: instance.params[k] for k in ("w", "l")})
             x, y = (int(v) for v in instance.xy)

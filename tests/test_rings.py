@@ -142,3 +142,83 @@ def test_cell_without_devices_fails(tmp_path):
     layout.write(path)
     with pytest.raises(CheckError, match="no device"):
         check(path, "lonely", [("ring", "p")])
+
+
+# Blocks that ring each group of devices: the scope of each ring
+
+BLOCK = "block_mirror_nlv_r2_stack_plv_s2"
+
+
+def test_block_rings_pass_with_their_scopes(built):
+    rings = swept.rings(BLOCK)
+    assert sorted(rings) == [("vdd", "n", "pmos"), ("vss", "p", "nmos")]
+    # The block's GDS holds its members as cells of their own, which the check judges flattened
+    layout, cell = load(built(BLOCK), BLOCK)
+    assert cell.child_cells() >= 2
+    results = judge(built(BLOCK), BLOCK)
+    assert [result.passed for result in results] == [True, True]
+    lines = {result.name: result.line() for result in results}
+    assert lines["vss"].endswith("encloses every NMOS device")
+    assert lines["vdd"].endswith("encloses every PMOS device")
+
+
+@pytest.mark.parametrize("label, kind", [("vss", "p"), ("vdd", "n")])
+@pytest.mark.parametrize("scope", ["all", None])
+def test_block_ring_judged_on_every_device_fails(built, label, kind, scope):
+    # Each ring holds one group, so neither encloses the other group's devices; None is the two-part form
+    ring = (label, kind) if scope is None else (label, kind, scope)
+    result = judge(built(BLOCK), BLOCK, [ring])[0]
+    assert not result.passed
+    assert "Activ band has no hole around every device" in result.line()
+
+
+@pytest.mark.parametrize("label, kind, scope", [("vss", "p", "pmos"), ("vdd", "n", "nmos")])
+def test_block_ring_judged_on_the_other_group_fails(built, label, kind, scope):
+    result = judge(built(BLOCK), BLOCK, [(label, kind, scope)])[0]
+    assert not result.passed
+    assert "Activ band has no hole around every device" in result.line()
+
+
+@pytest.mark.parametrize("moved, other", [("vdd", "vss"), ("vss", "vdd")])
+def test_block_group_outside_its_ring_fails(built, tmp_path, moved, other):
+    # The group a ring holds moved clear of the whole block, the ring left in place
+    path = damage.group_outside(built(BLOCK), BLOCK, str(tmp_path / "outside.gds"), moved)
+    results = {result.name: result for result in judge(path, BLOCK)}
+    assert not results[moved].passed
+    assert "Activ band has no hole around every device" in results[moved].line()
+    assert results[other].passed
+    if moved == "vdd":
+        assert "NWell leaves a PMOS uncovered" in results[moved].line()
+
+
+@pytest.mark.parametrize("name, ring, scope", [
+    ("ring_p_nlv", ("ring", "p"), "pmos"),
+    ("mirror_nlv_r1_f2", ("b", "p"), "pmos"),
+    ("abut_x_nlv_w0p5_l4", ("vss", "p"), "pmos"),
+    ("ring_n_plv", ("ring", "n"), "nmos"),
+    ("mim_w2_r2c2_d", ("b", "p"), "pmos"),
+    ("mim_w2_r2c2_d", ("b", "p"), "nmos"),
+])
+def test_scope_without_its_devices_raises(built, name, ring, scope):
+    with pytest.raises(CheckError, match=f"no device to enclose of type {scope}"):
+        check(built(name), name, [(*ring, scope)])
+
+
+@pytest.mark.parametrize("scope", ["both", "PMOS", "p", "", None])
+def test_unknown_scope_raises(built, scope):
+    with pytest.raises(CheckError, match="ring scope must be one of all, nmos, pmos"):
+        check(built(BLOCK), BLOCK, [("vss", "p", "nmos"), ("vdd", "n", scope)])
+
+
+@pytest.mark.parametrize("ring", [
+    ("vss",),
+    ("vss", "p", "nmos", "all"),
+    (),
+    "vss",
+    "vsp",
+    {"label": "vss", "kind": "p"},
+    None,
+])
+def test_malformed_ring_entry_raises(built, ring):
+    with pytest.raises(CheckError, match=r"a ring is \(label, kind\) or \(label, kind, scope\)"):
+        check(built(BLOCK), BLOCK, [("vdd", "n", "pmos"), ring])

@@ -95,3 +95,37 @@ def gate_outside(source, cell_name, target):
     layout.write(target)
     return target
 
+
+def ring_band(layout, cell, label):
+    """The Activ band polygon of the ring labelled on Metal1 in a flat cell, and its hole."""
+    points = [shape.text_pos for shape in cell.shapes(_layer(layout, "Metal1.text")).each()
+              if shape.is_text() and shape.text_string == label]
+    assert len(points) == 1, f"{cell.name}: {len(points)} labels '{label}' on Metal1"
+    point = points[0]
+    probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    bands = list(_region(layout, cell, "Activ").interacting(probe).each())
+    assert len(bands) == 1 and bands[0].holes() == 1, f"{cell.name}: no one-hole Activ band at '{label}'"
+    return bands[0], db.Region(db.Polygon(list(bands[0].each_point_hole(0))))
+
+
+def group_outside(source, cell_name, target, label, margin=2000):
+    """Move everything inside the ring labelled on Metal1, on every layer, to the right of the whole cell.
+
+    The ring stays where it is, so the group it held lies outside it; shapes that cross the band
+    (wires onto the ring, the well under it) are cut at the band's inner edge.
+    """
+    layout, cell = open_layout(source, cell_name)
+    _, hole = ring_band(layout, cell, label)
+    shift = cell.bbox().right - hole.bbox().left + margin
+    for index in layout.layer_indexes():
+        shapes = db.Region(cell.shapes(index)).merged()
+        inside = shapes & hole
+        if inside.is_empty():
+            continue
+        texts = [shape.text for shape in cell.shapes(index).each() if shape.is_text()]
+        cell.shapes(index).clear()
+        cell.shapes(index).insert((shapes - hole) + inside.moved(shift, 0))
+        for text in texts:
+            cell.shapes(index).insert(text)
+    layout.write(target)
+    return target
