@@ -259,8 +259,9 @@ Blocks from primitives
 ----------------------
 
 Findings B1 to B5 come from the section "Review of blocks from primitives" of "Design review of
-the plan". They are faults between the parts of a block assembled from primitives, so most of
-them wait for the CSA layout, which is not built yet.
+the plan". They are faults between the parts of a block assembled from primitives. The block
+composition (``laypix.block``) is built and proved on three small swept blocks, and the CSA
+layout, where most of these faults would show, is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -280,8 +281,9 @@ them wait for the CSA layout, which is not built yet.
      - In the primitives, ``tests/test_stack.py::test_equal_widths_share_one_active`` (end
        dummies on their own Activ), ``tests/test_pair.py::test_no_dummy_activ_touches_a_signal_finger``,
        ``tests/test_mirror.py::test_no_dummy_shares_activ_with_a_signal_finger``
-       and LVS of every swept cell in ``signoff run signoff/primitives.toml``. The leak bench
-       and LVS of the CSA layout are not yet built (pending row ``csa:spec:baseline_shift``).
+       and LVS of every swept cell in ``signoff run signoff/primitives.toml``, the three blocks
+       included, whose schematics list each member's dummies. The leak bench and LVS of the CSA
+       layout are not yet built (pending row ``csa:spec:baseline_shift``).
    * - B2
      - With ``ring=False`` the pmos PCell draws only 0.31 um of NWell around its Activ, so PMOS
        devices are islands in the ring's hole, closer than 1.8 um (NW.b1) to it, with floating
@@ -295,7 +297,11 @@ them wait for the CSA layout, which is not built yet.
        ``tests/test_rings.py`` (an NWell that leaves a PMOS uncovered fails) and
        ``make check-layout``. ``tests/test_stack.py::test_own_well_has_its_tap_without_implant``
        and ``tests/test_stack.py::test_own_well_pmos_keeps_its_spacing_beside_a_ring_well_stack``
-       test the own well. DRC of the CSA is not yet built.
+       test the own well. A block's n-well ring fills its NWell over its whole inside
+       (``laypix.block.Block.ring``), and ``make check-layout`` judges each ring of
+       ``block_mirror_nlv_r2_stack_plv_s2`` round its own group
+       (``tests/test_rings.py::test_block_group_outside_its_ring_fails``). DRC and LVS of the
+       blocks pass in ``signoff run signoff/primitives.toml``. DRC of the CSA is not yet built.
    * - B3
      - The same 2 mA drops 20 mV on VDD too, so a per-pixel replica fed from a PMOS reference
        sits at 1.3 nA low 3-sigma (44 mV shift). A per-pixel input-node copy small enough for
@@ -335,11 +341,15 @@ them wait for the CSA layout, which is not built yet.
        0.21 um) and touch poly ends (Gat.b 0.18 um), and straps beyond the bbox can touch a
        ring's Metal1.
      - serious
-     - Not built yet. A template's bbox must hold every drawn shape grown by half the spacing
-       rule of its layer.
-     - Not yet built. The templates carry the PCell's own bbox
-       (``tests/test_tech.py::test_template_bbox_is_the_pcells``), and DRC of two primitives
-       abutted in x and in y comes with the CSA layout.
+     - ``Built.template()`` gives each primitive a bbox that holds every drawn shape, PCells
+       included, grown by half the spacing rule of its layer, and a block places primitives by
+       these bboxes.
+     - ``tests/test_block.py::test_abutted_templates_keep_every_spacing`` (the edge layer at
+       exactly its rule, Activ 0.21 um in x and Metal1 0.18 um in y) and
+       ``tests/test_block.py::test_five_nm_closer_breaks_the_edge_layers_spacing``. DRC of
+       ``abut_x_nlv_w0p5_l4`` (two W 0.5, L 4 devices abutted in x) and
+       ``abut_y_plv_r1_cascode`` (a mirror and a cascode abutted in y) in ``signoff run
+       signoff/primitives.toml``.
 
 The same section closes with three minor points. Magic's IHP extraction gives no NWell junction
 capacitance, so the follower's well on ``out`` and the VDD wells are missing from the rise time

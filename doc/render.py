@@ -8,8 +8,9 @@ import zlib
 
 import klayout.lay as lay
 
-# One swept size of each family
-CELLS = ["mirror_nlv_r3_f2", "pair_nlv_w2_f4", "stack_nlv_s2", "ring_n_plv", "mim_w3_r3c3_d"]
+# One swept size of each family, and one block
+CELLS = ["mirror_nlv_r3_f2", "pair_nlv_w2_f4", "stack_nlv_s2", "ring_n_plv", "mim_w3_r3c3_d",
+         "block_mirror_nlv_r2_stack_plv_s2"]
 
 WIDTH = 800
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

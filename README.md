@@ -40,21 +40,23 @@ a block.
 
 ## Primitives
 
-| primitive | generator | ports |
-|---|---|---|
-| current mirror, 1:N for N from 1 to 8, n or p, lv or hv | `laypix.primitives.mirror.mirror` | `in`, `out`, `s`, `b` |
-| common-centroid differential pair, n or p, lv or hv, an even finger count | `laypix.primitives.pair.pair` | `inp`, `inn`, `outp`, `outn`, `tail`, `b` |
-| cascode stack of 1 to 3 series devices, n or p, lv or hv | `laypix.primitives.stack.stack` | `d`, `g1`..`gN`, `s`, `b`, `n1`..`nN-1` (and `sub` in its own n-well) |
-| MIM unit array of cap_cmim units, with or without a ring of dummy units | `laypix.primitives.mim.mim` | `top`, `bot`, `b` |
-| p+ substrate ring or n-well ring around a box | `laypix.primitives.ring.draw_ring` | one, named by the caller |
-| lone device in its ring | `laypix.primitives.ring.ringed_device` | `d`, `g`, `s`, `ring` |
+| primitive | generator | ports | `b` with `ring=False` |
+|---|---|---|---|
+| current mirror, 1:N for N from 1 to 8, n or p, lv or hv | `laypix.primitives.mirror.mirror` | `in`, `out`, `s`, `b` | Metal1 bar under the gate bar |
+| common-centroid differential pair, n or p, lv or hv, an even finger count | `laypix.primitives.pair.pair` | `inp`, `inn`, `outp`, `outn`, `tail`, `b` | Metal1 bar under the first row's gate tracks |
+| cascode stack of 1 to 3 series devices, n or p, lv or hv | `laypix.primitives.stack.stack` | `d`, `g1`..`gN`, `s`, `b`, `n1`..`nN-1` (and `sub` in its own n-well) | bulk bar below the gate pads, or the n-tap of its own n-well |
+| MIM unit array of cap_cmim units, with or without a ring of dummy units | `laypix.primitives.mim.mim` | `top`, `bot`, `b` | the dummies' Metal1 frame, none without dummies |
+| p+ substrate ring or n-well ring around a box | `laypix.primitives.ring.draw_ring` | one, named by the caller | |
+| lone device in its ring | `laypix.primitives.ring.ringed_device` | `d`, `g`, `s`, `ring` | always ringed |
 
 Each generator returns the layout and the schematic netlist from one parameter set. Transistor
 sizes are in um and are rounded to the 5 nm grid (widths under 0.3 um to 10 nm), and a MIM unit
 side off that grid is refused. Every size on the grid at or above the kit's minimum builds, odd
-multiples of 5 nm included, or is refused with an error that names the parameter and why. The pair, stack and MIM generators take `ring=False`, which
-leaves the guard ring to the block and labels the bulk `b` on the dummies' tie. A stack in its own
-n-well labels `b` on its n-tap, and a MIM array with neither ring nor dummies has no `b`.
+multiples of 5 nm included, or is refused with an error that names the parameter and why. Every
+generator with dummies (mirror, pair, stack and MIM array) takes `ring=False`, which leaves the
+guard ring to the block that places it and labels the bulk `b` on the dummies' tie. A PMOS
+mirror, pair or stack without a ring is covered by one NWell. A stack in its own n-well labels
+`b` on its n-tap, and a MIM array with neither ring nor dummies has no `b`.
 
 The swept set is listed in `laypix/primitives/swept.py` and in `signoff/primitives.toml`.
 `laypix.tech` holds a laygo2 template over each SG13_dev PCell the library places (`nmos`,
@@ -98,6 +100,25 @@ TopMetal1 straps cover much of each unit. Units narrower than 1.64 um read more:
 1.14 x 4.965 um units reads 7.0 % at ff_cold, over the 5 % limit, and stays a listed miss
 (`tests/test_mim_extracted.py`).
 
+### Blocks
+
+`laypix.block.Block` builds a block from primitives drawn with `ring=False`. It places each one
+by its template, whose box holds every drawn shape grown by half of its layer's spacing rule, so
+that abutted primitives keep every rule. It draws one guard ring round each group, routes wires on
+Metal2 (vertical) and Metal3 (horizontal), and on `finish()` refuses a port or a shared pin that no
+wire reaches. The schematic is one flat list of the members' own devices. The GDS holds one cell
+for each distinct primitive under the top cell. The swept set holds three blocks, and
+`make layouts` writes them with every other cell.
+
+| block | primitives and rings | ports |
+|---|---|---|
+| `block_mirror_nlv_r2_stack_plv_s2` | NMOS lv mirror 1:2 in a p+ ring, beside a PMOS lv stack of two stages in an n-well ring | `in`, `out`, `g1`, `g2`, `vdd`, `vss` |
+| `abut_x_nlv_w0p5_l4` | two NMOS lv devices of W 0.5 um, L 4 um abutted in x, in one p+ ring | `g`, `s`, `d1`, `d2`, `vss` |
+| `abut_y_plv_r1_cascode` | PMOS lv mirror 1:1 with a cascode device abutted above it, in one n-well ring | `in`, `out`, `vc`, `vdd` |
+
+The section "Building a block" of the user guide "Layout primitives" describes placement, rings,
+wires, refusals and the first block, with its picture, area and mirror-bench figures.
+
 ### Own layout checks
 
 `make check-layout` reads each swept cell's GDS and nothing of its generator. A guard ring, found
@@ -105,9 +126,11 @@ by its label, must close layer by layer (Activ, pSD and Metal1 for a p+ ring, Ac
 for an n-well ring) into one band with one hole around every device of the cell. pSD and Metal1
 are judged where the Activ band lies, because Metal1 straps to the dummies close loops of their
 own. An n-well ring must have no pSD on its Activ and one NWell without holes over the ring and
-every PMOS inside it. The gate-area centroids of a mirror's reference and output, and of a pair's
-two devices, must coincide within 5 nm. `doc/primitives.rst` describes the primitives and their
-sign-off figures, and `doc/design_review.rst` lists every finding of the design review with the
+every PMOS inside it. Where a block draws a ring round each group, each ring is judged round its
+own group, so the p+ ring must enclose every NMOS device and the n-well ring every PMOS device.
+The gate-area centroids of a mirror's reference and output, and of a pair's two devices, must
+coincide within 5 nm. The user guide "Layout primitives" describes the primitives, the blocks and
+their sign-off figures, and "Design review" lists every finding of the design review with the
 test or run that covers it.
 
 ### Benches
