@@ -15,6 +15,11 @@ def end_reach():
     return r["Vn_a"] // 2 + r["Vn_c1"]
 
 
+def ring_reach(kind, contacts=1):
+    """Distance in nm from a ring's inner box to its outer edge, its well or implant included."""
+    r = rules()
+    return clearance(kind) + band_width(contacts) + (r["NW_e"] if kind == "n" else r["pSD_c1"])
+
 
 class Member:
     """A primitive placed in a block: its template, its laygo2 instance and the block net of each port."""
@@ -57,12 +62,6 @@ class Member:
 
 def _inside(point, box):
     return box[0] <= point[0] <= box[2] and box[1] <= point[1] <= box[3]
-
-
-def ring_reach(kind, contacts=1):
-    """Distance in nm from a ring's inner box to its outer edge, its well or implant included."""
-    r = rules()
-    return clearance(kind) + band_width(contacts) + (r["NW_e"] if kind == "n" else r["pSD_c1"])
 
 
 class Block:
