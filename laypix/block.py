@@ -1,6 +1,6 @@
 """Blocks from primitives"""
 
-from laypix.draw import Cell, union
+from laypix.draw import Cell, rect_box, union
 from laypix.netlist import NAME, Subcircuit
 from laypix.primitives import Built
 from laypix.primitives.ring import band_width, clearance, draw_ring
@@ -203,11 +203,7 @@ class Block:
             if spec is not None:
                 self._land(net, spec, point)
         self.wired.add(net)
-        if net not in self.first_wire:
-            first = drawn[0]
-            (x0, y0), (x1, y1) = first.bbox
-            self.first_wire[net] = (int(x0) - first.hextension, int(y0) - first.vextension,
-                                    int(x1) + first.hextension, int(y1) + first.vextension)
+        self.first_wire.setdefault(net, rect_box(drawn[0]))
         return drawn
 
     def _land(self, net, spec, point):

@@ -26,7 +26,7 @@ def _box(box):
     return x0, y0, x1, y1
 
 
-def _rect_box(rect):
+def rect_box(rect):
     """A rectangle's box, a routed wire's grown by its extensions."""
     (x0, y0), (x1, y1) = rect.bbox
     hx, hy = int(rect.hextension), int(rect.vextension)
@@ -177,7 +177,7 @@ class Cell:
 
     def extent(self):
         """Bounding box of everything drawn so far, PCells, placed cells and vias included."""
-        boxes = [_rect_box(rect) for rect in self.design.rects.values()]
+        boxes = [rect_box(rect) for rect in self.design.rects.values()]
         for instance in self.design.instances.values():
             x, y = (int(v) for v in instance.xy)
             if instance.libname == LIBRARY:
@@ -196,7 +196,7 @@ class Cell:
         names = {value: key for key, value in LAYERS.items()}
         found = {}
         for rect in self.design.rects.values():
-            found.setdefault(rect.layer[0], []).append(_rect_box(rect))
+            found.setdefault(rect.layer[0], []).append(rect_box(rect))
         for instance in self.design.instances.values():
             if instance.libname != LIBRARY:
                 for layer, boxes in _placed_shapes(self.name, instance).items():
@@ -219,14 +219,11 @@ class Cell:
         """Box that holds every drawn shape grown by half of its layer's spacing rule.
 
         wider gives a layer a margin of its own in nm, such as a well on a net of its own.
-        Pin and text layers are left out, as their shapes lie on drawn metal.
         """
         r = rules()
         wider = wider or {}
         boxes = []
         for layer, shapes in self.shapes_by_layer().items():
-            if "." in layer:
-                continue
             if layer not in SPACING:
                 raise ParameterError(f"{self.name}: no spacing rule is known for {layer}")
             margin = wider.get(layer, GRID * -(-r[SPACING[layer]] // (2 * GRID)))

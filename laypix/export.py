@@ -2,6 +2,7 @@
 
 import os
 
+from laypix.draw import rect_box
 from laypix.tech import CELL_LIBRARY, LAYERS, LIBRARY, VIA_LIBRARY, KitError, kit_library, templates, via_shapes
 
 
@@ -41,10 +42,8 @@ def _draw(layout, target, design, offset, variants, parts):
 
     # Rectangles, routed wires grown by their extensions
     for rect in design.rects.values():
-        layer = layer_index(layout, rect.layer)
-        (x0, y0), (x1, y1) = rect.bbox
-        hx, hy = int(rect.hextension), int(rect.vextension)
-        target.shapes(layer).insert(db.Box(int(x0) - hx + dx, int(y0) - hy + dy, int(x1) + hx + dx, int(y1) + hy + dy))
+        x0, y0, x1, y1 = rect_box(rect)
+        target.shapes(layer_index(layout, rect.layer)).insert(db.Box(x0 + dx, y0 + dy, x1 + dx, y1 + dy))
 
     for instance in design.instances.values():
         x, y = (int(v) for v in instance.xy)

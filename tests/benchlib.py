@@ -99,6 +99,13 @@ def single_values(output, names):
     return result
 
 
+def run_alone(netlist, deck, names, folder):
+    """Figures of a cell's own deck with the kit's models, its schematic netlist copied beside the deck."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(netlist, folder)
+    return single_values(simulate(Path(deck).read_text(), folder, kit=True), names)
+
+
 def require_cells(found, cells, kind):
     """Raise GarbledFigure unless figures were read for exactly these cells."""
     missing = sorted(set(cells) - set(found))

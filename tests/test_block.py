@@ -128,7 +128,7 @@ def test_export_has_one_cell_per_primitive_with_the_pcells_under_it(blocks, name
 def test_top_cell_labels_every_port_once_on_metal(blocks, name):
     found = blocks(name)
     labels = texts(found.layout, found.layout.top_cell())
-    rings = {net for net, _, _ in swept.BLOCK_RINGS[name]}
+    rings = {net for net, _, _ in swept.BLOCKS[name][2]}
     say(f"{name}: {sorted(labels)}, rings on {sorted(rings)}")
     expected = [(port, "Metal1.text" if port in rings else "Metal2.text") for port in found.built.schematic.ports]
     assert sorted(labels) == sorted(expected)

@@ -1,11 +1,10 @@
 """Mirror bench"""
 
 import re
-import shutil
 import tomllib
 
 import pytest
-from benchlib import BenchFailed, GarbledFigure, ROOT, bench_deck, build_netlists, printed, read_figures, say, simulate, single_values, worst
+from benchlib import BenchFailed, GarbledFigure, ROOT, bench_deck, build_netlists, printed, read_figures, run_alone, say, simulate, single_values, worst
 from laypix.primitives.swept import BLOCKS, MIRRORS
 
 BENCH = ROOT / "benches" / "mirror.sp"
@@ -74,11 +73,9 @@ def kit_netlists(tmp_path_factory):
 @pytest.fixture(scope="module")
 def lone(kit_netlists, tmp_path_factory):
     """Output current and node voltages of mirror_nlv_r4_f1 from its own deck with the kit's models."""
-    folder = tmp_path_factory.mktemp("mirror_lone")
-    shutil.copy(kit_netlists["mirror_nlv_r4_f1"], folder)
     say("simulating mirror_nlv_r4_f1 alone at 1 uA, tt, 27 C")
-    output = simulate((CASES / "lone_nlv_r4_f1.sp").read_text(), folder, kit=True)
-    result = single_values(output, ("lone_iout", "lone_vin", "lone_vout"))
+    result = run_alone(kit_netlists["mirror_nlv_r4_f1"], CASES / "lone_nlv_r4_f1.sp", ("lone_iout", "lone_vin", "lone_vout"),
+                       tmp_path_factory.mktemp("mirror_lone"))
     say(f"  iout {result['lone_iout'] * 1e6:.6f} uA, in {result['lone_vin']:.6f} V, out {result['lone_vout']:.6f} V")
     return result
 
@@ -86,11 +83,9 @@ def lone(kit_netlists, tmp_path_factory):
 @pytest.fixture(scope="module")
 def lone_block(kit_netlists, tmp_path_factory):
     """The block's mirror current with its output held at its input by a source and its stack off, from its own deck."""
-    folder = tmp_path_factory.mktemp("mirror_lone_block")
-    shutil.copy(kit_netlists[BLOCK], folder)
     say(f"simulating {BLOCK} alone at 2 uA, stack off, tt, 27 C")
-    output = simulate((CASES / "lone_block.sp").read_text(), folder, kit=True)
-    result = single_values(output, ("block_iout", "block_istack", "block_vin", "block_vout"))
+    result = run_alone(kit_netlists[BLOCK], CASES / "lone_block.sp", ("block_iout", "block_istack", "block_vin", "block_vout"),
+                       tmp_path_factory.mktemp("mirror_lone_block"))
     say(f"  mirror {result['block_iout'] * 1e6:.6f} uA, stack {result['block_istack'] * 1e6:.3g} uA, "
         f"in {result['block_vin']:.6f} V, out {result['block_vout']:.6f} V")
     return result

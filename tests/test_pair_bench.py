@@ -1,10 +1,9 @@
 """Pair bench"""
 
 import re
-import shutil
 
 import pytest
-from benchlib import BenchFailed, GarbledFigure, ROOT, bench_deck, build_netlists, printed, read_figures, say, simulate, single_values, worst
+from benchlib import BenchFailed, GarbledFigure, ROOT, bench_deck, build_netlists, printed, read_figures, run_alone, say, simulate, worst
 from laypix.primitives.swept import PAIRS
 
 BENCH = ROOT / "benches" / "pair.sp"
@@ -68,11 +67,8 @@ def kit_netlists(tmp_path_factory):
 @pytest.fixture(scope="module")
 def lone(kit_netlists, tmp_path_factory):
     """Drain current and transconductance of device A of the plain pair_nlv_w2_f4 at zero input."""
-    folder = tmp_path_factory.mktemp("pair_lone")
-    shutil.copy(kit_netlists[WIDE], folder)
     say(f"simulating {WIDE} alone at the bench's bias, tt, 27 C")
-    output = simulate((CASES / "lone_nlv_w2_f4.sp").read_text(), folder, kit=True)
-    result = single_values(output, ("lone_id", "lone_gm"))
+    result = run_alone(kit_netlists[WIDE], CASES / "lone_nlv_w2_f4.sp", ("lone_id", "lone_gm"), tmp_path_factory.mktemp("pair_lone"))
     say(f"  id {result['lone_id'] * 1e6:.6f} uA, gm {result['lone_gm'] * 1e6:.4f} uS")
     return result
 

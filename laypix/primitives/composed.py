@@ -15,6 +15,12 @@ def _from(box, up):
     return box[1] + end_reach() if up else box[3] - end_reach()
 
 
+def _via_reach():
+    """How far a Via1's Metal1 pad reaches from its centre along a pin: half a cut and the end enclosure."""
+    r = rules()
+    return r["V1_a"] // 2 + r["V1_c1"]
+
+
 def _near(box, x):
     """The grid point of a pin's x span nearest to x, a wire's width inside its ends."""
     half = rules()["Mn_a"] // 2
@@ -45,7 +51,7 @@ def mirror_stack(name, flavour="lv", w=1.0, l=1.0, fingers=2, ratio=2, stages=((
     nets = {"s": "vdd", "d": "out", "b": "vdd", **{g: g for g in gates}}
     s = block.place(source, "S", (GRID * -(-x // GRID), y), nets=nets)
     n_outer, n_hole = block.ring("n", [s], "vdd")
-    via_reach = r["V1_a"] // 2 + r["V1_c1"]
+    via_reach = _via_reach()
 
     # Mirror: reference down to the p+ ring's outer edge, sources and dummies down onto the ring
     _, in_bar = m.pin("in")
@@ -94,7 +100,7 @@ def abutted_x(name, w=0.5, l=4.0):
     a = block.place(device, "A", (0, 0), nets={"g1": "g", "s": "s", "d": "d1", "b": "vss"})
     b = block.place(device, "B", block.beside(a, device, "right"), nets={"g1": "g", "s": "s", "d": "d2", "b": "vss"})
     outer, hole = block.ring("p", [a, b], "vss")
-    via_reach = r["V1_a"] // 2 + r["V1_c1"]
+    via_reach = _via_reach()
 
     # Gates joined on Metal3 inside the ring's lower side, sources across its top, drains up to its outer edge
     low = hole[1] + r["Mn_b"] + r["Mn_a"]
@@ -131,7 +137,7 @@ def abutted_y(name, w=1.0, l=1.0, cascode=(1.0, 0.5)):
     m = block.place(sink, "M", (0, 0), nets={"in": "in", "out": "mid", "s": "vdd", "b": "vdd"})
     c = block.place(device, "C", block.beside(m, device, "above"), nets={"s": "mid", "d": "out", "g1": "vc", "b": "vdd"})
     outer, hole = block.ring("n", [m, c], "vdd")
-    via_reach = r["V1_a"] // 2 + r["V1_c1"]
+    via_reach = _via_reach()
     bottom_ring = (outer[1] + hole[1]) // 2
     top_ring = (outer[3] + hole[3]) // 2
     below = outer[1] + end_reach()

@@ -69,18 +69,14 @@ MIMS = {
     "mim_w1p775_r2c2_d": dict(w=1.775, rows=2, columns=2, dummies=True),
 }
 
-# Blocks of primitives, each with the rings the block draws: an NMOS mirror feeding a PMOS stack,
-# two NMOS devices abutted in x by their templates, a PMOS mirror and its cascode abutted in y
+# Blocks of primitives as (generator, sizes, the rings the block draws): an NMOS mirror feeding a
+# PMOS stack, two NMOS devices abutted in x by their templates, a PMOS mirror and its cascode abutted in y
 BLOCKS = {
     "block_mirror_nlv_r2_stack_plv_s2": ("mirror_stack", dict(flavour="lv", w=1.0, l=1.0, fingers=2, ratio=2,
-                                                               stages=((2.0, 0.5), (2.0, 0.5)))),
-    "abut_x_nlv_w0p5_l4": ("abutted_x", dict(w=0.5, l=4.0)),
-    "abut_y_plv_r1_cascode": ("abutted_y", dict(w=1.0, l=1.0, cascode=(1.0, 0.5))),
-}
-BLOCK_RINGS = {
-    "block_mirror_nlv_r2_stack_plv_s2": [("vss", "p", "nmos"), ("vdd", "n", "pmos")],
-    "abut_x_nlv_w0p5_l4": [("vss", "p", "all")],
-    "abut_y_plv_r1_cascode": [("vdd", "n", "all")],
+                                                               stages=((2.0, 0.5), (2.0, 0.5))),
+                                         [("vss", "p", "nmos"), ("vdd", "n", "pmos")]),
+    "abut_x_nlv_w0p5_l4": ("abutted_x", dict(w=0.5, l=4.0), [("vss", "p", "all")]),
+    "abut_y_plv_r1_cascode": ("abutted_y", dict(w=1.0, l=1.0, cascode=(1.0, 0.5)), [("vdd", "n", "all")]),
 }
 
 FAMILIES = {
@@ -98,7 +94,7 @@ def build(name):
         if name in sizes:
             return getattr(importlib.import_module(module), function)(name, **sizes[name])
     if name in BLOCKS:
-        function, params = BLOCKS[name]
+        function, params, _ = BLOCKS[name]
         return getattr(importlib.import_module("laypix.primitives.composed"), function)(name, **params)
     raise KeyError(f"{name} is not in the swept set")
 
@@ -109,8 +105,8 @@ def names():
 
 def rings(name):
     """Guard rings a swept cell draws, as (label, kind): kind "p" for p+, "n" for n-well."""
-    if name in BLOCK_RINGS:
-        return list(BLOCK_RINGS[name])
+    if name in BLOCKS:
+        return list(BLOCKS[name][2])
     for family, (sizes, _, _) in FAMILIES.items():
         if name not in sizes:
             continue

@@ -504,15 +504,16 @@ def routing_grid(lower, upper, xs=None, ys=None, via=None):
     if via_name not in VIAS:
         raise ParameterError(f"no routing via {via_name!r}, only {', '.join(VIAS)}")
     lower_cut = r["V1_a"] if lower == "Metal1" else r["Vn_a"]
-    end = lower_cut // 2 + r["Vn_c1"]
+    vertical_end = lower_cut // 2 + (r["V1_c1"] if lower == "Metal1" else r["Vn_c1"])
+    horizontal_end = lower_cut // 2 + r["Vn_c1"]
     return RoutingGrid(
         name=f"{lower}_{upper}",
         vgrid=gx,
         hgrid=gy,
         vwidth=CircularMapping([metals[lower][0]]),
         hwidth=CircularMapping([metals[upper][0]]),
-        vextension=CircularMapping([end]),
-        hextension=CircularMapping([end]),
+        vextension=CircularMapping([vertical_end]),
+        hextension=CircularMapping([horizontal_end]),
         vlayer=CircularMapping([[lower, "drawing"]], dtype=object),
         hlayer=CircularMapping([[upper, "drawing"]], dtype=object),
         pin_vlayer=CircularMapping([[lower, "pin"]], dtype=object),
