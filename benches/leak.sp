@@ -2,7 +2,10 @@ CSA baseline and its shift with detector leakage
 
 .param leak=1e-21
 
-* Column foot on the corner's rails; the far pixel and its group part 20 mV inside each rail
+* Drop from a group part to its farthest pixel, from make sizing
+.param gdrop=0.57m
+
+* Column foot on the corner's rails, and the far pixel 20 mV inside each rail
 Vddf vddf 0 {vdd}
 Vddp vddp 0 {vdd - 0.02}
 Vgndp gndp 0 0.02
@@ -15,9 +18,12 @@ XPfd fdi fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
 XPfo ifb fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
 Ifb fdi 0 1n
 
-* Column foot, and the far pixel's group part on the far pixel's rails
+* Column foot, and the far pixel's group part half a group nearer the foot, with rails gdrop outside the
+* far pixel's that follow them
 Xfoot 0 ibias ifb vbp vcp vbsf vbfb csa_bias
-Xgroup vddp gndp vbp vcp vbn vbsf vbfb vbls csa_group
+Vgdd vddg vddp {gdrop}
+Vgss gndp gndg {gdrop}
+Xgroup vddg gndg vbp vcp vbn vbsf vbfb vbls csa_group
 
 * Far pixel, supplied through an ammeter
 Vpix vddp vdd_pix 0
@@ -51,6 +57,14 @@ echo "baseline_mv = $&baseline_mv"
 * Feedback replica's drain above its source, held by the level shift
 let replica_vds_mv = 1000 * (v(xdut.fmid) - v(in))
 echo "replica_vds_mv = $&replica_vds_mv"
+
+* Room of the pixel's reference source Mr, from fmid to the pixel's supply
+let mr_room_mv = 1000 * (v(vdd_pix) - v(xdut.fmid))
+echo "mr_room_mv = $&mr_room_mv"
+
+* Level shift from fmid down to the feedback gate vfb
+let level_shift_mv = 1000 * (v(xdut.fmid) - v(xdut.vfb))
+echo "level_shift_mv = $&level_shift_mv"
 
 * Room left across each periphery mirror's output device
 let ibias_room_mv = 1000 * (v(vddf) - v(ibias))

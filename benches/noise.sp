@@ -2,7 +2,10 @@ CSA noise, supply current and small-signal gain
 
 .param leak=1e-21 electrons=50
 
-* Column foot on the corner's rails; the far pixel and its group part 20 mV inside each rail
+* Drop from a group part to its farthest pixel, from make sizing
+.param gdrop=0.57m
+
+* Column foot on the corner's rails, and the far pixel 20 mV inside each rail
 Vddf vddf 0 {vdd}
 Vddp vddp 0 {vdd - 0.02}
 Vgndp gndp 0 0.02
@@ -15,9 +18,12 @@ XPfd fdi fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
 XPfo ifb fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
 Ifb fdi 0 1n
 
-* Column foot, and the far pixel's group part on the far pixel's rails
+* Column foot, and the far pixel's group part half a group nearer the foot, with rails gdrop outside the
+* far pixel's that follow them
 Xfoot 0 ibias ifb vbp vcp vbsf vbfb csa_bias
-Xgroup vddp gndp vbp vcp vbn vbsf vbfb vbls csa_group
+Vgdd vddg vddp {gdrop}
+Vgss gndp gndg {gdrop}
+Xgroup vddg gndg vbp vcp vbn vbsf vbfb vbls csa_group
 
 * Far pixel, supplied through an ammeter
 Vpix vddp vdd_pix 0
@@ -32,11 +38,14 @@ Ddet sub in detector
 * Comparator input and its wire, on the pixel's ground
 Cload out gndp 20f
 
-* Near pixel at the column's foot, with a second group part and foot share on the foot's rails
+* Near pixel at the column's foot, with a foot share on the foot's rails and a second group part half a group
+* away, with rails gdrop inside the foot's
 XPbo2 ibiasn bdi vddf vddf sg13_lv_pmos w=1u l=4u ng=1 m=2
 XPfo2 ifbn fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
 Xfootn 0 ibiasn ifbn vbpn vcpn vbsfn vbfbn csa_bias
-Xgroupn vddf 0 vbpn vcpn vbnn vbsfn vbfbn vblsn csa_group
+Vgddn vddf vddgn {gdrop}
+Vgssn gndgn 0 {gdrop}
+Xgroupn vddgn gndgn vbpn vcpn vbnn vbsfn vbfbn vblsn csa_group
 Vpixn vddf vdd_near 0
 Xnear inn outn vdd_near 0 vbpn vcpn vbnn vbsfn vbfbn vblsn csa
 Cdetn inn sub 100f

@@ -2,7 +2,10 @@ CSA output excursion on supply and ground edges of the far pixel
 
 .param leak=1e-21 electrons=0 edge=1n dsupply=0 dground=0
 
-* Column foot on the corner's rails; the far pixel and its group part 20 mV inside each rail
+* Drop from a group part to its farthest pixel, from make sizing
+.param gdrop=0.57m
+
+* Column foot on the corner's rails, and the far pixel 20 mV inside each rail
 Vddf vddf 0 {vdd}
 Vddp vddp 0 pwl(0 {vdd - 0.02} 10n {vdd - 0.02} {10n + edge} {vdd - 0.02 + dsupply})
 Vgndp gndp 0 pwl(0 0.02 10n 0.02 {10n + edge} {0.02 + dground})
@@ -15,9 +18,12 @@ XPfd fdi fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
 XPfo ifb fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
 Ifb fdi 0 1n
 
-* Column foot, and the far pixel's group part on the far pixel's rails
+* Column foot, and the far pixel's group part half a group nearer the foot, with rails gdrop outside the
+* far pixel's that follow them
 Xfoot 0 ibias ifb vbp vcp vbsf vbfb csa_bias
-Xgroup vddp gndp vbp vcp vbn vbsf vbfb vbls csa_group
+Vgdd vddg vddp {gdrop}
+Vgss gndp gndg {gdrop}
+Xgroup vddg gndg vbp vcp vbn vbsf vbfb vbls csa_group
 
 * Far pixel, supplied through an ammeter
 Vpix vddp vdd_pix 0

@@ -125,7 +125,7 @@ in the netlist, from its source up.
      - 4
      - 1
      - 2
-     - 1.3 nA
+     - 1.4 nA
      - feedback from core to in, gate vfb
    * - ``Mfr``
      - sg13_lv_nmos
@@ -133,16 +133,32 @@ in the netlist, from its source up.
      - 4
      - 1
      - 2
-     - 1.3 nA
+     - 1.4 nA
      - feedback replica from fmid to in, gate vfb, pushing iref into in
    * - ``Mls``
      - sg13_lv_nmos
-     - 0.3
+     - 0.25
+     - 8
+     - 1
+     - 3
+     - 44.4 nA
+     - level shift follower, gate fmid, source xls, at a high current density
+   * - ``Mld``
+     - sg13_lv_nmos
+     - 0.25
+     - 2
+     - 1
+     - 1
+     - 5.6 nA
+     - level shift diode from vfb to xls, of Mls's width, at a low current density
+   * - ``Mlp``
+     - sg13_lv_pmos
+     - 1
      - 4
      - 1
      - 1
-     - 0.05 uA
-     - level shift, gate fmid, source vfb
+     - 5.6 nA
+     - feed of the level shift diode into vfb, gate vbfb, four squares of Mr
    * - ``Msk``
      - sg13_lv_nmos
      - 0.5
@@ -150,14 +166,14 @@ in the netlist, from its source up.
      - 1
      - 1
      - 0.05 uA
-     - sink of the level shift, gate vbls
+     - sink of the level shift on xls, gate vbls
    * - ``Mr``
      - sg13_lv_pmos
      - 1
      - 16
      - 1
      - 1
-     - 1.3 nA
+     - 1.4 nA
      - the pixel's feedback reference source into fmid, gate vbfb
 
 The pixel's capacitors are square cap_cmim units.
@@ -248,9 +264,9 @@ The foot carries these devices.
      - sg13_hv_nmos
      - 4
      - 20
-     - 13
+     - 14
      - 1
-     - 0.013 uA
+     - 0.014 uA
      - sink of the vbfb line
 
 The group part carries these devices and decoupling capacitors. ``Pbn`` and ``Pls`` are the feeds
@@ -314,7 +330,7 @@ of the ``vbn`` and ``vbls`` diodes, and ``Cbp`` is a PMOS gate that decouples ``
      - 16
      - 10
      - 1
-     - 0.013 uA
+     - 0.014 uA
      - vbfb diode, units of Mr
    * - ``Pls``
      - sg13_lv_pmos
@@ -372,18 +388,76 @@ The feedback reference
 leakage, the return after a large hit and the gain for small charges. The pixel makes ``Mf``'s
 gate against its input node.
 
-``Mr`` sources ``iref`` (1.3 nA, ``iref_na`` in the sizing) into the node ``fmid``. Its gate line
+``Mr`` sources ``iref`` (1.4 nA, ``iref_na`` in the sizing) into the node ``fmid``. Its gate line
 ``vbfb`` comes from the group's diode ``Dbfb`` of ten units of ``Mr``, which carries the foot's
-13 nA. The replica ``Mfr`` is a copy of ``Mf`` (two series units of W 1 um, L 4 um) with its drain
-on ``fmid``, its gate on ``vfb`` and its source on ``in``. The level shift ``Mls`` follows
-``fmid`` down to ``vfb`` over its 50 nA sink ``Msk``. When ``Mfr`` carries less than ``iref``,
-``fmid`` rises and lifts ``vfb`` until ``Mfr`` carries exactly ``iref``. The level shift holds
-``fmid`` one gate-source voltage above ``vfb``, so the replica stays saturated (419 mV from drain
-to source in ``make study``, chosen point, leak bench at ss_low, 85 C).
+14 nA. The replica ``Mfr`` is a copy of ``Mf`` (two series units of W 1 um, L 4 um) with its drain
+on ``fmid``, its gate on ``vfb`` and its source on ``in``. A level shift follows ``fmid`` down to
+``vfb``. When ``Mfr`` carries less than ``iref``, ``fmid`` rises and lifts ``vfb`` until ``Mfr``
+carries exactly ``iref``.
+
+The level shift
+~~~~~~~~~~~~~~~
+
+The shift must keep two devices in saturation at once. ``Mfr`` needs its drain at least 150 mV
+above its source, and ``Mr`` needs at least 100 mV from ``fmid`` to the pixel's supply. With
+``in`` at one Vgs of ``Min`` above ground, ``fmid`` sits at ``in`` plus the Vgs of ``Mfr`` plus
+the shift. The Vgs of ``Mfr`` alone runs from about 30 mV (ff_high, 85 C) to about 260 mV
+(ss_low, -40 C), so a shift made of one more gate-source voltage spreads as widely and leaves no
+window. A source follower at 50 nA did that in the first cut and left ``Mr`` 61 mV at ss_low,
+-40 C, where ``Mr`` fell out of saturation and lost 18 % of ``iref`` (design review, G2).
+
+The shift is therefore the difference of two gate-source voltages of NMOS devices of one width
+on one source node ``xls``, so that the body effect cancels and the thresholds nearly do. The
+follower ``Mls`` (gate ``fmid``) is three series units of W 0.25 um, L 8 um and carries about
+44 nA, and the diode ``Mld`` (gate and drain ``vfb``, W 0.25 um, L 2 um) is fed with about 5.6 nA
+by ``Mlp``, a PMOS of four squares of ``Mr`` on ``vbfb``. ``Msk`` sinks both currents at 50 nA
+from ``xls``. The two differ in current density by a factor of about 95. In weak inversion that
+would put ``fmid`` n Ut ln 95 (about 150 mV at 27 C) above ``vfb``, and ``Mls`` in moderate
+inversion adds some 40 mV that follows the mobility, not the threshold. The shift grows with
+temperature, while the Vgs of ``Mfr`` falls, so the two make up for each other.
+
+Two choices keep the pair cheap. ``Mls``'s gate is the only DC load on ``fmid``, and its gate
+current comes out of ``iref``, so ``Mls`` is narrow (6 um2 of gate in all). Three long units in
+place of nine units of ``Mld``'s own length keep the netlist small, and the sign-off's
+simulations take a sixth less time for it (``signoff run signoff/csa.toml`` on both, 50 against 60
+minutes of processor time). The pair's lengths then differ, which leaves about 13 mV of threshold in the
+shift over the corners at -40 C.
+
+``signoff run signoff/csa.toml`` on this revision (far pixel, group part 0.57 mV outside its
+rails) gives the figures below from the leak bench at rest. The hand figures come from ``make
+sizing``, which reads each Vgs from the gm/Id table of the kit's models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench, least to greatest
+     - hand, ss_low and ff_high
+     - where it binds
+   * - level shift at -40 C (``level_shift_mv``)
+     - 145.9 to 159.4 mV over the five corners
+     - 146.3 and 158.3 mV
+     -
+   * - level shift at 85 C
+     - 223.7 to 230.6 mV over the five corners
+     - 235.3 and 246.6 mV
+     -
+   * - ``Mr``'s room (``mr_room_mv``)
+     - 325.4 mV, at least 100
+     - 341.8 mV at -40 C
+     - ss_low, -40 C
+   * - replica's drain to source (``replica_vds_mv``)
+     - 248.1 mV, at least 150
+     - 280.7 mV at 85 C
+     - ff_high, 85 C
+
+The shift spreads by 13.4 mV over the corners at -40 C and by 6.9 mV at 85 C, against some 100 mV
+for a threshold. ``make signoff`` checks both rooms in every leak run of the sign-off
+(``python -m laypix.csa.room``), and ``make mc`` in every one of its samples.
 
 ``Mf`` shares the gate ``vfb`` and the source ``in`` with ``Mfr`` and has the same size, so it
 saturates at k times ``iref`` with k = 1. The replica also pushes ``iref`` into ``in``. At rest
-``Mf`` therefore has H = 2 iref - leak to spare, 2.6 nA without leakage and 1.6 nA at 1 nA.
+``Mf`` therefore has H = 2 iref - leak to spare, 2.8 nA without leakage and 1.8 nA at 1 nA.
 Three figures turn on H:
 
 - the baseline shift with leakage, about Ut ln(H(0) / H(1 nA)),
@@ -398,6 +472,50 @@ design review found that the offset between ``Min`` and the input-node copy of t
 reference set 87 % of the variance of ln Isat, the log of ``Mf``'s saturation current. With the
 replica's source on the pixel's own ``in`` that term is gone. What is left is the offset between
 ``Mf`` and ``Mfr`` and the spread of ``Mr``'s current, which is why both are long devices.
+
+Leakage range
+-------------
+
+``Mf`` and the replica together carry at most about 2 ``iref`` (2.8 nA) to the core, so a
+leakage past that takes the output toward VDD. The
+specification asks for 0 to 1 nA. For a sensor that leaks more, for example after irradiation,
+the table gives the leakage at which the far pixel's ``out`` comes within 100 mV of a rail. It
+comes from ``make leak-range`` on this revision, which steps the leak bench's leakage up by
+operating points and narrows the crossing down to 1 % (``benches/leak_range.sp``), and writes
+``doc/csa_leak_range.csv``. It is a report, not a row of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - at -40 C (nA)
+     - at 85 C (nA)
+     - rail
+   * - tt
+     - 2.73
+     - 2.91
+     - VDD
+   * - ss_low
+     - 2.61
+     - 2.82
+     - VDD
+   * - ff_high
+     - 2.84
+     - 3.02
+     - VDD
+   * - sf_low
+     - 2.7
+     - 2.89
+     - VDD
+   * - fs_high
+     - 2.78
+     - 2.95
+     - VDD
+
+Every corner goes to VDD between 2.61 and 3.02 nA, within 7 % of 2 ``iref``. The baseline shift
+is no guide to this limit. It grows slowly up to 1 nA and then steeply as ``Mf`` runs out of
+current, so a straight line through the leak bench's 1 nA figure would put the crossing some ten
+times too high.
 
 The trade study
 ---------------
@@ -647,7 +765,7 @@ which is the price of making the reference on ``in``.
 The group and column budget
 ---------------------------
 
-A group is 16 pixels with one group part among them. The figures below come from the
+A group is 16 pixels with its group part in the middle of them. The figures below come from the
 ``column`` section of ``laypix/csa/sizing.yaml`` (``make sizing``).
 
 .. list-table::
@@ -657,10 +775,10 @@ A group is 16 pixels with one group part among them. The figures below come from
      - value
      - limit
    * - group part's current, per group
-     - 0.563 uA
+     - 0.564 uA
      -
    * - group part's current, per pixel
-     - 0.0352 uA
+     - 0.0353 uA
      - 0.2 uA
    * - group part's MIM, per group
      - 746.3 um2
@@ -674,13 +792,24 @@ A group is 16 pixels with one group part among them. The figures below come from
    * - pixels per column within the regulator's 2 mA
      - 565
      -
-   * - drop along the group next to the foot
-     - 1.13 mV
-     - 2 mV
+   * - drop from a group part to its farthest pixel, next to the foot
+     - 0.57 mV
+     - 1 mV
 
 Each rail drops 20 mV along the column. Next to the foot a rail carries the whole column's
-current, so the drop along the first group is twice the column's average for 16 pixels, which is
-2 x 20 mV x 16 / 565.
+current, so the drop per pixel there is twice the column's average, and the farthest pixel of the
+first group, 8 pixels from its group part, sits 2 x 20 mV x 8 / 565 away from it. ``Mr``'s gate
+comes from the group's diode, so a pixel whose supply sits under its group part's loses ``iref``
+(design review, G3). A group of 28 would still hold the 1 mV, and 29 would not.
+
+Every CSA bench puts the far pixel at the edge of its group. The far pixel keeps the column's far
+rails (20 mV inside each), and its group part, half a group nearer the foot, sits 0.57 mV outside
+them on both rails (the deck parameter ``gdrop``). The noise bench's near pixel sits on the foot's
+rails with its group part 0.57 mV inside them, which gives the near pixel more Vsg on ``Mp1`` and
+``Msb`` than its own diodes and so the most current. Against group parts on the pixels' own rails
+the drop costs 0.27 mV of baseline shift at ss_low, 85 C (15.21 against 15.48 mV) and 0.31 mV in
+the worst of 40 samples at tt, 85 C (16.84 against 17.15 mV, sample 2). These come from ``signoff
+sim signoff/csa.toml leak`` with ``--at gdrop=0`` beside the sign-off's own run.
 
 Mismatch results
 ----------------
@@ -817,7 +946,7 @@ Results on the corrected benches
 to every row of the specification until the layout exists. Its run of the chosen point gave the
 worst figures below over the five corners at -40, 27 and 85 C, both leakages and every charge,
 and over 40 mismatch samples (at tt for the shift and return rows, at sf_low and ss_low, 85 C for
-the gain row). The aim is 10 % inside each binding limit.
+the gain row), with the far pixel at its group's edge. The aim is 10 % inside each binding limit.
 
 .. list-table::
    :header-rows: 1
@@ -831,75 +960,75 @@ the gain row). The aim is 10 % inside each binding limit.
    * - charge gain
      - at least 20 uV/e
      - 22
-     - 22.09 uV/e
-     - 10.5 %
-     - sf_low, 85 C, 200 e, no leakage
+     - 21.83 uV/e
+     - 9.2 %
+     - ss_low, 85 C, 200 e, no leakage
    * - charge gain, 40 samples
      - at least 20 uV/e
      - 22
-     - 21.66 uV/e
-     - 8.3 %
-     - sf_low, 85 C, sample 8, 200 e
+     - 21.25 uV/e
+     - 6.2 %
+     - ss_low, 85 C, sample 34, 200 e
    * - ENC
      - at most 120 e
      - 108
-     - 106.4 e
-     - 11.3 %
+     - 107.4 e
+     - 10.5 %
      - sf_low, 85 C, 1 nA
    * - rise time
      - at most 25 ns
      - 22.5
-     - 21.46 ns
-     - 14.2 %
+     - 21.29 ns
+     - 14.8 %
      - sf_low, 85 C, 10 ke
    * - supply current
      - at most 4 uA
      - 3.6
-     - 3.53 uA
-     - 11.7 %
+     - 3.54 uA
+     - 11.4 %
      - ff_high, 85 C, near pixel
    * - baseline shift
      - at most 20 mV
      - 18
-     - 16.9 mV
-     - 15.4 %
+     - 15.48 mV
+     - 22.6 %
      - ss_low, 85 C
    * - baseline shift, 40 samples
      - at most 20 mV
      - 18
-     - 18.3 mV
-     - 8.4 %
+     - 17.15 mV
+     - 14.3 %
      - tt, 85 C, sample 2
    * - return to baseline
      - at most 2.5 us
      - 2.25
-     - 1.55 us
-     - 37.9 %
-     - ss_low, -40 C
+     - 1.31 us
+     - 47.7 %
+     - ss_low, 85 C
    * - return, 40 samples
      - at most 2.5 us
      - 2.25
-     - 1.63 us
-     - 35.0 %
+     - 1.46 us
+     - 41.8 %
      - tt, -40 C, sample 2
    * - supply edge (stretch)
      - at most 100 e
      -
-     - 61.5 e
-     - 38.5 %
+     - 62.5 e
+     - 37.5 %
      - ss_low, 85 C
    * - baseline sigma (stretch)
      - at most 5 mV
      -
-     - 5.93 mV
-     - missed by 0.93 mV
+     - 5.91 mV
+     - missed by 0.91 mV
      - tt, 85 C
 
 The same run shows the rest of the corrected benches. The far pixel's ground stepped up by 1 mV
 moves the output by 670 to 687 e, against 656 e for the detector's and the test capacitor's
 charge, (100 + 5.15) fF x 1 mV / q. The periphery's mirrors keep at least 461 mV (``ibias``) and
-576 mV (``ifb``) across their output devices, both at ss_low, -40 C, and the replica's drain stays
-at least 180 mV above its source (ff_high, 85 C).
+576 mV (``ifb``) across their output devices, both at ss_low, -40 C. ``Mr`` keeps at least 325 mV
+and the replica's drain stays at least 248 mV above its source (see "The level shift").
 
 Two mismatch rows miss their aim, the 200 e gain by 1.5 % and the shift by 0.3 mV, and the trade
 study shows why the chosen point cannot meet both with ENC inside its own aim. Per 0.1 nA of

@@ -41,8 +41,8 @@ from its section "Minor". What the review lists under "Found sound" needs no row
      - ``Msf`` is a lone device in its own n-well tied to ``out``, spaced from the VDD well, and
        ``Msb`` sits in the VDD well. The stack generator draws such a well with ``well="own"``.
      - On the schematic, ``tests/test_csa_sizing.py::test_follower_sits_in_its_own_well`` and
-       ``signoff run signoff/csa.toml`` (noise bench ``idd_ua``, worst 3.53 uA at ff_high, 85 C
-       in the near pixel, and inject bench, least 22.09 uV/e at sf_low, 85 C, 200 e). The own
+       ``signoff run signoff/csa.toml`` (noise bench ``idd_ua``, worst 3.54 uA at ff_high, 85 C
+       in the near pixel, and inject bench, least 21.83 uV/e at ss_low, 85 C, 200 e). The own
        well is tested by
        ``tests/test_stack.py::test_own_well_has_its_tap_without_implant``. LVS of the CSA with
        bulk terminals is not yet built (pending rows ``csa:spec:supply_current`` and
@@ -62,7 +62,7 @@ from its section "Minor". What the review lists under "Found sound" needs no row
        budget. ``tests/test_csa_sizing.py::test_group_decoupling_sits_on_its_lines`` places each
        line's capacitor. ``signoff run signoff/csa.toml``, noise bench, prints each device's share
        at every corner through ``benches/noise_shares.py`` (``tests/test_noise_shares.py``), worst
-       ENC 106.4 e at sf_low, 85 C, 1 nA. The layout part is not yet built (pending row
+       ENC 107.4 e at sf_low, 85 C, 1 nA. The layout part is not yet built (pending row
        ``csa:spec:enc``).
    * - R3
      - Because the white term does not depend on gm, cutting the input's W to a quarter (4 um to
@@ -76,7 +76,7 @@ from its section "Minor". What the review lists under "Found sound" needs no row
        ``tests/test_csa_sizing.py::test_quarter_width_input_is_noisier``. The hand budget of
        ``make sizing`` gives at most 91.7 e with the quarter-W input (ff_high, 85 C), so only the
        noise bench on a patched copy can show the catch. The nominal worst ENC of
-       ``signoff run signoff/csa.toml`` is 106.4 e (sf_low, 85 C, 1 nA), above the review's
+       ``signoff run signoff/csa.toml`` is 107.4 e (sf_low, 85 C, 1 nA), above the review's
        97 e. That planted fault is not yet built and is held open by the pending row
        ``csa:spec:charge_gain``.
    * - R4
@@ -86,17 +86,18 @@ from its section "Minor". What the review lists under "Found sound" needs no row
        so ``Mf`` saturates at 4.7 nA instead of 3 nA.
      - serious
      - Each pixel holds a replica ``Mfr`` of ``Mf`` (k = 1, both of two series units of W 1 um
-       and L 4 um) with its source on ``in``. The pixel's PMOS ``Mr`` feeds it 1.3 nA, so ``Mf``
-       saturates at 1.3 nA. The replica pushes that current into ``in``, which leaves ``Mf``
-       twice 1.3 nA less the leakage to spare at rest (1.6 nA at 1 nA). A level shift ``Mls``
-       over its sink ``Msk`` holds the replica's drain at least 150 mV above its source, and two
+       and L 4 um) with its source on ``in``. The pixel's PMOS ``Mr`` feeds it 1.4 nA, so ``Mf``
+       saturates at 1.4 nA. The replica pushes that current into ``in``, which leaves ``Mf``
+       twice 1.4 nA less the leakage to spare at rest (1.8 nA at 1 nA). A level shift (``Mls``
+       and ``Mld`` over their sink ``Msk``, G2) holds the replica's drain at least 150 mV above
+       its source, and two
        binding mismatch rows (shift and return, 40 samples each) are in the specification.
      - ``tests/test_csa_sizing.py::test_feedback_and_replica_are_of_one_construction``,
        ``tests/test_csa_sizing.py::test_mismatch_shift_and_return_match_hand_values`` and
        ``tests/test_csa_sizing.py::test_level_shift_holds_the_replica_drain_150_mv_up`` (every
        process at 85 C). In ``signoff run signoff/csa.toml`` the leak bench holds the replica's
-       drain at least 180 mV up (ff_high, 85 C), and the mismatch rows give at most 18.3 mV of
-       shift (tt, 85 C) and 1.63 us of return (tt, -40 C). ``make mc`` runs them on 500 samples
+       drain at least 248 mV up (ff_high, 85 C), and the mismatch rows give at most 17.15 mV of
+       shift (tt, 85 C) and 1.46 us of return (tt, -40 C). ``make mc`` runs them on 500 samples
        at ss_low and sf_low, -40 and 85 C. The leak sweep to 6 nA at ff_high, 85 C has not been
        run, and the layout part is not yet built (pending rows
        ``csa:spec:baseline_shift_mismatch`` and ``csa:spec:return_mismatch``).
@@ -168,7 +169,7 @@ from its section "Minor". What the review lists under "Found sound" needs no row
        against the hand value at 0 and 1 nA),
        ``tests/test_csa_sizing.py::test_leakage_share_matches_kt_cf_leak_over_headroom`` (the
        budget's leakage share), and the noise bench in ``signoff run signoff/csa.toml`` on the
-       schematic, worst ENC 106.4 e at sf_low, 85 C with 1 nA. The layout part is not yet built
+       schematic, worst ENC 107.4 e at sf_low, 85 C with 1 nA. The layout part is not yet built
        (pending row ``csa:spec:enc``).
    * - R11
      - The first cut measured the return to 10 mV, while the specification reads 1 % of the
@@ -204,11 +205,11 @@ here.
        from 2.2 nA to about 1.3 nA, so 1 nA of leakage moves the baseline by about 43 mV.
      - serious
      - Every CSA bench feeds the foot part ``csa_bias`` from ``{vdd}`` and 0, and the far pixel
-       with its group part ``csa_group`` 20 mV inside each rail (C4). The group part sits on the
-       pixel's rails, and ``vfb`` is made in each pixel against its own ``in`` (B3), so the drop
-       takes no gate drive from ``Mf``.
+       20 mV inside each rail (C4), with its group part half a group nearer the foot (G3). The
+       group part sits on the pixels' rails, and ``vfb`` is made in each pixel against its own
+       ``in`` (B3), so the drop takes no gate drive from ``Mf``.
      - ``signoff run signoff/csa.toml``, all five benches and the mismatch rows (worst shift
-       16.9 mV at ss_low, 85 C, and 18.3 mV over 40 samples at tt, 85 C), and ``make mc``, on
+       15.48 mV at ss_low, 85 C, and 17.15 mV over 40 samples at tt, 85 C), and ``make mc``, on
        the schematic. ``tests/test_csa_benches.py::test_supply_current_is_the_load_with_its_sign``
        checks that the far pixel sits on 1.16 V of the foot's 1.2 V, and
        ``tests/test_csa_benches.py::test_shift_is_leakage_times_rf`` reads the baseline on the
@@ -223,7 +224,7 @@ here.
      - ``tests/test_csa_benches.py::test_gain_moving_with_charge_withholds_enc`` (1.1 % either
        way) and ``tests/test_csa_benches.py::test_gain_just_inside_one_percent_divides_enc_by_the_larger_gain``
        (0.9 %), and the noise bench in ``signoff run signoff/csa.toml`` on the schematic, which
-       printed ENC at all 30 corner, temperature and leakage points (worst 106.4 e at sf_low,
+       printed ENC at all 30 corner, temperature and leakage points (worst 107.4 e at sf_low,
        85 C, 1 nA). The supply bench divides by the 50 e gain of its own deck as well
        (``tests/test_csa_benches.py::test_supply_gain_is_q_over_cf``). The layout part is not yet
        built (pending row ``csa:spec:enc``).
@@ -313,7 +314,7 @@ layout, where most of these faults would show, is not built yet.
        made in each pixel against its own ``in`` by the replica ``Mfr`` (R4), fed by ``Mr``,
        whose gate comes from a diode of ten units of ``Mr`` in the group part.
      - ``signoff run signoff/csa.toml``, all five benches with both drops and the mismatch rows
-       (18.3 mV and 1.63 us over 40 samples), and ``make mc``, on the schematic.
+       (17.15 mV and 1.46 us over 40 samples), and ``make mc``, on the schematic.
        ``tests/test_csa_sizing.py::test_feedback_and_replica_are_of_one_construction`` (both
        sources on ``in``) and
        ``tests/test_csa_sizing.py::test_mismatch_shift_and_return_match_hand_values`` (the spread
@@ -388,8 +389,8 @@ What it found sound (the phase margin, the bias loops and power-up from zero) ne
        also held in 40 mismatch samples (E3).
      - ``tests/test_csa_benches.py::test_gain_is_q_over_cf_at_every_injection`` reads the gain
        at all six charges and both leakages. In ``signoff run signoff/csa.toml`` the least gain
-       is 22.09 uV/e (sf_low, 85 C, 200 e), and 21.66 uV/e over 40 samples (sf_low, 85 C,
-       sample 8, 200 e). ``make mc`` runs the inject bench on 500 samples, and its figures are
+       is 21.83 uV/e (ss_low, 85 C, 200 e), and 21.25 uV/e over 40 samples (ss_low, 85 C,
+       sample 34, 200 e). ``make mc`` runs the inject bench on 500 samples, and its figures are
        in the CSA's design guide. The layout part is not yet built (pending rows
        ``csa:spec:charge_gain`` and ``csa:spec:charge_gain_mismatch``).
    * - C2
@@ -462,8 +463,8 @@ What it found sound (the phase margin, the bias loops and power-up from zero) ne
        leak and recover benches at ss_low and sf_low, -40 and 85 C.
      - ``tests/test_csa_sizing.py::test_mismatch_shift_and_return_match_hand_values`` (the hand
        spread of ln Isat from ``Mf`` against ``Mfr`` and ``Mr`` against its diode). Over 40
-       samples in ``signoff run signoff/csa.toml`` the worst shift is 18.3 mV (tt, 85 C) and the
-       worst return 1.63 us (tt, -40 C). ``make mc`` prints its summary through
+       samples in ``signoff run signoff/csa.toml`` the worst shift is 17.15 mV (tt, 85 C) and the
+       worst return 1.46 us (tt, -40 C). ``make mc`` prints its summary through
        ``laypix/csa/mc.py`` (``tests/test_csa_mc.py::test_well_formed_file_gives_the_worked_figures``),
        and its figures are in the CSA's design guide. Its run of 2026-12-20 (500 samples at each of
        ss_low and sf_low, -40 and 85 C) finds the greatest shift 19.19 mV (ss_low, 85 C) and the
@@ -564,7 +565,7 @@ plan". That round read the benches and the design as revised for C1 to C5, with 
      - ``tests/test_csa_benches.py::test_supply_current_is_the_load_with_its_sign`` (at the load
        just past the limit, 4.07 uA in the near pixel and 3.93 uA in the far one) and
        ``tests/test_csa_benches.py::test_noise_reader_keeps_far_before_near``. In
-       ``signoff run signoff/csa.toml`` the supply current is at most 3.53 uA (ff_high, 85 C,
+       ``signoff run signoff/csa.toml`` the supply current is at most 3.54 uA (ff_high, 85 C,
        near pixel). The layout part is not yet built (pending row ``csa:spec:supply_current``).
    * - E2
      - The supply bench stepped only VDD. A column current step lifts the far ground as much as
@@ -586,8 +587,8 @@ plan". That round read the benches and the design as revised for C1 to C5, with 
      - serious
      - The locked row ``charge_gain_mismatch`` names sf_low and ss_low at 85 C, and
        ``make mc`` runs the inject bench too.
-     - ``signoff run signoff/csa.toml``, least 21.66 uV/e over 40 samples (sf_low, 85 C,
-       sample 8, 200 e). ``make mc`` runs the inject, leak and recover benches on 500 samples at
+     - ``signoff run signoff/csa.toml``, least 21.25 uV/e over 40 samples (ss_low, 85 C,
+       sample 34, 200 e). ``make mc`` runs the inject, leak and recover benches on 500 samples at
        ss_low and sf_low, -40 and 85 C, and ``laypix/csa/mc.py`` takes the least gain of each
        sample (``tests/test_csa_mc.py::test_values_in_either_order_give_the_same_figures`` and
        ``tests/test_csa_mc.py::test_exactly_the_asked_count_passes_and_one_more_fails``). The
@@ -617,3 +618,76 @@ plan". That round read the benches and the design as revised for C1 to C5, with 
        whenever a bench, a sample row or a fault is added.
      - The inject bench's transients end 140 ns after the step (``benches/inject.sp``). A timed
        run of ``.ci/run`` on 2 cores is not yet built, and no pending row holds it open.
+
+Review of the sized CSA at its limits
+-------------------------------------
+
+Findings G1 to G4 come from the section "Review of the sized CSA at its limits" of "Design review
+of the plan". That round ran one-change copies of the benches on the sized schematic, with the
+column's wires lumped from the kit's extraction deck. G2 and G3 are fixed in the pixel and its
+benches. G1 and G4 concern the group part and the foot and are not yet built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - case
+     - failing case
+     - severity
+     - fix or rule
+     - covered by
+   * - G1
+     - Every bench joins the foot's sinks straight to the group's diodes, so the current lines
+       have no wire. With 1 pF of wire to ground on ``vbp``, a 10 mV supply step at ss_low,
+       85 C moves the output by 693 to 716 e, a pulse shaped like a hit.
+     - serious
+     - Each current line reaches its diode through a cascode at the group's end, and every
+       bench lumps each line's wire from the column's length.
+     - Not yet built. The supply bench has no wires yet, and the stretch row ``supply_edge``
+       reads 62.5 e without them (``signoff run signoff/csa.toml``, ss_low, 85 C).
+   * - G2
+     - ``fmid`` sat one Vgs of ``Mfr`` and one of ``Mls`` above ``in``, which left ``Mr`` 61 mV
+       from source to drain at ss_low, -40 C and 35.6 mV in the worst of 330 samples. ``Mr``
+       left saturation, and sample 329 of ``make mc`` at ss_low, -40 C returned in 2.56 us.
+     - serious
+     - The shift from ``fmid`` to ``vfb`` is the difference of two gate-source voltages of NMOS
+       devices of one width on one source node (``Mls`` at a high current density, ``Mld`` at a
+       low one), so it follows Ut and not the threshold. The leak bench prints ``mr_room_mv``,
+       ``replica_vds_mv`` and ``level_shift_mv``.
+     - ``signoff run signoff/csa.toml``: ``Mr`` keeps at least 325.4 mV (ss_low, -40 C) and the
+       replica 248.1 mV (ff_high, 85 C), and ``python -m laypix.csa.room``, run by ``make
+       signoff``, holds both in every leak run of the sign-off (``tests/test_csa_room.py``). The
+       shift spreads by 13.4 mV over the corners at -40 C
+       (``tests/test_csa_sizing.py::test_level_shift_follows_temperature_and_not_the_corner``),
+       ``tests/test_csa_sizing.py::test_reference_source_keeps_100_mv_of_room_when_cold`` holds
+       ``Mr``'s room at every corner, and
+       ``tests/test_csa_sizing.py::test_reference_figures_agree_with_the_hand_figures`` compares
+       the three figures with ``make sizing``. Sample 329 now returns in 1.78 us
+       (``tests/test_csa_sizing.py::test_slowest_sample_returns_within_the_limit``). MC_SUMMARY
+   * - G3
+     - ``Mr``'s gate comes from the group's diode, so a pixel whose supply sits under its group
+       part's loses ``iref``. No bench had that drop. At ss_low, 85 C, 1 nA the shift was
+       16.92, 17.54 and 18.04 mV with 0, 1.13 and 2 mV of drop, and the worst of 500 samples
+       would pass 20 mV.
+     - serious
+     - The group part sits in the middle of its pixels, and ``make sizing`` holds the drop from
+       it to its farthest pixel next to the foot within 1 mV. Every CSA bench puts the far pixel
+       at its group's edge, with the group part's rails that drop outside the far pixel's.
+     - ``make sizing`` gives 0.57 mV for a group of 16
+       (``tests/test_csa_sizing.py::test_column_budget_of_the_committed_sizing``), and a group of
+       29 is refused
+       (``tests/test_csa_sizing.py::test_drop_to_the_farthest_pixel_just_past_its_budget_fails``).
+       ``tests/test_csa_benches.py::test_every_bench_puts_the_far_pixel_at_its_group_edge``
+       holds every deck's ``gdrop`` to the sizing's. With the drop, ``signoff run
+       signoff/csa.toml`` gives a worst shift of 15.48 mV (ss_low, 85 C) and 17.15 mV over 40
+       samples (tt, 85 C, sample 2), of which the drop is 0.27 and 0.31 mV (the same bench with
+       ``--at gdrop=0``). ``iref`` was raised from 1.3 to 1.4 nA to win back the margin that the
+       drop and the new shift took (design guide of the CSA, trade study).
+   * - G4
+     - The foot's ``ifb`` diode and its mirror gates (about 1.44 pF) are charged by the 1 nA
+       reference alone, so the column takes about 0.6 ms to power up, with every output at the
+       rail and every discriminator firing.
+     - serious
+     - A start-up path on ``ifb`` that is released once ``Nfr`` conducts, and a ``startup``
+       bench on the schematic.
+     - Not yet built. The stretch row ``startup`` is not measured.

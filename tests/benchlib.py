@@ -26,6 +26,14 @@ def say(text):
     print(text, flush=True)
 
 
+def run_module(module, *args):
+    """A laypix command line run from the project's root, its output printed."""
+    done = subprocess.run([sys.executable, "-m", module, *map(str, args)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+    say(done.stdout + done.stderr)
+    return done
+
+
 def ngspice():
     path = shutil.which("ngspice")
     assert path, "ngspice is not on PATH"

@@ -3,7 +3,9 @@
 import math
 import re
 import sys
+
 import pytest
+import yaml
 from benchlib import BenchFailed, GarbledFigure, ROOT, bench_deck, printed, say, simulate
 
 BENCHES = ROOT / "benches"
@@ -235,7 +237,7 @@ def stand_ins(amp, out, load=f"Rload vdd vss {LOAD_OHM:g}", coupling="", skip=()
     parts = [(CASES / "stand_ins.spice").read_text()]
     if "csa" not in skip:
         parts.append(f".subckt csa {CSA_PORTS}\nXamp in core vss {amp}\nXout core out vss {out}\n"
-                     f"Efmid fmid vss vdd vss 0.5\n{load}\n{coupling}\n.ends csa")
+                     f"Efmid fmid vss vdd vss 0.5\nEvfb vfb vss vdd vss 0.4\n{load}\n{coupling}\n.ends csa")
     if "csa_bias" not in skip:
         parts.append(f".subckt csa_bias {BIAS_PORTS}\nXfoot {BIAS_PORTS} resistive_foot "
                      f"ibias_at={IBIAS_AT} ifb_at={IFB_AT}\n.ends csa_bias")
@@ -830,3 +832,23 @@ def test_output_without_figures_is_rejected(bench):
         READERS[bench]("")
     with pytest.raises(GarbledFigure):
         READERS[bench]("Error: no simulations run\n")
+
+
+# The group part's rails
+
+def test_every_bench_puts_the_far_pixel_at_its_group_edge():
+    # The group part sits half a group nearer the foot, make sizing's drop outside the far pixel on both rails
+    drop_mv = yaml.safe_load((ROOT / "laypix" / "csa" / "sizing.yaml").read_text())["column"]["group_drop_mv"]
+    for bench in ("inject", "noise", "leak", "recover", "supply"):
+        text = (BENCHES / f"{bench}.sp").read_text()
+        found = re.findall(r"^\.param gdrop=([\d.]+)m$", text, re.M)
+        say(f"  {bench}: gdrop {found} mV, make sizing {drop_mv} mV")
+        assert found == [f"{drop_mv:g}"]
+        for line in ("Vgdd vddg vddp {gdrop}", "Vgss gndp gndg {gdrop}", "Xgroup vddg gndg vbp"):
+            assert re.search(rf"^{re.escape(line)}", text, re.M), (bench, line)
+        assert not re.search(r"^Xgroup vddp", text, re.M), bench
+
+    # The near pixel sits on the foot's rails, its group part the drop inside them
+    text = (BENCHES / "noise.sp").read_text()
+    for line in ("Vgddn vddf vddgn {gdrop}", "Vgssn gndgn 0 {gdrop}", "Xgroupn vddgn gndgn vbpn"):
+        assert re.search(rf"^{re.escape(line)}", text, re.M), line

@@ -1,10 +1,7 @@
 """CSA mismatch summary"""
 
-import subprocess
-import sys
-
 import pytest
-from benchlib import ROOT, say
+from benchlib import ROOT, run_module, say
 from laypix.csa import mc
 
 CASES = ROOT / "tests" / "cases" / "csa_mc"
@@ -25,10 +22,7 @@ def summarise(name, samples):
 
 
 def run(*args):
-    done = subprocess.run([sys.executable, "-m", "laypix.csa.mc", *map(str, args)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=60)
-    say(done.stdout + done.stderr)
-    return done
+    return run_module("laypix.csa.mc", *args)
 
 
 def test_well_formed_file_gives_the_worked_figures():
@@ -109,3 +103,4 @@ def test_a_statistic_among_the_samples_of_a_row_fails():
     assert mc.read_values(CASES / "well_formed.csv")[2].statistic == "sigma"
     with pytest.raises(mc.SummaryError, match="return_mismatch has a sigma over samples at sf_low 85 C"):
         summarise("statistic_in_row.csv", 3)
+

@@ -26,7 +26,7 @@ PORTS = {
 
 # Design values that the hand figures below are worked from
 K = 1
-IREF_NA = 1.3
+IREF_NA = 1.4
 LEAK_NA = 1.0
 CF_FF = 5.0
 
@@ -118,7 +118,7 @@ def test_hand_values_start_from_the_committed_design(result):
     design = result["design"]
     say(f"  k {design['k']}, iref {design['iref_na']} nA, leak {design['leak_na']} nA, H {HEADROOM_NA:.2f} nA")
     assert (design["k"], design["iref_na"], design["leak_na"], design["cf_ff"]) == (K, IREF_NA, LEAK_NA, CF_FF)
-    assert HEADROOM_NA == pytest.approx(1.6)
+    assert HEADROOM_NA == pytest.approx(1.8)
 
 
 @pytest.mark.parametrize("temp", [-40, 27, 85])
@@ -129,7 +129,7 @@ def test_shift_budget_matches_hand_value(table, result, temp):
     say(f"  {temp} C: shift {budget['baseline_shift']:.3f} mV, hand {hand:.3f} mV")
     assert budget["baseline_shift"] == pytest.approx(hand, rel=1e-6)
     if temp == 27:
-        assert 12.5 < hand < 12.6
+        assert 11.4 < hand < 11.5
 
 
 @pytest.mark.parametrize("temp", [-40, 27, 85])
@@ -183,14 +183,14 @@ def test_input_noise_floor_matches_kt_cf(table, result):
 
 
 def test_leakage_share_matches_kt_cf_leak_over_headroom(table, result):
-    # kT Cf leak / H at 1 nA and H = 1.6 nA, about 22 e at 27 C; Mf's share stays kT Cf
+    # kT Cf leak / H at 1 nA and H = 1.8 nA, about 21 e at 27 C; Mf's share stays kT Cf
     budget = sizing.budgets(table, result["csa"]["devices"], "tt", 1.2, 27, result["design"])
     kt_cf = sizing.K_BOLTZMANN * 300.15 * CF_FF * 1e-15
     hand = math.sqrt(kt_cf * LEAK_NA / HEADROOM_NA) / sizing.Q
     say(f"  leakage {budget['enc_shares']['leakage']:.2f} e, hand {hand:.2f} e")
     assert budget["enc_shares"]["leakage"] == pytest.approx(hand, rel=1e-6)
     assert budget["enc_shares"]["Mf"] == pytest.approx(math.sqrt(kt_cf) / sizing.Q, rel=1e-6)
-    assert 22.3 < hand < 22.6
+    assert 21.0 < hand < 21.3
 
 
 def test_quarter_width_input_is_noisier(table, result):
@@ -368,7 +368,7 @@ def test_series_devices_expand_into_chained_units(result, cells):
             if size["series"] > 1 and chain_holds(lines, device, size, tables[cell][device]):
                 stacked.add(device)
     say(f"  chained: {sorted(stacked)}")
-    assert stacked == {"Mf", "Mfr", "Dbp", "Dbsf", "Pbn", "Dbn", "Pls"}
+    assert stacked == {"Mf", "Mfr", "Mls", "Dbp", "Dbsf", "Pbn", "Dbn", "Pls"}
 
     # Mf and the vbp diode written out
     pixel = elements(cells["csa"])
@@ -381,10 +381,10 @@ def test_series_devices_expand_into_chained_units(result, cells):
 
 def test_a_single_device_made_three_units_chains(result):
     sized = copy.deepcopy(result)
-    sized["csa"]["devices"]["Mls"]["series"] = 3
+    sized["csa"]["devices"]["Mld"]["series"] = 3
     lines = elements(schematic.csa(sized).text())
-    say("  Mls as three units: " + ", ".join(" ".join(lines[f"XMls_{k}"][:5]) for k in (1, 2, 3)))
-    assert chain_holds(lines, "Mls", sized["csa"]["devices"]["Mls"], ("vdd", "fmid", "vfb", "vss"))
+    say("  Mld as three units: " + ", ".join(" ".join(lines[f"XMld_{k}"][:5]) for k in (1, 2, 3)))
+    assert chain_holds(lines, "Mld", sized["csa"]["devices"]["Mld"], ("vfb", "vfb", "xls", "vss"))
 
 
 @pytest.mark.parametrize("cell, kind, name", [
@@ -509,10 +509,11 @@ def test_column_budget_of_the_committed_sizing(result):
     assert share["group_mim_um2_per_pixel"] == pytest.approx(mim / pixels, abs=0.05)
     assert GROUP_UA / pixels <= 0.2 and mim / pixels <= 50.0
 
-    # Each rail drops 20 mV to the far pixel; next to the foot its slope is twice the mean
-    drop = 2 * 20.0 * pixels / share["pixels_per_column"]
+    # Each rail drops 20 mV to the far pixel, and next to the foot its slope is twice the mean. The group part
+    # sits in the middle, half a group from its farthest pixel
+    drop = 2 * 20.0 * (pixels / 2) / share["pixels_per_column"]
     assert share["group_drop_mv"] == pytest.approx(drop, abs=0.005)
-    assert drop < 2.0
+    assert drop <= 1.0
 
 
 def test_pixels_per_column_matches_hand_value(result):
@@ -544,15 +545,16 @@ def test_group_budget_just_past_its_limit_fails(table, result, budget, inside, o
         column_of(table, result, **outside)
 
 
-def test_drop_along_a_group_just_past_its_budget_fails(table, result):
-    # 2 x 20 mV x N over the pixels per column: 28 pixels drop 1.98 mV along the group next to the foot,
-    # 29 drop 2.05 mV; a larger group's share per pixel is smaller, so the column holds 567 pixels
+def test_drop_to_the_farthest_pixel_just_past_its_budget_fails(table, result):
+    # 2 x 20 mV x N/2 over the pixels per column: a group of 28 drops 0.99 mV from its part to its farthest
+    # pixel next to the foot, 29 drop 1.02 mV; a larger group's share per pixel is smaller, so the column
+    # holds 567 pixels
     per_column = math.floor((2000.0 - FOOT_UA) / (PIXEL_UA + GROUP_UA / 28))
     inside = column_of(table, result, group_pixels=28)
-    say(f"  28 pixels: {inside['group_drop_mv']} mV along the group, {inside['pixels_per_column']} pixels per column")
+    say(f"  28 pixels: {inside['group_drop_mv']} mV to the farthest pixel, {inside['pixels_per_column']} pixels per column")
     assert inside["pixels_per_column"] == per_column == 567
-    assert inside["group_drop_mv"] == pytest.approx(2 * 20 * 28 / per_column, abs=0.005)
-    with pytest.raises(sizing.SizingError, match="drop 2.05 mV along a group"):
+    assert inside["group_drop_mv"] == pytest.approx(2 * 20 * 14 / per_column, abs=0.005)
+    with pytest.raises(sizing.SizingError, match="drop 1.02 mV from a group part to its farthest pixel"):
         column_of(table, result, group_pixels=29)
 
 
@@ -572,12 +574,18 @@ def netlists(tmp_path_factory):
     return folder
 
 
+LEAK_RUNS = {}
+
+
 def leak_bench(netlists, folder, process, vdd, cap, temp):
-    """Output of the leak bench on the three netlists at one corner and temperature."""
-    models = (f".lib cornerMOSlv.lib mos_{process}\n.lib cornerMOShv.lib mos_{process}\n"
-              f".lib cornerCAP.lib cap_{cap}\n.temp {temp}\n.param vdd={vdd}\n")
-    inserted = models + "\n".join(f".include {netlists / f'{cell}.spice'}" for cell in CELLS)
-    return simulate(bench_deck(ROOT / "benches" / "leak.sp", inserted), folder, kit=True)
+    """Output of the leak bench on the three netlists at one corner and temperature, run once a module."""
+    key = (str(netlists), process, vdd, cap, temp)
+    if key not in LEAK_RUNS:
+        models = (f".lib cornerMOSlv.lib mos_{process}\n.lib cornerMOShv.lib mos_{process}\n"
+                  f".lib cornerCAP.lib cap_{cap}\n.temp {temp}\n.param vdd={vdd}\n")
+        inserted = models + "\n".join(f".include {netlists / f'{cell}.spice'}" for cell in CELLS)
+        LEAK_RUNS[key] = simulate(bench_deck(ROOT / "benches" / "leak.sp", inserted), folder, kit=True)
+    return LEAK_RUNS[key]
 
 
 @pytest.mark.parametrize("process, vdd, cap", limit_corners())
@@ -587,6 +595,47 @@ def test_level_shift_holds_the_replica_drain_150_mv_up(netlists, tmp_path, proce
     say(f"  {process}, {vdd} V, cap {cap}, 85 C: replica drain {values} mV above its source")
     assert len(values) == 1
     assert values[0] >= 150
+
+
+@pytest.mark.parametrize("process, vdd, cap", limit_corners())
+def test_reference_source_keeps_100_mv_of_room_when_cold(netlists, tmp_path, process, vdd, cap):
+    # Thresholds are highest at -40 C, which lifts fmid nearest the pixel's supply
+    values = printed(leak_bench(netlists, tmp_path, process, vdd, cap, -40), "mr_room_mv")
+    say(f"  {process}, {vdd} V, cap {cap}, -40 C: Mr has {values} mV from fmid to its supply")
+    assert len(values) == 1
+    assert values[0] >= 100
+
+
+def test_level_shift_follows_temperature_and_not_the_corner(netlists, tmp_path):
+    # Thresholds move some 100 mV over the corners; a shift made from them would spread as much
+    shifts = {}
+    for corner in limit_corners():
+        process, vdd, cap = corner.values
+        for temp in (-40, 85):
+            values = printed(leak_bench(netlists, tmp_path / f"{corner.id}_{temp}", process, vdd, cap, temp), "level_shift_mv")
+            assert len(values) == 1
+            shifts.setdefault(temp, {})[corner.id] = values[0]
+    for temp, found in shifts.items():
+        say(f"  level shift at {temp} C: " + ", ".join(f"{name} {value:.1f}" for name, value in found.items()) + " mV")
+        assert max(found.values()) - min(found.values()) <= 20
+
+    # Warmer is wider, by more than a third from -40 to 85 C at every corner
+    for name in shifts[85]:
+        assert shifts[85][name] >= 4 / 3 * shifts[-40][name], name
+
+
+@pytest.mark.parametrize("corner, temp", [("ss_low", -40), ("ff_high", 85)])
+def test_reference_figures_agree_with_the_hand_figures(netlists, tmp_path, table, result, corner, temp):
+    # Each bench figure within 15 % of make sizing's, which a factor of 2 or a swapped sign would break
+    point = next(p for p in limit_corners() if p.id == corner)
+    process, vdd, cap = point.values
+    output = leak_bench(netlists, tmp_path, process, vdd, cap, temp)
+    hand = sizing.reference_room(table, result["csa"]["devices"], process, vdd, temp, result["design"])
+    for name in ("level_shift_mv", "replica_vds_mv", "mr_room_mv"):
+        values = printed(output, name)
+        say(f"  {corner}, {temp} C: {name} {values} on the bench, {hand[name]:.1f} by hand")
+        assert len(values) == 1
+        assert values[0] == pytest.approx(hand[name], rel=0.15), name
 
 
 @pytest.mark.parametrize("process, vdd, cap", limit_corners())
@@ -600,17 +649,32 @@ def test_references_keep_300_mv_of_room_when_cold(netlists, tmp_path, process, v
         assert values[0] >= 300, name
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: 1 of 500 samples of make mc at ss_low, -40 C returns in 2.56 us, "
-                                       "past the 2.5 us limit; its Mr carries 18 % less than its share of the group's diode")
-def test_cold_tail_sample_returns_within_the_limit(netlists, tmp_path):
-    # Sample 329 of the 500 at ss_low, -40 C, drawn as signoff draws it: the mismatch libraries, the seed,
-    # and the cells in the order foot, group, pixel ahead of the bench
-    models = "".join(f".lib {name} {kind}_ss_mismatch\n" for name, kind in (("cornerMOSlv.lib", "mos"), ("cornerMOShv.lib", "mos")))
-    models += (".lib cornerRES.lib res_wcs_mismatch\n.lib cornerCAP.lib cap_wcs_mismatch\n.lib cornerHBT.lib hbt_typ_mismatch\n"
-               ".lib cornerDIO.lib dio_ss\n.option seed=329 rshunt=1e15 noopiter\n.temp -40\n.param vdd=1.14\n")
-    inserted = models + "\n".join(f".include {netlists / f'{cell}.spice'}" for cell in ("csa_bias", "csa_group", "csa"))
+# Slowest return of make mc's samples: corner, temperature and sample
+SLOWEST_RETURN = ("ss_low", -40, 329)
+
+
+def sample_models(name, temp, sample):
+    """Model, option and corner lines of one mismatch sample, as signoff writes them ahead of a bench."""
+    with open(sizing.LIMITS, "rb") as handle:
+        corner = next(c for c in tomllib.load(handle)["corner"] if c["name"] == name)
+    with open(ROOT / "signoff" / "csa.toml", "rb") as handle:
+        options = tomllib.load(handle)["spice"]["options"]
+    process = corner["process"]
+    diode = process if process in ("tt", "ss", "ff") else "tt"
+    return (f".lib cornerMOSlv.lib mos_{process}_mismatch\n.lib cornerMOShv.lib mos_{process}_mismatch\n"
+            f".lib cornerRES.lib res_{corner.get('res', 'typ')}_mismatch\n.lib cornerCAP.lib cap_{corner.get('cap', 'typ')}_mismatch\n"
+            f".lib cornerHBT.lib hbt_typ_mismatch\n.lib cornerDIO.lib dio_{diode}\n"
+            f".option seed={sample} {options}\n.temp {temp}\n.param vdd={corner['vdd']}\n")
+
+
+def test_slowest_sample_returns_within_the_limit(netlists, tmp_path):
+    # Drawn as signoff draws it: the mismatch libraries, the seed, and the cells in the order foot, group,
+    # pixel ahead of the bench
+    name, temp, sample = SLOWEST_RETURN
+    inserted = sample_models(name, temp, sample)
+    inserted += "\n".join(f".include {netlists / f'{cell}.spice'}" for cell in ("csa_bias", "csa_group", "csa"))
     output = simulate(bench_deck(ROOT / "benches" / "recover.sp", inserted), tmp_path, kit=True)
     values = printed(output, "return_us")
-    say(f"  ss_low, -40 C, sample 329: return {values} us")
+    say(f"  {name}, {temp} C, sample {sample}: return {values} us")
     assert len(values) == 2
     assert max(values) <= 2.5

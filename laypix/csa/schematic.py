@@ -12,7 +12,9 @@ CSA_PORTS = ("in", "out", "vdd", "vss", "vbp", "vcp", "vbn", "vbsf", "vbfb", "vb
 BIAS_PORTS = ("vss", "ibias", "ifb", "vbp", "vcp", "vbsf", "vbfb")
 GROUP_PORTS = ("vdd", "vss", "vbp", "vcp", "vbn", "vbsf", "vbfb", "vbls")
 
-# Drain, gate, source, bulk of every transistor
+# Drain, gate, source, bulk of every transistor, in netlist order. A mismatch sample draws its numbers in
+# device order, so the level shift's diode Mld stands where the single Mls stood and Mls and Mlp come last:
+# every other device keeps the draw that it had in each sample before the shift changed
 CSA_NETS = {
     "Min": ("fold", "in", "vss", "vss"),
     "Mp1": ("fold", "vbp", "vdd", "vdd"),
@@ -20,11 +22,13 @@ CSA_NETS = {
     "Mn3": ("core", "vbn", "vss", "vss"),
     "Mf": ("core", "vfb", "in", "vss"),
     "Mfr": ("fmid", "vfb", "in", "vss"),
-    "Mls": ("vdd", "fmid", "vfb", "vss"),
-    "Msk": ("vfb", "vbls", "vss", "vss"),
+    "Mld": ("vfb", "vfb", "xls", "vss"),
+    "Msk": ("xls", "vbls", "vss", "vss"),
     "Mr": ("fmid", "vbfb", "vdd", "vdd"),
     "Msf": ("vss", "core", "out", "out"),
     "Msb": ("out", "vbsf", "vdd", "vdd"),
+    "Mls": ("vdd", "fmid", "xls", "vss"),
+    "Mlp": ("vfb", "vbfb", "vdd", "vdd"),
 }
 CSA_CAPACITORS = {"Cf": ("in", "core"), "Cc": ("core", "vss"), "Cfm": ("fmid", "vss"), "Cvf": ("vfb", "vss")}
 

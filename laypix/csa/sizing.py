@@ -33,7 +33,7 @@ DESIGN = {
     "rise_share": 0.68,
     "core_parasitic_ff": 4.0,
     "feedback_na": 1.0,
-    "iref_na": 1.3,
+    "iref_na": 1.4,
     "k": 1,
     "leak_na": 1.0,
     "i_p1_ua": 3.0,
@@ -48,7 +48,7 @@ DESIGN = {
     "group_pixels": 16,
     "group_mim_um2_per_pixel": 50.0,
     "group_ua_per_pixel": 0.2,
-    "group_drop_mv": 2.0,
+    "group_drop_mv": 1.0,
     "column_ma": 2.0,
     "rail_drop_mv": 20.0,
 }
@@ -64,11 +64,17 @@ CHOICES = {
 }
 
 # Feedback devices: Mf and its replica Mfr alike, each two series units, which keep the drain's pull on the
-# current of the lower unit small; the level shift Mls over its sink Msk; and the source Mr
+# current of the lower unit small; the source Mr; and the level shift from fmid down to vfb.
+# The shift is a pair of one width on one source node xls: the follower Mls, three long series units at a high
+# current density, and the diode Mld at a low density, fed into vfb by Mlp, so that their thresholds nearly
+# cancel and fmid sits above vfb by a shift that follows Ut. Msk sinks both. Mls is narrow because its gate
+# current comes out of iref
 FEEDBACK = {
     "Mf": {"device": "sg13_lv_nmos", "w_um": 1.0, "l_um": 4.0, "fingers": 1, "series": 2},
     "Mfr": {"device": "sg13_lv_nmos", "w_um": 1.0, "l_um": 4.0, "fingers": 1, "series": 2},
-    "Mls": {"device": "sg13_lv_nmos", "w_um": 0.3, "l_um": 4.0, "fingers": 1},
+    "Mls": {"device": "sg13_lv_nmos", "w_um": 0.25, "l_um": 8.0, "fingers": 1, "series": 3},
+    "Mld": {"device": "sg13_lv_nmos", "w_um": 0.25, "l_um": 2.0, "fingers": 1},
+    "Mlp": {"device": "sg13_lv_pmos", "w_um": 1.0, "l_um": 4.0, "fingers": 1},
     "Msk": {"device": "sg13_lv_nmos", "w_um": 0.5, "l_um": 4.0, "fingers": 1},
     "Mr": {"device": "sg13_lv_pmos", "w_um": 1.0, "l_um": 16.0, "fingers": 1},
 }
@@ -87,8 +93,10 @@ ROLES = {
     "Mn3": "core load, gate vbn",
     "Mf": "feedback from core to in, gate vfb",
     "Mfr": "feedback replica from fmid to in, gate vfb, pushing iref into in",
-    "Mls": "level shift, gate fmid, source vfb",
-    "Msk": "sink of the level shift, gate vbls",
+    "Mls": "level shift follower, gate fmid, source xls, at a high current density",
+    "Mld": "level shift diode from vfb to xls, of Mls's width, at a low current density",
+    "Mlp": "feed of the level shift diode into vfb, gate vbfb, four squares of Mr",
+    "Msk": "sink of the level shift on xls, gate vbls",
     "Mr": "the pixel's feedback reference source into fmid, gate vbfb",
     "Msf": "source follower in its own n-well on out",
     "Msb": "follower current source in the VDD well",
@@ -213,8 +221,11 @@ def corners(limits=LIMITS):
     return points, temps, limit
 
 
-def pixel_currents(design=DESIGN):
+def pixel_currents(design=DESIGN, feedback=FEEDBACK):
     """Drain current in uA of every pixel device at rest."""
+    # Mlp shares Mr's gate, so it carries iref times its squares over Mr's
+    squares = {name: feedback[name]["w_um"] * feedback[name]["fingers"] / feedback[name]["l_um"] for name in ("Mlp", "Mr")}
+    feed = design["iref_na"] / 1000 * squares["Mlp"] / squares["Mr"]
     currents = {
         "Min": design["i_p1_ua"] - design["i_n3_ua"],
         "Mp1": design["i_p1_ua"],
@@ -222,7 +233,9 @@ def pixel_currents(design=DESIGN):
         "Mn3": design["i_n3_ua"],
         "Mf": design["k"] * design["iref_na"] / 1000,
         "Mfr": design["iref_na"] / 1000,
-        "Mls": design["i_ls_ua"],
+        "Mls": design["i_ls_ua"] - feed,
+        "Mld": feed,
+        "Mlp": feed,
         "Msk": design["i_ls_ua"],
         "Mr": design["iref_na"] / 1000,
         "Msf": design["i_sf_ua"],
@@ -235,7 +248,7 @@ def pixel_currents(design=DESIGN):
 
 def size(table, design=DESIGN, choices=CHOICES, feedback=FEEDBACK):
     """W of every pixel device, from its current and gm/Id at tt, 27 C or as chosen."""
-    currents = pixel_currents(design)
+    currents = pixel_currents(design, feedback)
     devices = {}
     for name, choice in {**choices, **feedback}.items():
         fingers = choice["fingers"]
@@ -357,6 +370,27 @@ def budgets(table, devices, process, vdd, temp, design=DESIGN, input_scale=1.0):
         "cin_ff": cin,
         "sigma_ln_isat": sigma_ln,
     }
+
+
+def reference_room(table, devices, process, vdd, temp, design=DESIGN):
+    """Hand figures of the feedback reference at the far pixel, in mV: the level shift, the replica's drain-source
+    voltage and Mr's room from fmid to the pixel's supply.
+
+    A stack of series units is taken as one unit at the stack's current times its count. The pair's sources share
+    xls and cancel their body effect; Mfr's source sits on in, so its threshold rises by (n - 1) times in.
+    """
+    def vgs(name, current_ua):
+        d = devices[name]
+        curve = Device(table, d["device"], process, temp, d["l_um"])
+        return curve, curve.vgs(current_ua * 1e-6 * d.get("series", 1) / (d["w_um"] * d["fingers"]))
+
+    rail = design["rail_drop_mv"] / 1000
+    _, vin = vgs("Min", devices["Min"]["id_ua"])
+    curve, vfr = vgs("Mfr", devices["Mfr"]["id_ua"])
+    vfr += (curve.slope_factor() - 1) * (vin + rail)
+    shift = vgs("Mls", devices["Mls"]["id_ua"])[1] - vgs("Mld", devices["Mld"]["id_ua"])[1]
+    return {"level_shift_mv": shift * 1000, "replica_vds_mv": (vfr + shift) * 1000,
+            "mr_room_mv": (vdd - 2 * rail - vin - vfr - shift) * 1000}
 
 
 def units(current_ua, unit_ua, what):
@@ -485,10 +519,12 @@ def column(design, group, group_caps, idd_ua):
     foot_ua = design["i_ref_ua"] + design["feedback_na"] / 1000
     per_column = int((design["column_ma"] * 1000 - foot_ua) // (idd_ua + per_pixel_ua))
 
-    # Each rail drops rail_drop_mv under a load spread along the column, twice that per pixel at the foot's end
-    group_drop_mv = 2 * design["rail_drop_mv"] * pixels / per_column
+    # Each rail drops rail_drop_mv under a load spread along the column, twice that per pixel at the foot's end.
+    # The group part sits in the middle of its pixels, so its farthest pixel is half a group away
+    group_drop_mv = 2 * design["rail_drop_mv"] * (pixels / 2) / per_column
     if group_drop_mv > design["group_drop_mv"]:
-        raise SizingError(f"the rails drop {group_drop_mv:.2f} mV along a group, over {design['group_drop_mv']}")
+        raise SizingError(f"the rails drop {group_drop_mv:.2f} mV from a group part to its farthest pixel, "
+                          f"over {design['group_drop_mv']}")
     return {"group_pixels": pixels, "group_ua": round(group_ua, 4), "group_ua_per_pixel": round(per_pixel_ua, 4),
             "group_mim_um2": round(mim_um2, 1), "group_mim_um2_per_pixel": round(per_pixel_mim, 1),
             "pixel_ua": round(idd_ua, 3), "pixels_per_column": per_column,
@@ -563,7 +599,7 @@ def report(table, result, limits=LIMITS, out=print):
     points, temps, limit = corners(limits)
     devices = result["csa"]["devices"]
     design = result["design"]
-    header = f"{'corner':8} {'temp':>5} " + " ".join(f"{name[:14]:>14}" for name, _, _ in ROWS) + f" {'enc W/4':>8} {'core mV':>8} {'out mV':>7}"
+    header = f"{'corner':8} {'temp':>5} " + " ".join(f"{name[:14]:>14}" for name, _, _ in ROWS) + f" {'enc W/4':>8} {'core mV':>8} {'out mV':>7} {'Mfr mV':>7} {'Mr mV':>6}"
     out(header)
     entries = {row: [] for row, _, _ in ROWS}
     for name, process, vdd in points:
@@ -574,7 +610,9 @@ def report(table, result, limits=LIMITS, out=print):
             for row, unit, sense in ROWS:
                 cells.append(f"{b[row]:>12.2f}{'  ' if meets(b[row], limit[row], sense) else ' !'}")
                 entries[row].append((b[row], name, temp))
-            out(f"{name:8} {temp:>5} " + " ".join(cells) + f" {quarter['enc']:>8.1f} {b['core_headroom_mv']:>8.0f} {b['out_headroom_mv']:>7.0f}")
+            room = reference_room(table, devices, process, vdd, temp, design)
+            out(f"{name:8} {temp:>5} " + " ".join(cells) + f" {quarter['enc']:>8.1f} {b['core_headroom_mv']:>8.0f} "
+                f"{b['out_headroom_mv']:>7.0f} {room['replica_vds_mv']:>7.0f} {room['mr_room_mv']:>6.0f}")
     worst = {row: worst_of(entries[row], sense) for row, _, sense in ROWS}
     out("worst: " + ", ".join(f"{row} {v:.2f} at {n} {t} C" for row, (v, n, t) in worst.items()))
     shares = budgets(table, devices, "tt", 1.2, 27, design)["enc_shares"]

@@ -28,9 +28,9 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # Variants, each one change from the chosen point: name, the changed quantity, its value, and the change
 VARIANTS = (
     ("chosen", "chosen point", "", {}),
-    ("iref_1.1", "iref_na", 1.1, {"design": {"iref_na": 1.1}}),
     ("iref_1.2", "iref_na", 1.2, {"design": {"iref_na": 1.2}}),
-    ("iref_1.4", "iref_na", 1.4, {"design": {"iref_na": 1.4}}),
+    ("iref_1.3", "iref_na", 1.3, {"design": {"iref_na": 1.3}}),
+    ("iref_1.5", "iref_na", 1.5, {"design": {"iref_na": 1.5}}),
     ("iref_1.6", "iref_na", 1.6, {"design": {"iref_na": 1.6}}),
     ("cc_7", "cc_ff", 7.0, {"design": {"cc_ff": 7.0}}),
     ("cc_13", "cc_ff", 13.0, {"design": {"cc_ff": 13.0}}),

@@ -30,10 +30,11 @@ a block.
 | `make check-layout` | checks every swept cell's guard rings and matched centroids from its GDS, one line per cell |
 | `make test` | runs `make check-layout`, then the tests (pytest) |
 | `make doc-images` | renders the pictures of `doc/primitives.rst` from the built GDS |
-| `make signoff` | runs `signoff run` on each configuration in `signoff/` |
+| `make signoff` | runs `signoff run` on each configuration in `signoff/`, then checks the room of the CSA's `Mr` and its replica in every leak run |
 | `make sizing` | sizes the CSA afresh, rewrites `laypix/csa/sizing.yaml` and prints its budgets |
-| `make mc` | runs the inject, leak and recover benches on 500 mismatch samples at ss_low and sf_low, -40 and 85 C, and prints the least, greatest and sigma of the gain, shift and return (not part of CI) |
+| `make mc` | runs the inject, leak and recover benches on 500 mismatch samples at ss_low and sf_low, -40 and 85 C, prints the least, greatest and sigma of the gain, shift and return and the least room of `Mr` and of the replica, and checks both rooms in every sample (not part of CI) |
 | `make study` | runs the CSA's trade study and rewrites `doc/csa_study.csv` (not part of CI) |
+| `make leak-range` | finds, at every corner at -40 and 85 C, the leakage at which the CSA's output comes within 100 mV of a rail, and rewrites `doc/csa_leak_range.csv` (not part of CI) |
 | `make draw SEED=N` | draws random sizes of every primitive family, builds them under `build/draw`, runs DRC and LVS on them and prints how many built, were refused and came out clean, with each failure; a score, not a gate (not part of CI) |
 
 `.ci/run` does all three from a clean checkout and prints `signoff/pending`.
@@ -155,18 +156,23 @@ on `in` give a positive step on `out`. `doc/csa_design.rst` explains the chosen 
 trade study behind it.
 
 `Mf`'s gate is set against the pixel's own input node. A replica `Mfr` of `Mf` has its source on
-`in` and carries the pixel's own reference current `iref` (1.3 nA from the PMOS `Mr`), and a level
-shift (`Mls` over its sink `Msk`) holds the replica's drain `fmid` at least 150 mV above its
-source. `Mf` therefore saturates at `iref`, and the replica pushes `iref` into `in`, so that `Mf`
-has H = 2 iref less the leakage to spare at rest. No copy of the input node in a shared cell enters
-`Mf`'s saturation current.
+`in` and carries the pixel's own reference current `iref` (1.3 nA from the PMOS `Mr`). A level
+shift holds the replica's drain `fmid` above `Mf`'s gate `vfb`. It is a weak-inversion pair on one
+source node, the follower `Mls` at a high current density and the diode `Mld` at a low one (fed by
+`Mlp`, both sunk by `Msk`), so the thresholds cancel and the shift follows Ut. This keeps the
+replica's drain at least 150 mV above its source and leaves `Mr` at least 100 mV of room below
+VDD at every corner. `Mf` therefore saturates at `iref`, and the replica pushes `iref` into `in`,
+so that `Mf` has H = 2 iref less the leakage to spare at rest. No copy of the input node in a
+shared cell enters `Mf`'s saturation current.
 
 The bias is split in two cells. `csa_bias` is the column's foot, on the foot's rails: thick-oxide
 NMOS mirrors of `ibias` and `ifb` that sink one current for each bias line of a group (a column's
 foot holds one pair of diodes and one set of sinks for each group). `csa_group` sits among its 16
 pixels on their own rails and turns those currents into the bias lines with diodes built from
 series units of the pixel's own devices, so that the 20 mV drop along each rail does not move the
-pixels' currents. `vbp` and `vbsf` are decoupled to VDD, `vcp`, `vbn` and `vbls` to ground.
+pixels' currents. The group part sits in the middle of its pixels, so its farthest pixel's rails
+differ from its own by at most 0.57 mV (`make sizing`, against 1 mV allowed). `vbp` and `vbsf`
+are decoupled to VDD, `vcp`, `vbn` and `vbls` to ground.
 
 | port | cell | meaning |
 |---|---|---|
@@ -238,22 +244,23 @@ each binding limit.
 
 | row | limit | aim | worst | where |
 |---|---|---|---|---|
-| charge gain | at least 20 uV/e | 22 | 22.09 uV/e | sf_low, 85 C, 200 e, no leakage |
-| charge gain, 40 samples | at least 20 uV/e | 22 | 21.66 uV/e | sf_low, 85 C, sample 8, 200 e |
-| ENC | at most 120 e | 108 | 106.4 e | sf_low, 85 C, 1 nA |
-| rise time | at most 25 ns | 22.5 | 21.46 ns | sf_low, 85 C, 10 ke |
-| supply current | at most 4 uA | 3.6 | 3.53 uA | ff_high, 85 C, near pixel |
-| baseline shift | at most 20 mV | 18 | 16.9 mV | ss_low, 85 C |
-| baseline shift, 40 samples | at most 20 mV | 18 | 18.3 mV | tt, 85 C, sample 2 |
-| return to baseline | at most 2.5 us | 2.25 | 1.55 us | ss_low, -40 C |
-| return, 40 samples | at most 2.5 us | 2.25 | 1.63 us | tt, -40 C, sample 2 |
-| supply edge (stretch) | at most 100 e | | 61.5 e | ss_low, 85 C |
-| baseline sigma (stretch) | at most 5 mV | | 5.93 mV | tt, 85 C, missed |
+| charge gain | at least 20 uV/e | 22 | 21.83 uV/e | ss_low, 85 C, 200 e, no leakage |
+| charge gain, 40 samples | at least 20 uV/e | 22 | 21.25 uV/e | ss_low, 85 C, sample 34, 200 e |
+| ENC | at most 120 e | 108 | 107.4 e | sf_low, 85 C, 1 nA |
+| rise time | at most 25 ns | 22.5 | 21.29 ns | sf_low, 85 C, 10 ke |
+| supply current | at most 4 uA | 3.6 | 3.54 uA | ff_high, 85 C, near pixel |
+| baseline shift | at most 20 mV | 18 | 15.48 mV | ss_low, 85 C |
+| baseline shift, 40 samples | at most 20 mV | 18 | 17.15 mV | tt, 85 C, sample 2 |
+| return to baseline | at most 2.5 us | 2.25 | 1.31 us | ss_low, 85 C |
+| return, 40 samples | at most 2.5 us | 2.25 | 1.46 us | tt, -40 C, sample 2 |
+| supply edge (stretch) | at most 100 e | | 62.5 e | ss_low, 85 C |
+| baseline sigma (stretch) | at most 5 mV | | 5.91 mV | tt, 85 C, missed |
 
-Every row holds its limit. Two mismatch rows miss their aim by a little, and they pull against
-each other: the gain at 200 e falls and the shift falls as `Mf`'s spare current H rises (the trade
-study in `doc/csa_design.rst`). The stretch row `startup` is not measured until the bias cell's
-layout brings its bench. The leak bench's references keep at least 461 mV of room (`ibias`) and
-576 mV (`ifb`) at every corner and temperature, against the 300 mV the bias cell must leave them,
-and the replica's drain stays at least 180 mV above its source at 85 C. The rows stand in
+Every row holds its limit. The gain rows miss their aim by a little, because the gain at 200 e
+and the shift both fall as `Mf`'s spare current H rises, and `iref` is chosen to keep the shift's
+tail over 500 samples inside its aim (the trade study in `doc/csa_design.rst`). The stretch row
+`startup` is not measured until the foot's start-up path brings its bench. The leak bench's
+references keep at least 461 mV of room (`ibias`) and 576 mV (`ifb`) at every corner and
+temperature, against the 300 mV the bias cell must leave them. `Mr` keeps at least 325 mV from
+`fmid` to its supply, and the replica's drain stays at least 248 mV above its source. The rows stand in
 `signoff/pending` until the layout is built, because signoff signs off only the extracted netlist.
