@@ -522,8 +522,9 @@ The trade study
 
 ``make study`` builds one-change variants of the chosen point with the sizing's functions,
 writes each variant's netlists into ``build/study/NAME``, simulates them with ``signoff sim`` on
-the schematic and writes ``doc/csa_study.csv``. It runs outside CI and took 59 minutes at
-``-j 2`` on two cores. Each variant is simulated as follows.
+the schematic and writes ``doc/csa_study.csv``. It runs outside CI and took 72 minutes at
+``-j 2`` on two cores, while ``make mc`` ran on the other six. Each variant is simulated as
+follows.
 
 .. list-table::
    :header-rows: 1
@@ -585,125 +586,127 @@ return at tt, -40 C and the 200 e gain at sf_low, 85 C. The limits are 20 uV/e f
      - 40 samples return (us)
      - 40 samples gain at 200 e (uV/e)
    * - chosen point
-     - 1.6
-     - 22.09
-     - 21.46
-     - 106.4
-     - 16.92
-     - 1.553
-     - 18.32
-     - 1.626
-     - 21.66
-   * - iref 1.1 nA
-     - 1.2
-     - 22.55
-     - 21.72
-     - 106.3
-     - 21.12
-     - 2.099
-     - 23.02
-     - 2.305
-     - 22.13
+     - 1.8
+     - 21.84
+     - 21.29
+     - 107.4
+     - 15.48
+     - 1.275
+     - 17.15
+     - 1.456
+     - 21.26
    * - iref 1.2 nA
      - 1.4
-     - 22.32
-     - 21.59
-     - 106.2
-     - 18.77
-     - 1.783
-     - 20.39
-     - 1.907
-     - 21.89
-   * - iref 1.4 nA
-     - 1.8
-     - 21.88
-     - 21.34
-     - 106.8
-     - 15.4
-     - 1.377
-     - 16.64
-     - 1.417
-     - 21.44
+     - 22.29
+     - 21.54
+     - 107.3
+     - 18.92
+     - 1.705
+     - 21.15
+     - 1.989
+     - 21.72
+   * - iref 1.3 nA
+     - 1.6
+     - 22.06
+     - 21.41
+     - 107.2
+     - 17.02
+     - 1.461
+     - 18.93
+     - 1.684
+     - 21.48
+   * - iref 1.5 nA
+     - 2
+     - 21.63
+     - 21.17
+     - 107.8
+     - 14.2
+     - 1.129
+     - 15.68
+     - 1.28
+     - 21.04
    * - iref 1.6 nA
      - 2.2
-     - 21.47
-     - 21.1
-     - 108
-     - 13.09
-     - 1.128
-     - 14.09
-     - 1.127
-     - 21.01
+     - 21.43
+     - 21.05
+     - 108.3
+     - 13.12
+     - 1.013
+     - 14.45
+     - 1.139
+     - 20.83
    * - Cc 7 fF
-     - 1.6
-     - 22.51
-     - 18.95
-     - 109.2
-     - 16.92
-     - 1.553
-     - 18.32
-     - 1.625
-     - 22.08
+     - 1.8
+     - 22.28
+     - 18.88
+     - 110.1
+     - 15.48
+     - 1.276
+     - 17.15
+     - 1.455
+     - 21.7
    * - Cc 13 fF
-     - 1.6
-     - 21.71
-     - 24.16
-     - 104.3
-     - 16.92
-     - 1.552
-     - 18.32
-     - 1.626
-     - 21.27
+     - 1.8
+     - 21.44
+     - 23.89
+     - 105.4
+     - 15.48
+     - 1.274
+     - 17.15
+     - 1.456
+     - 20.85
    * - Min, 1 finger
-     - 1.6
-     - 21.93
-     - 22.33
-     - 112.7
-     - 16.98
-     - 2.065
-     - 18.39
-     - 1.633
-     - 21.46
+     - 1.8
+     - 21.67
+     - 22.14
+     - 113.7
+     - 15.52
+     - 1.281
+     - 17.21
+     - 1.463
+     - 21.07
    * - Min, 4 fingers
-     - 1.6
-     - 21.59
-     - 22.2
-     - 105.2
-     - 16.86
-     - 1.466
-     - 18.24
-     - 1.624
-     - 21.15
+     - 1.8
+     - 21.34
+     - 22.01
+     - 106.2
+     - 15.44
+     - 1.273
+     - 17.07
+     - 1.455
+     - 20.75
 
 In every variant the least gain at any charge is the gain at 200 e, because larger charges
-saturate ``Mf`` and lose less of their step. The supply current is 3.46 uA in all variants
+saturate ``Mf`` and lose less of their step. The supply current is 3.47 uA in all variants
 (``make study``, noise bench at sf_low, 85 C, the greater of the far and near pixel).
 
-**The reference current.** Each 0.1 nA of ``iref`` adds 0.2 nA to H. Going from 1.1 to 1.6 nA
-costs 1.08 uV/e of gain at 200 e (22.55 to 21.47 uV/e) and buys 8 mV of shift (21.1 to 13.1 mV)
-and 0.97 us of return (2.10 to 1.13 us). At 1.1 nA the shift at ss_low, 85 C misses its limit,
-and at 1.2 nA the greatest shift over 40 samples (20.4 mV) misses it. The chosen 1.3 nA is the
-least reference current of the study that holds both shift rows, with 1.7 mV to spare over the
-samples. ENC barely moves with ``iref`` (106.2 to 108.0 e).
+**The reference current.** Each 0.1 nA of ``iref`` adds 0.2 nA to H. Going from 1.2 to 1.6 nA
+costs 0.86 uV/e of gain at 200 e (22.29 to 21.43 uV/e) and buys 5.8 mV of shift (18.92 to
+13.12 mV) and 0.69 us of return (1.71 to 1.01 us). Per 0.1 nA the samples' least gain falls about
+0.22 uV/e and their greatest shift about 1.8 mV. At 1.2 nA the greatest shift over 40 samples
+(21.15 mV) misses its limit. At 1.3 nA it is 18.93 mV, past the 18 mV aim, and the tail of 500
+samples reaches about a millivolt further than CI's 40 (19.19 against 18.32 mV in the run of the
+earlier schematic, "Mismatch results"), which would leave it about 1 % inside the limit. The
+chosen 1.4 nA keeps the 40 samples' shift at 17.15 mV, inside its aim, for 0.22 uV/e of the
+samples' gain. It was 1.3 nA until the drop along a group and the new level shift (design review,
+G2 and G3) took some 0.6 mV of the shift's margin. ENC barely moves with ``iref`` (107.2 to
+108.3 e).
 
 **The core capacitor.** ``Cc`` sets the core's bandwidth, so it trades rise time and gain
-against noise. From 7 to 13 fF the rise grows from 18.95 to 24.16 ns and the gain at 200 e falls
-from 22.51 to 21.71 uV/e, because ``Mf`` has longer to discharge ``Cf`` before the peak. ENC
-falls from 109.2 to 104.3 e. Shift and return do not depend on ``Cc``. At 13 fF the rise is
-within 0.84 ns of its limit at sf_low, 85 C, before any parasitics of the layout are added, and
-10 fF keeps 3.5 ns.
+against noise. From 7 to 13 fF the rise grows from 18.88 to 23.89 ns and the gain at 200 e falls
+from 22.28 to 21.44 uV/e, because ``Mf`` has longer to discharge ``Cf`` before the peak. ENC
+falls from 110.1 to 105.4 e. Shift and return do not depend on ``Cc``. At 13 fF the rise is
+within 1.1 ns of its limit at sf_low, 85 C, before any parasitics of the layout are added, and
+10 fF keeps 3.7 ns.
 
 **The input device.** ``Min`` keeps its finger (W 2.33 um, L 0.4 um) and changes its finger
-count. One finger raises ENC to 112.7 e and slows the rise to 22.3 ns, and four fingers lower
-ENC to 105.2 e but add gate capacitance on ``in``, so the rise is 22.2 ns and the gain at 200 e
-falls to 21.59 uV/e. Two fingers give the highest gain and the fastest rise of the three. A
-single-finger input also rests ``in`` 35 mV higher (``make study``, leak bench at ss_low, 85 C,
-306 against 272 mV), and its return at ss_low, -40 C grows to 2.07 us. At tt, -40 C it returns
-as fast as the chosen point (``make study``, recover bench, 1.27 us for both).
+count. One finger raises ENC to 113.7 e and slows the rise to 22.14 ns, and four fingers lower
+ENC to 106.2 e but add gate capacitance on ``in``, so the rise is 22.01 ns and the gain at 200 e
+falls to 21.34 uV/e. Two fingers give the highest gain and the fastest rise of the three.
 
 At the chosen point the noise at 1 nA of leakage divides among the devices as follows (``make
 study``, chosen point, noise bench at sf_low, 85 C). The shares add in power to the ENC of
-106.4 e. The foot, the group part and the periphery's mirrors are lumped, and ``ddet`` is the
+107.4 e. The foot, the group part and the periphery's mirrors are lumped, and ``ddet`` is the
 detector leakage's shot noise.
 
 .. list-table::
@@ -713,54 +716,62 @@ detector leakage's shot noise.
      - share (e)
      - of the noise power
    * - ``Min``
-     - 58.9
+     - 59.5
      - 30.7 %
    * - ``Mp1``
-     - 47.1
-     - 19.6 %
+     - 47.7
+     - 19.7 %
    * - ``Mf``
-     - 40.5
-     - 14.5 %
+     - 40.3
+     - 14.1 %
    * - ``Mfr``
-     - 29.2
-     - 7.5 %
+     - 30.1
+     - 7.9 %
    * - ``Mn3``
-     - 27.1
+     - 27.4
      - 6.5 %
    * - ``ddet``
-     - 24.3
-     - 5.2 %
+     - 23.2
+     - 4.7 %
    * - ``Msf``
-     - 22.5
+     - 22.8
      - 4.5 %
    * - ``Msb``
-     - 20.1
+     - 20.4
      - 3.6 %
    * - group
-     - 16.5
-     - 2.4 %
+     - 17.5
+     - 2.7 %
    * - ``Mp2``
-     - 14
+     - 14.2
      - 1.7 %
-   * - ``Mr``
-     - 11.6
-     - 1.2 %
    * - foot
      - 10.3
      - 0.9 %
-   * - periphery
-     - 9.52
+   * - ``Mlp``
+     - 9.75
      - 0.8 %
+   * - periphery
+     - 9.14
+     - 0.7 %
+   * - ``Mr``
+     - 8.78
+     - 0.7 %
    * - ``Msk``
-     - 7.27
+     - 7.25
      - 0.5 %
+   * - ``Mld``
+     - 4.64
+     - 0.2 %
    * - ``Mls``
-     - 6.83
-     - 0.4 %
+     - 4.39
+     - 0.2 %
 
 The capacitors and the near pixel add under 0.02 e each. ``Min`` and ``Mp1`` give half of the
-noise power. The feedback reference (``Mfr``, ``Mr``, ``Mls`` and ``Msk``) adds 33 e in power,
-which is the price of making the reference on ``in``.
+noise power. The feedback reference (``Mfr``, ``Mr``, the level shift ``Mls``, ``Mld``, ``Mlp``
+and its sink ``Msk``) adds 34 e in power, which is the price of making the reference on ``in``.
+The level shift's diode node ``vfb`` is fed by only 5.6 nA, so ``Mlp``'s noise reaches ``Mf``'s
+gate, and ``Cvf`` filters it.
 
 The group and column budget
 ---------------------------
@@ -822,10 +833,14 @@ figure over the samples, with the sample count, for each corner and temperature.
 error when a row is missing, a line or a value is garbled, or a corner and temperature has fewer
 samples than asked.
 
-The run of 2026-12-20 (``make mc JOBS=6`` on this revision, 2000 runs of each bench, 1 h 54 min on
-six cores while ``.ci/run`` ran on the other two) ran every sample at every corner and temperature
-and gave the summary below. Its ``signoff sim`` reports the return row missed, for one sample, so
-``make`` ends with its status after the summary.
+The run of 2026-12-20 on this revision (``make mc JOBS=6``, 2000 runs of each bench, 2 h 12 min
+on six cores while ``make study`` and ``.ci/run`` ran on the other two) found no operating point
+in two samples at ss_low, -40 C: sample 456 in all three benches and sample 213 at one leakage step
+of the leak bench. ``signoff sim`` then writes no values of the three mismatch rows, so
+``python -m laypix.csa.mc`` stops without a summary, and the room check stops on the void logs, as
+they must. The table below is read instead from the logs of every run that converged, with the
+same statistic of each sample (``build/mc/spec/<bench>/<corner>_temp_<T>_sample_<n>/run.log``).
+The sample counts show what is left out.
 
 .. list-table::
    :header-rows: 1
@@ -840,98 +855,160 @@ and gave the summary below. Its ``signoff sim`` reports the return row missed, f
    * - least gain (uV/e)
      - ss_low
      - -40 C
-     - 22.17
-     - 24.04
-     - 0.305
-     - 500
+     - 21.59
+     - 23.61
+     - 0.306
+     - 499
    * - least gain (uV/e)
      - ss_low
      - 85 C
-     - 21.38
-     - 22.72
-     - 0.211
+     - 21.11
+     - 22.48
+     - 0.216
      - 500
    * - least gain (uV/e)
      - sf_low
      - -40 C
-     - 22
-     - 23.84
-     - 0.301
+     - 21.56
+     - 23.59
+     - 0.31
      - 500
    * - least gain (uV/e)
      - sf_low
      - 85 C
-     - 21.37
-     - 22.73
-     - 0.215
+     - 21.1
+     - 22.5
+     - 0.219
      - 500
    * - greatest shift (mV)
      - ss_low
      - -40 C
-     - 10.52
-     - 18.21
-     - 1.11
-     - 500
+     - 8.962
+     - 13.16
+     - 0.844
+     - 498
    * - greatest shift (mV)
      - ss_low
      - 85 C
-     - 14.87
-     - 19.19
-     - 0.862
+     - 13.63
+     - 17.6
+     - 0.778
      - 500
    * - greatest shift (mV)
      - sf_low
      - -40 C
-     - 9.853
-     - 14.61
-     - 0.953
+     - 8.903
+     - 13.11
+     - 0.841
      - 500
    * - greatest shift (mV)
      - sf_low
      - 85 C
-     - 14.57
-     - 18.73
-     - 0.837
+     - 13.47
+     - 17.37
+     - 0.767
      - 500
    * - greatest return (us)
      - ss_low
      - -40 C
-     - 1.19
-     - 2.563
-     - 0.187
-     - 500
+     - 0.968
+     - 1.703
+     - 0.143
+     - 499
    * - greatest return (us)
      - ss_low
      - 85 C
-     - 1.218
-     - 1.719
-     - 0.0983
+     - 1.091
+     - 1.588
+     - 0.0938
      - 500
    * - greatest return (us)
      - sf_low
      - -40 C
-     - 1.098
-     - 1.847
-     - 0.151
+     - 0.9617
+     - 1.665
+     - 0.138
      - 500
    * - greatest return (us)
      - sf_low
      - 85 C
-     - 1.182
-     - 1.662
-     - 0.0941
+     - 1.073
+     - 1.557
+     - 0.0915
+     - 500
+   * - ``Mr``'s room (mV)
+     - ss_low
+     - -40 C
+     - 271.3
+     - 369.2
+     - 16.8
+     - 499
+   * - ``Mr``'s room (mV)
+     - ss_low
+     - 85 C
+     - 434.4
+     - 529
+     - 16.5
+     - 500
+   * - ``Mr``'s room (mV)
+     - sf_low
+     - -40 C
+     - 318.4
+     - 415.3
+     - 16.7
+     - 500
+   * - ``Mr``'s room (mV)
+     - sf_low
+     - 85 C
+     - 484.2
+     - 578
+     - 16.4
+     - 500
+   * - replica's drain to source (mV)
+     - ss_low
+     - -40 C
+     - 361.4
+     - 459.8
+     - 16.3
+     - 499
+   * - replica's drain to source (mV)
+     - ss_low
+     - 85 C
+     - 297
+     - 392.1
+     - 15.9
+     - 500
+   * - replica's drain to source (mV)
+     - sf_low
+     - -40 C
+     - 341.5
+     - 439.1
+     - 16.3
+     - 500
+   * - replica's drain to source (mV)
+     - sf_low
+     - 85 C
+     - 275.7
+     - 369.9
+     - 15.9
      - 500
 
-The least gain of a sample is at 200 e in 1990 of the 2000 samples and at 10 ke in the other 10
-(ss_low, -40 C). It stays above the 20 uV/e limit by 6.9 % in the worst sample (21.37 uV/e, sf_low,
-85 C, sample 456). The 22 uV/e aim is missed in 187 samples at sf_low, 85 C, 170 at ss_low, 85 C and
-one at sf_low, -40 C (counted from the run's inject logs). The greatest shift is 19.19 mV (ss_low,
-85 C, sample 97), inside the 20 mV limit and past the 18 mV aim. The return is inside its limit in
-1999 of the 2000 samples. Sample 329 at ss_low, -40 C returns in 2.56 us, past the 2.5 us limit; the
-next sample there returns in 2.17 us. That sample is a listed miss:
-``tests/test_csa_sizing.py::test_cold_tail_sample_returns_within_the_limit`` draws it as signoff
-draws it and expects it inside the limit (strict xfail). Its ``Mr`` carries 18 % less current than
-its share of the group's diode, which leaves ``Mf`` little current above the 1 nA leakage.
+The least gain is 21.10 uV/e (sf_low, 85 C, sample 245), 5.5 % inside the 20 uV/e limit and short
+of the 22 uV/e aim. The greatest shift is 17.60 mV (ss_low, 85 C, sample 97), 12 % inside its
+limit, and the greatest return 1.70 us (ss_low, -40 C, sample 97), 32 % inside.
+``tests/test_csa_sizing.py::test_slowest_sample_returns_within_the_limit`` draws that sample as
+signoff draws it. ``Mr`` keeps at least 271 mV of room in every converged sample (ss_low, -40 C,
+sample 15), and the replica at least 276 mV from drain to source (sf_low, 85 C, sample 84).
+Sample 329 at ss_low, -40 C, which returned in 2.56 us in the run on the earlier schematic because
+its ``Mr`` left saturation, now returns in 1.55 us.
+
+The two void samples converge when each operating point starts with ngspice's first direct
+iteration, that is, with ``rshunt=1e15`` alone in place of ``rshunt=1e15 noopiter``. Run that way,
+sample 456 gives a least gain of 21.98 uV/e, a shift of 9.68 mV, a return of 1.08 us, 309 mV of
+room for ``Mr`` and 427 mV across the replica, and sample 213 a shift of 10.24 mV and 312 mV of
+room. Both are inside every limit. The options of ``signoff/csa.toml`` are left as they are until a
+whole ``make mc`` has run on the other options, and sample 456 stays a listed miss
+(``tests/test_csa_sizing.py::test_cold_sample_456_finds_its_operating_point``, strict xfail).
 
 Two samples at -40 C found no operating point with ngspice's defaults. Sample 110 at ss_low needed
 a 1e15 ohm shunt on every node, and, with the shunt, the leak bench of sample 337 at sf_low needed
@@ -1030,15 +1107,15 @@ charge, (100 + 5.15) fF x 1 mV / q. The periphery's mirrors keep at least 461 mV
 576 mV (``ifb``) across their output devices, both at ss_low, -40 C. ``Mr`` keeps at least 325 mV
 and the replica's drain stays at least 248 mV above its source (see "The level shift").
 
-Two mismatch rows miss their aim, the 200 e gain by 1.5 % and the shift by 0.3 mV, and the trade
-study shows why the chosen point cannot meet both with ENC inside its own aim. Per 0.1 nA of
-``iref`` the samples' least gain falls 0.22 uV/e and their greatest shift 1.7 mV. Per fF less of
-``Cc`` the gain rises 0.14 uV/e and ENC 0.9 e. The shift's aim needs ``iref`` of at least
-1.32 nA, which leaves the samples' gain at about 21.6 uV/e, and the 0.4 uV/e still missing would
-take ``Cc`` under 7.3 fF, where ENC reaches about 109 e. These three figures are interpolated
-from the study's one-change variants and were not simulated. The input device gives no way out:
-four fingers lower ENC by 1.2 e but cost 0.5 uV/e of gain. The chosen point keeps ENC and every
-nominal row inside its aim, and leaves the two mismatch rows 8.3 and 8.4 % inside their limits.
+The two gain rows miss their aim, the nominal one by 0.8 % and the 40 samples' by 3.4 %, and the
+trade study shows why the chosen point cannot meet them with the shift's tail and ENC inside their
+own aims. Per 0.1 nA less of ``iref`` the samples' least gain rises about 0.22 uV/e and their
+greatest shift about 1.8 mV. Per fF less of ``Cc`` the gain rises about 0.14 uV/e and ENC about
+0.8 e. The 0.75 uV/e that the samples' gain lacks would take ``iref`` to about 1.05 nA, where the
+shift misses its limit, or ``Cc`` to about 5 fF, where ENC passes 110 e. These figures are
+interpolated from the study's one-change variants and were not simulated. The chosen point keeps
+ENC, the rise, the supply current and both shift rows inside their aims, and leaves the gain rows
+9.2 and 6.2 % inside their limits.
 
 The baseline sigma (a stretch row) is set by the offsets of ``Min``, ``Msf`` and ``Msb``, which
 move the output's rest level directly. A larger follower would lower its own offset but load the

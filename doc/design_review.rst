@@ -466,11 +466,11 @@ What it found sound (the phase margin, the bias loops and power-up from zero) ne
        samples in ``signoff run signoff/csa.toml`` the worst shift is 17.15 mV (tt, 85 C) and the
        worst return 1.46 us (tt, -40 C). ``make mc`` prints its summary through
        ``laypix/csa/mc.py`` (``tests/test_csa_mc.py::test_well_formed_file_gives_the_worked_figures``),
-       and its figures are in the CSA's design guide. Its run of 2026-12-20 (500 samples at each of
-       ss_low and sf_low, -40 and 85 C) finds the greatest shift 19.19 mV (ss_low, 85 C) and the
-       greatest return 2.56 us in one sample, 329 at ss_low, -40 C, past the 2.5 us limit; the
-       next is 2.17 us. That sample stays a listed miss
-       (``tests/test_csa_sizing.py::test_cold_tail_sample_returns_within_the_limit``). The baseline sigma of 5.93 mV (tt, 85 C)
+       and its figures are in the CSA's design guide. Its run of 2026-12-20 on this schematic (500
+       samples at each of ss_low and sf_low, -40 and 85 C, read from the logs of the runs that
+       converged) finds the greatest shift 17.60 mV (ss_low, 85 C) and the greatest return 1.70 us
+       (ss_low, -40 C, sample 97), the sample that
+       ``tests/test_csa_sizing.py::test_slowest_sample_returns_within_the_limit`` draws. The baseline sigma of 5.91 mV (tt, 85 C)
        misses the stretch limit of 5 mV and stays open as ``csa-stretch:baseline_sigma``. No
        row samples the supply current. The layout part is not yet built (pending rows
        ``csa:spec:baseline_shift_mismatch`` and ``csa:spec:return_mismatch``).
@@ -616,8 +616,9 @@ plan". That round read the benches and the design as revised for C1 to C5, with 
      - serious
      - Transients end soon after what they measure, and ``.ci/run`` is timed on 2 cores
        whenever a bench, a sample row or a fault is added.
-     - The inject bench's transients end 140 ns after the step (``benches/inject.sp``). A timed
-       run of ``.ci/run`` on 2 cores is not yet built, and no pending row holds it open.
+     - The inject bench's transients end 140 ns after the step (``benches/inject.sp``). ``.ci/run``
+       on a clean clone, pinned to 2 cores (``taskset -c 0,1``), took 32 minutes with the level
+       shift of G2 and the drop of G3 in every bench.
 
 Review of the sized CSA at its limits
 -------------------------------------
@@ -662,8 +663,13 @@ benches. G1 and G4 concern the group part and the foot and are not yet built.
        ``tests/test_csa_sizing.py::test_reference_source_keeps_100_mv_of_room_when_cold`` holds
        ``Mr``'s room at every corner, and
        ``tests/test_csa_sizing.py::test_reference_figures_agree_with_the_hand_figures`` compares
-       the three figures with ``make sizing``. Sample 329 now returns in 1.78 us
-       (``tests/test_csa_sizing.py::test_slowest_sample_returns_within_the_limit``). MC_SUMMARY
+       the three figures with ``make sizing``. Sample 329 now returns in 1.55 us, and
+       ``tests/test_csa_sizing.py::test_slowest_sample_returns_within_the_limit`` holds the
+       slowest sample of ``make mc``, 97 at ss_low, -40 C, at 1.70 us. ``make mc`` of 2026-12-20
+       leaves ``Mr`` at least 271 mV in every converged sample (ss_low, -40 C, sample 15). Two
+       samples at ss_low, -40 C found no operating point with the options of
+       ``signoff/csa.toml`` (``tests/test_csa_sizing.py::test_cold_sample_456_finds_its_operating_point``,
+       a listed miss), and converge and pass without ``noopiter``.
    * - G3
      - ``Mr``'s gate comes from the group's diode, so a pixel whose supply sits under its group
        part's loses ``iref``. No bench had that drop. At ss_low, 85 C, 1 nA the shift was

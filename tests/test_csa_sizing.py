@@ -650,7 +650,7 @@ def test_references_keep_300_mv_of_room_when_cold(netlists, tmp_path, process, v
 
 
 # Slowest return of make mc's samples: corner, temperature and sample
-SLOWEST_RETURN = ("ss_low", -40, 329)
+SLOWEST_RETURN = ("ss_low", -40, 97)
 
 
 def sample_models(name, temp, sample):
@@ -667,14 +667,28 @@ def sample_models(name, temp, sample):
             f".option seed={sample} {options}\n.temp {temp}\n.param vdd={corner['vdd']}\n")
 
 
-def test_slowest_sample_returns_within_the_limit(netlists, tmp_path):
-    # Drawn as signoff draws it: the mismatch libraries, the seed, and the cells in the order foot, group,
-    # pixel ahead of the bench
-    name, temp, sample = SLOWEST_RETURN
+def sample_bench(netlists, folder, bench, name, temp, sample):
+    """Output of a bench on one mismatch sample, drawn as signoff draws it: the mismatch libraries, the seed,
+    and the cells in the order foot, group, pixel ahead of the bench."""
     inserted = sample_models(name, temp, sample)
     inserted += "\n".join(f".include {netlists / f'{cell}.spice'}" for cell in ("csa_bias", "csa_group", "csa"))
-    output = simulate(bench_deck(ROOT / "benches" / "recover.sp", inserted), tmp_path, kit=True)
+    return simulate(bench_deck(ROOT / "benches" / f"{bench}.sp", inserted), folder, kit=True)
+
+
+def test_slowest_sample_returns_within_the_limit(netlists, tmp_path):
+    name, temp, sample = SLOWEST_RETURN
+    output = sample_bench(netlists, tmp_path, "recover", name, temp, sample)
     values = printed(output, "return_us")
     say(f"  {name}, {temp} C, sample {sample}: return {values} us")
     assert len(values) == 2
     assert max(values) <= 2.5
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with the options of signoff/csa.toml (rshunt=1e15 noopiter) sample 456 "
+                                       "at ss_low, -40 C finds no operating point in make mc's leak, inject and recover runs; "
+                                       "without noopiter it does")
+def test_cold_sample_456_finds_its_operating_point(netlists, tmp_path):
+    output = sample_bench(netlists, tmp_path, "leak", "ss_low", -40, 456)
+    values = printed(output, "shift_mv")
+    say(f"  ss_low, -40 C, sample 456: shift {values} mV")
+    assert len(values) == 4

@@ -156,7 +156,7 @@ on `in` give a positive step on `out`. `doc/csa_design.rst` explains the chosen 
 trade study behind it.
 
 `Mf`'s gate is set against the pixel's own input node. A replica `Mfr` of `Mf` has its source on
-`in` and carries the pixel's own reference current `iref` (1.3 nA from the PMOS `Mr`). A level
+`in` and carries the pixel's own reference current `iref` (1.4 nA from the PMOS `Mr`). A level
 shift holds the replica's drain `fmid` above `Mf`'s gate `vfb`. It is a weak-inversion pair on one
 source node, the follower `Mls` at a high current density and the diode `Mld` at a low one (fed by
 `Mlp`, both sunk by `Msk`), so the thresholds cancel and the shift follows Ut. This keeps the
