@@ -395,13 +395,31 @@ on ``fmid``, its gate on ``vfb`` and its source on ``in``. A level shift follows
 ``vfb``. When ``Mfr`` carries less than ``iref``, ``fmid`` rises and lifts ``vfb`` until ``Mfr``
 carries exactly ``iref``.
 
+``Mf`` shares the gate ``vfb`` and the source ``in`` with ``Mfr`` and has the same size, so it
+saturates at k times ``iref`` with k = 1. The replica also pushes ``iref`` into ``in``. At rest
+``Mf`` therefore has H = 2 iref - leak to spare, 2.8 nA without leakage and 1.8 nA at 1 nA.
+Three figures turn on H:
+
+- the baseline shift with leakage, about Ut ln(H(0) / H(1 nA)),
+- the return after a 10 ke hit, about Q / H,
+- the gain for small charges, because ``Mf``'s rest conductance H / Ut discharges ``Cf`` during
+  the rise.
+
+A larger ``iref`` gives a smaller shift and a faster return, and costs gain at 200 e.
+
+The reference is made on ``in`` itself to avoid an offset between ``Min`` and a copy of it. The
+design review found that the offset between ``Min`` and the input-node copy of the earlier
+reference set 87 % of the variance of ln Isat, the log of ``Mf``'s saturation current. With the
+replica's source on the pixel's own ``in`` that term is gone. What is left is the offset between
+``Mf`` and ``Mfr`` and the spread of ``Mr``'s current, which is why both are long devices.
+
 The level shift
 ~~~~~~~~~~~~~~~
 
 The shift must keep two devices in saturation at once. ``Mfr`` needs its drain at least 150 mV
 above its source, and ``Mr`` needs at least 100 mV from ``fmid`` to the pixel's supply. With
 ``in`` at one Vgs of ``Min`` above ground, ``fmid`` sits at ``in`` plus the Vgs of ``Mfr`` plus
-the shift. The Vgs of ``Mfr`` alone runs from about 30 mV (ff_high, 85 C) to about 260 mV
+the shift. The Vgs of ``Mfr`` alone runs from about 20 mV (ff_high, 85 C) to about 260 mV
 (ss_low, -40 C), so a shift made of one more gate-source voltage spreads as widely and leaves no
 window. A source follower at 50 nA did that in the first cut and left ``Mr`` 61 mV at ss_low,
 -40 C, where ``Mr`` fell out of saturation and lost 18 % of ``iref`` (design review, G2).
@@ -420,8 +438,8 @@ Two choices keep the pair cheap. ``Mls``'s gate is the only DC load on ``fmid``,
 current comes out of ``iref``, so ``Mls`` is narrow (6 um2 of gate in all). Three long units in
 place of nine units of ``Mld``'s own length keep the netlist small, and the sign-off's
 simulations take a sixth less time for it (``signoff run signoff/csa.toml`` on both, 50 against 60
-minutes of processor time). The pair's lengths then differ, which leaves about 13 mV of threshold in the
-shift over the corners at -40 C.
+minutes of processor time). The pair's lengths then differ, which leaves about 13 mV of
+threshold in the shift over the corners at -40 C.
 
 ``signoff run signoff/csa.toml`` on this revision (far pixel, group part 0.57 mV outside its
 rails) gives the figures below from the leak bench at rest. The hand figures come from ``make
@@ -454,24 +472,6 @@ sizing``, which reads each Vgs from the gm/Id table of the kit's models.
 The shift spreads by 13.4 mV over the corners at -40 C and by 6.9 mV at 85 C, against some 100 mV
 for a threshold. ``make signoff`` checks both rooms in every leak run of the sign-off
 (``python -m laypix.csa.room``), and ``make mc`` in every one of its samples.
-
-``Mf`` shares the gate ``vfb`` and the source ``in`` with ``Mfr`` and has the same size, so it
-saturates at k times ``iref`` with k = 1. The replica also pushes ``iref`` into ``in``. At rest
-``Mf`` therefore has H = 2 iref - leak to spare, 2.8 nA without leakage and 1.8 nA at 1 nA.
-Three figures turn on H:
-
-- the baseline shift with leakage, about Ut ln(H(0) / H(1 nA)),
-- the return after a 10 ke hit, about Q / H,
-- the gain for small charges, because ``Mf``'s rest conductance H / Ut discharges ``Cf`` during
-  the rise.
-
-A larger ``iref`` gives a smaller shift and a faster return, and costs gain at 200 e.
-
-The reference is made on ``in`` itself to avoid an offset between ``Min`` and a copy of it. The
-design review found that the offset between ``Min`` and the input-node copy of the earlier
-reference set 87 % of the variance of ln Isat, the log of ``Mf``'s saturation current. With the
-replica's source on the pixel's own ``in`` that term is gone. What is left is the offset between
-``Mf`` and ``Mfr`` and the spread of ``Mr``'s current, which is why both are long devices.
 
 Leakage range
 -------------
