@@ -2,8 +2,11 @@ CSA charge gain and rise time
 
 .param leak=1e-21 electrons=1000
 
-* Drop from a group part to its farthest pixel, from make sizing
+* The periphery's feedback reference, the drop from a group part to its farthest pixel, and each column line's
+* wire to the foot's ground, from make sizing
+.param ifb=14n
 .param gdrop=0.57m
+.param cwire=1006.5f
 
 * Column foot on the corner's rails, and the far pixel 20 mV inside each rail
 Vddf vddf 0 {vdd}
@@ -16,14 +19,20 @@ XPbo ibias bdi vddf vddf sg13_lv_pmos w=1u l=4u ng=1 m=2
 Ibias bdi 0 0.5u
 XPfd fdi fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
 XPfo ifb fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
-Ifb fdi 0 1n
+Ifb fdi 0 {ifb}
 
-* Column foot, and the far pixel's group part half a group nearer the foot, with rails gdrop outside the
-* far pixel's that follow them
-Xfoot 0 ibias ifb vbp vcp vbsf vbfb csa_bias
+* Column foot on the foot's rails; each of its lines runs up the column on its own wire, lumped as its
+* capacitance to the foot's ground. The far pixel's group part sits half a group nearer the foot, with rails
+* gdrop outside the far pixel's that follow them; the gate line vbc of its cascodes leaves the foot from ibias
+Xfoot vddf 0 ibias ifb lbp vcp lbsf lbfb csa_bias
+Cwbp lbp 0 {cwire}
+Cwcp vcp 0 {cwire}
+Cwbsf lbsf 0 {cwire}
+Cwbfb lbfb 0 {cwire}
+Cwbc ibias 0 {cwire}
 Vgdd vddg vddp {gdrop}
 Vgss gndp gndg {gdrop}
-Xgroup vddg gndg vbp vcp vbn vbsf vbfb vbls csa_group
+Xgroup vddg gndg vbp vcp vbn vbsf vbfb vbls lbp lbsf lbfb ibias csa_group
 
 * Far pixel, supplied through an ammeter
 Vpix vddp vdd_pix 0

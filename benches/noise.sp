@@ -2,8 +2,11 @@ CSA noise, supply current and small-signal gain
 
 .param leak=1e-21 electrons=50
 
-* Drop from a group part to its farthest pixel, from make sizing
+* The periphery's feedback reference, the drop from a group part to its farthest pixel, and each column line's
+* wire to the foot's ground, from make sizing
+.param ifb=14n
 .param gdrop=0.57m
+.param cwire=1006.5f cwiren=14.3f
 
 * Column foot on the corner's rails, and the far pixel 20 mV inside each rail
 Vddf vddf 0 {vdd}
@@ -16,14 +19,20 @@ XPbo ibias bdi vddf vddf sg13_lv_pmos w=1u l=4u ng=1 m=2
 Ibias bdi 0 0.5u
 XPfd fdi fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
 XPfo ifb fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
-Ifb fdi 0 1n
+Ifb fdi 0 {ifb}
 
-* Column foot, and the far pixel's group part half a group nearer the foot, with rails gdrop outside the
-* far pixel's that follow them
-Xfoot 0 ibias ifb vbp vcp vbsf vbfb csa_bias
+* Column foot on the foot's rails; each of its lines runs up the column on its own wire, lumped as its
+* capacitance to the foot's ground. The far pixel's group part sits half a group nearer the foot, with rails
+* gdrop outside the far pixel's that follow them; the gate line vbc of its cascodes leaves the foot from ibias
+Xfoot vddf 0 ibias ifb lbp vcp lbsf lbfb csa_bias
+Cwbp lbp 0 {cwire}
+Cwcp vcp 0 {cwire}
+Cwbsf lbsf 0 {cwire}
+Cwbfb lbfb 0 {cwire}
+Cwbc ibias 0 {cwire}
 Vgdd vddg vddp {gdrop}
 Vgss gndp gndg {gdrop}
-Xgroup vddg gndg vbp vcp vbn vbsf vbfb vbls csa_group
+Xgroup vddg gndg vbp vcp vbn vbsf vbfb vbls lbp lbsf lbfb ibias csa_group
 
 * Far pixel, supplied through an ammeter
 Vpix vddp vdd_pix 0
@@ -39,13 +48,18 @@ Ddet sub in detector
 Cload out gndp 20f
 
 * Near pixel at the column's foot, with a foot share on the foot's rails and a second group part half a group
-* away, with rails gdrop inside the foot's
+* away, with rails gdrop inside the foot's and lines half a group long
 XPbo2 ibiasn bdi vddf vddf sg13_lv_pmos w=1u l=4u ng=1 m=2
 XPfo2 ifbn fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
-Xfootn 0 ibiasn ifbn vbpn vcpn vbsfn vbfbn csa_bias
+Xfootn vddf 0 ibiasn ifbn lbpn vcpn lbsfn lbfbn csa_bias
+Cwbpn lbpn 0 {cwiren}
+Cwcpn vcpn 0 {cwiren}
+Cwbsfn lbsfn 0 {cwiren}
+Cwbfbn lbfbn 0 {cwiren}
+Cwbcn ibiasn 0 {cwiren}
 Vgddn vddf vddgn {gdrop}
 Vgssn gndgn 0 {gdrop}
-Xgroupn vddgn gndgn vbpn vcpn vbnn vbsfn vbfbn vblsn csa_group
+Xgroupn vddgn gndgn vbpn vcpn vbnn vbsfn vbfbn vblsn lbpn lbsfn lbfbn ibiasn csa_group
 Vpixn vddf vdd_near 0
 Xnear inn outn vdd_near 0 vbpn vcpn vbnn vbsfn vbfbn vblsn csa
 Cdetn inn sub 100f

@@ -2,8 +2,11 @@ CSA output excursion on supply and ground edges of the far pixel
 
 .param leak=1e-21 electrons=0 edge=1n dsupply=0 dground=0
 
-* Drop from a group part to its farthest pixel, from make sizing
+* The periphery's feedback reference, the drop from a group part to its farthest pixel, and each column line's
+* wire to the foot's ground, from make sizing
+.param ifb=14n
 .param gdrop=0.57m
+.param cwire=1006.5f
 
 * Column foot on the corner's rails, and the far pixel 20 mV inside each rail
 Vddf vddf 0 {vdd}
@@ -16,14 +19,20 @@ XPbo ibias bdi vddf vddf sg13_lv_pmos w=1u l=4u ng=1 m=2
 Ibias bdi 0 0.5u
 XPfd fdi fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
 XPfo ifb fdi vddf vddf sg13_lv_pmos w=2u l=16u ng=1 m=1
-Ifb fdi 0 1n
+Ifb fdi 0 {ifb}
 
-* Column foot, and the far pixel's group part half a group nearer the foot, with rails gdrop outside the
-* far pixel's that follow them
-Xfoot 0 ibias ifb vbp vcp vbsf vbfb csa_bias
+* Column foot on the foot's rails; each of its lines runs up the column on its own wire, lumped as its
+* capacitance to the foot's ground. The far pixel's group part sits half a group nearer the foot, with rails
+* gdrop outside the far pixel's that follow them; the gate line vbc of its cascodes leaves the foot from ibias
+Xfoot vddf 0 ibias ifb lbp vcp lbsf lbfb csa_bias
+Cwbp lbp 0 {cwire}
+Cwcp vcp 0 {cwire}
+Cwbsf lbsf 0 {cwire}
+Cwbfb lbfb 0 {cwire}
+Cwbc ibias 0 {cwire}
 Vgdd vddg vddp {gdrop}
 Vgss gndp gndg {gdrop}
-Xgroup vddg gndg vbp vcp vbn vbsf vbfb vbls csa_group
+Xgroup vddg gndg vbp vcp vbn vbsf vbfb vbls lbp lbsf lbfb ibias csa_group
 
 * Far pixel, supplied through an ammeter
 Vpix vddp vdd_pix 0
@@ -64,28 +73,32 @@ foreach leakage 1e-21 1e-9
   set gain50 = "$&gain50"
   echo "gain50_uv_per_e = $gain50"
 
-  * Supply of the far pixel and its group part stepped down 10 mV at 10 ns
+  * Supply of the far pixel and its group part stepped down and up 10 mV at 10 ns
   alterparam electrons = 0
   foreach rise 1n 10n 30n
     alterparam edge = $rise
-    alterparam dsupply = -0.01
-    reset
-    tran 2n 1u
-    let moved = v(out) - v(gndp)
-    meas tran base find moved at=9n
-    meas tran high max moved from=10n to=1u
-    meas tran low min moved from=10n to=1u
-    * Largest move from the baseline, with its sign, and its size in electrons of this deck's gain
-    if high - base >= base - low
-      let edge_mv = 1000 * (high - base)
-    else
-      let edge_mv = 1000 * (low - base)
+    foreach step -0.01 0.01
+      alterparam dsupply = $step
+      reset
+      tran 2n 1u
+      let moved = v(out) - v(gndp)
+      meas tran base find moved at=9n
+      meas tran high max moved from=10n to=1u
+      meas tran low min moved from=10n to=1u
+      * Largest move from the baseline, with its sign, and its size in electrons of this deck's gain
+      if high - base >= base - low
+        let edge_mv = 1000 * (high - base)
+      else
+        let edge_mv = 1000 * (low - base)
+      end
+      let edge_e = 1000 * abs(edge_mv) / $gain50
+      let edge_ns = 1e9 * $rise
+      let step_mv = 1000 * $step
+      echo "edge_ns = $&edge_ns"
+      echo "step_mv = $&step_mv"
+      echo "edge_mv = $&edge_mv"
+      echo "edge_e = $&edge_e"
     end
-    let edge_e = 1000 * abs(edge_mv) / $gain50
-    let edge_ns = 1e9 * $rise
-    echo "edge_ns = $&edge_ns"
-    echo "edge_mv = $&edge_mv"
-    echo "edge_e = $&edge_e"
   end
 
   * Ground of the far pixel and its group part stepped up 1 mV in 1 ns, against the detector's capacitance

@@ -17,7 +17,8 @@ You build the CSA from three cells. ``csa`` is the pixel. ``csa_group`` sits amo
 their rails and turns the column's currents into the pixels' bias lines, with diodes made of
 series units of the pixel's devices. ``csa_bias`` is the column's foot, on the foot's rails,
 and holds thick-oxide NMOS mirrors of the periphery's ``ibias`` and ``ifb`` that sink one current
-for each bias line of a group.
+for each bias line of a group, and the start-up path of ``ifb``. Each line runs up the column on
+its own wire and reaches its diode through a cascode at the group's end.
 
 .. list-table::
    :header-rows: 1
@@ -35,21 +36,28 @@ for each bias line of a group.
    * - ``vdd``, ``vss``
      - ``csa``, ``csa_group``
      - the pixels' rails
-   * - ``vss``
+   * - ``vdd``, ``vss``
      - ``csa_bias``
-     - the foot's ground
+     - the foot's rails (``vdd`` feeds the start-up path alone)
    * - ``ibias``, ``ifb``
      - ``csa_bias``
-     - 0.5 uA and 1 nA references from the periphery
+     - 0.5 uA and 14 nA references from the periphery
    * - ``vbp``, ``vcp``, ``vbn``, ``vbsf``
      - ``csa``, ``csa_group``
      - bias lines of ``Mp1``, ``Mp2``, ``Mn3`` and ``Msb``
    * - ``vbfb``, ``vbls``
      - ``csa``, ``csa_group``
      - gate lines of the pixel's reference source ``Mr`` and of the level shift's sink ``Msk``
-   * - ``vbp``, ``vcp``, ``vbsf``, ``vbfb``
+   * - ``lbp``, ``lbsf``, ``lbfb``
+     - ``csa_bias``, ``csa_group``
+     - the column wires of the ``vbp``, ``vbsf`` and ``vbfb`` lines, from the foot's sinks to the
+       sources of the group's cascodes
+   * - ``vcp``
      - ``csa_bias``
-     - the column wires on which the foot sinks each line's current from the group
+     - the column wire of the ``vcp`` line, which ends on the group's ``vcp`` diode
+   * - ``vbc``
+     - ``csa_group``
+     - gate line of the group's cascodes, wired to the foot's ``ibias``
 
 The ground port is ``vss`` in every cell, because ngspice takes a net named ``gnd`` as its node 0,
 even a subcircuit's port.
@@ -256,18 +264,68 @@ The foot carries these devices.
      - sg13_hv_nmos
      - 4
      - 20
+     - 4
      - 1
-     - 1
-     - 1 nA
+     - 14 nA
      - ifb diode
    * - ``Nfb``
      - sg13_hv_nmos
      - 4
      - 20
-     - 14
+     - 4
      - 1
-     - 0.014 uA
+     - 14 nA
      - sink of the vbfb line
+   * - ``Nkg``
+     - sg13_hv_nmos
+     - 1
+     - 2
+     - 1
+     - 1
+     - none at rest
+     - start-up sink, a foot unit on ibias
+   * - ``Nsw``
+     - sg13_hv_nmos
+     - 1
+     - 1
+     - 1
+     - 1
+     - none at rest
+     - start-up switch, gate ks, open at rest
+   * - ``Pkd``
+     - sg13_hv_pmos
+     - 1.5
+     - 1
+     - 1
+     - 1
+     - none at rest
+     - start-up diode on vdd
+   * - ``Pk``
+     - sg13_hv_pmos
+     - 1.5
+     - 1
+     - 2
+     - 1
+     - none at rest
+     - start-up kick into ifb, twice Pkd
+   * - ``Pu``
+     - sg13_hv_pmos
+     - 0.3
+     - 2
+     - 1
+     - 1
+     - none at rest
+     - start-up hold of ks, a tenth of Pkd
+   * - ``Ns``
+     - sg13_hv_nmos
+     - 4
+     - 20
+     - 1
+     - 1
+     - none at rest
+     - start-up release, one unit of Nfr on ifb, sinking ks
+
+``Cs`` (a cap_cmim of 5.11 um square, 40 fF) holds ``ks`` up with ``vdd`` at power-up.
 
 The group part carries these devices and decoupling capacitors. ``Pbn`` and ``Pls`` are the feeds
 of the ``vbn`` and ``vbls`` diodes, and ``Cbp`` is a PMOS gate that decouples ``vbp`` to VDD.
@@ -356,6 +414,30 @@ of the ``vbn`` and ``vbls`` diodes, and ``Cbp`` is a PMOS gate that decouples ``
      - 1
      - none (a gate)
      - vbp decoupling to vdd, a PMOS gate
+   * - ``Kbp``
+     - sg13_lv_nmos
+     - 2
+     - 1
+     - 1
+     - 1
+     - 0.3 uA
+     - cascode of the vbp line at the group's end, gate vbc
+   * - ``Kbsf``
+     - sg13_lv_nmos
+     - 2
+     - 1
+     - 1
+     - 1
+     - 0.05 uA
+     - cascode of the vbsf line at the group's end, gate vbc
+   * - ``Kbfb``
+     - sg13_lv_nmos
+     - 2
+     - 1
+     - 1
+     - 1
+     - 0.014 uA
+     - cascode of the vbfb line at the group's end, gate vbc
 
 .. list-table::
    :header-rows: 1
@@ -822,6 +904,182 @@ the drop costs 0.27 mV of baseline shift at ss_low, 85 C (15.21 against 15.48 mV
 the worst of 40 samples at tt, 85 C (16.84 against 17.15 mV, sample 2). These come from ``signoff
 sim signoff/csa.toml leak`` with ``--at gdrop=0`` beside the sign-off's own run.
 
+The column's lines
+------------------
+
+Each line from the foot to a group runs the column's length on its own wire. ``make sizing``
+takes the column as 565 pixels of 25 um (the pixel's height until the layout gives one), that is
+14,125 um, and each line as a Metal3 wire of the minimum 0.2 um width. The kit's Magic extraction
+rules give Metal3 13.001 aF/um2 of area and 34.328 aF/um along each edge to the substrate in their
+high-capacitance variant, the greatest of their variants (the nominal one gives 11.994 and
+31.352). A line therefore has 71.26 aF/um, or 1006.5 fF over the column. The noise bench's near
+group sits half a group from the foot, so its lines have 14.3 fF. Every CSA bench lumps each line
+as that capacitance to the foot's ground (the deck parameters ``cwire`` and ``cwiren``). As a
+check, the single-line formula of Sakurai and Tamaru with the kit's typical interconnect stack
+(Metal3 0.49 um thick, 3.43 um of oxide of permittivity 4.1 under it) gives 68.4 aF/um, 4 % under
+the rules' figure (``tests/test_csa_sizing.py::test_wire_figure_agrees_with_the_kit_stack``).
+
+A wire on a bias node holds that node to the foot's ground when the pixel's supply moves. ``vbp``,
+``vbsf`` and ``vbfb`` must follow VDD, so their lines reach the group's diodes through the NMOS
+cascodes ``Kbp``, ``Kbsf`` and ``Kbfb`` (W 2 um, L 1 um). The wire sits on the cascode's source,
+where the foot's sink sets the current, and the diode sees only the cascode's drain. The cascodes'
+gate line ``vbc`` is the foot's own ``ibias`` diode node, sent up the column on a fifth wire of
+the same capacitance. That gate is steady against the foot's ground and draws no current, and
+because ``Kbp`` is a thin-oxide device at a lower current density than ``Nr``, each wire rests
+0.3 to 0.4 V above the foot's ground at every corner. The least drain-source voltage of a cascode
+is 121 mV (``Kbp`` at ss_low, -40 C, about 6 Ut) and of a foot sink 184 mV (``Ncp`` at ss_low,
+85 C), both from the leak bench's ``cascode_vds_mv`` and ``sink_vds_mv`` in ``signoff run
+signoff/csa.toml``.
+
+``vcp`` has no cascode. It rests at 0.18 to 0.53 V, too low for a cascode with a sink under it,
+and it is decoupled to ground anyway (``Cvcp``, 600 fF), so its wire only adds to that decoupling.
+
+The supply bench steps the far pixel's supply and its group part's down and up by 10 mV with 1,
+10 and 30 ns edges, at 0 and 1 nA. The table gives the largest output excursion over both
+leakages and the three edges at each corner (``signoff run signoff/csa.toml``). The 1 ns edge is
+the worst everywhere, and a rising supply moves the output down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -40 C, down / up (e)
+     - 27 C, down / up (e)
+     - 85 C, down / up (e)
+   * - tt
+     - 26.6 / 25.5
+     - 28.6 / 29.9
+     - 38.6 / 39.4
+   * - ss_low
+     - 26.3 / 25.5
+     - 31.6 / 33.1
+     - 41.1 / 42.3
+   * - ff_high
+     - 28.7 / 27.1
+     - 23.2 / 25.1
+     - 33.6 / 34.6
+   * - sf_low
+     - 29.2 / 27.7
+     - 26.9 / 28.6
+     - 38.7 / 39.7
+   * - fs_high
+     - 24.9 / 24.1
+     - 29.4 / 30.4
+     - 38.0 / 38.6
+
+The worst is 42.3 e at ss_low, 85 C (a 10 mV rise in 1 ns, 0.92 mV at the output), within the
+50 e aim and the 100 e of the stretch row ``supply_edge``. With the same wires joined straight to
+the diodes, a one-change copy of the group's netlist with each cascode replaced by 1 ohm gives
+817 to 865 e at ss_low, 85 C (``signoff sim`` of the supply bench on that copy), as the design
+review found.
+
+The cascodes cost a little current. The foot's sinks now sit 0.2 to 0.4 V above ground, where
+before they sat on the diode nodes, so the thick-oxide sinks carry slightly less. The vbp line
+carries 282 to 298 nA over the corners (from the startup bench at rest), and the near pixel's
+supply current is at most 3.42 uA (ff_high, 85 C), against 3.54 uA before.
+
+The column's power-up
+---------------------
+
+The periphery feeds ``ifb`` at the vbfb line's own 14 nA, into a diode ``Nfr`` of four units of W
+4 um, L 20 um, and ``Nfb`` is four such units. A 1 nA feed into one unit with fourteen units of
+``Nfb`` on the same gate would take 0.6 to 1 ms to charge those 1,200 um2 of thick-oxide gate
+(design review, G4). The four units against four keep the same mirror gain and leave ``iref`` a
+smaller spread between columns than one unit against fourteen, because the error scales with
+sqrt(1/A1 + 1/A2) of the two gate areas, 0.079 against 0.116 per um.
+
+The feed alone would still need about 30 to 70 us to charge the ``ifb`` node. A start-up path in
+the foot, all of thick-oxide devices so that it leaks nothing into ``ifb``, charges it faster:
+
+1. At power-up ``Cs`` (40 fF) holds ``ks`` with the foot's ``vdd``, so the switch ``Nsw`` is on.
+2. ``Nkg``, a foot unit on ``ibias``, then draws about 50 nA through the PMOS diode ``Pkd``.
+   ``Pk`` mirrors twice that into ``ifb``, and ``Pu`` mirrors a tenth of it into ``ks``, which
+   keeps the switch on.
+3. ``Ns``, one unit of ``Nfr`` on ``ifb``, sinks ``ks``. Once ``Nfr`` conducts, ``Ns`` sinks more
+   than ``Pu`` gives, ``ks`` falls, ``Nsw`` opens and the path latches off.
+
+At rest ``ks`` sits on ground, ``Nsw`` is off, ``Pkd`` carries only leakage, and ``Pk``'s gate is
+at the foot's ``vdd``. The path draws at most 23 pA from the foot's supply at any corner, and every
+line carries its rest current within 2 % at the end of every start-up run.
+
+The ``startup`` bench ramps both supplies from zero, in 10 us and in 1 ms, with the far pixel's
+rails keeping their share of the column's drop. The references come through their kit-device
+mirrors, their ideal feeds scaled by the foot's supply until it reaches 1 V. The bench takes the
+operating point with both supplies up as the rest, and prints the time from the ramp's end until
+``out`` stays within 2 mV of that rest, at 0 and 1 nA. It prints no figure when the output ends
+outside that band, or when a line's current ends more than 2 % off its rest current. The 1 ms
+ramps are held to the same 100 us as the 10 us ramps. ``signoff run signoff/csa.toml`` gives
+these times after the 10 us ramp, in us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -40 C, 0 / 1 nA
+     - 27 C, 0 / 1 nA
+     - 85 C, 0 / 1 nA
+   * - tt
+     - 5.5 / 10.7
+     - 4.9 / 12.1
+     - 5.2 / 13.7
+   * - ss_low
+     - 6.7 / 11.5
+     - 6.0 / 12.9
+     - 5.8 / 14.5
+   * - ff_high
+     - 4.5 / 9.9
+     - 4.1 / 11.4
+     - 5.6 / 13.2
+   * - sf_low
+     - 6.0 / 11.1
+     - 5.6 / 12.5
+     - 5.6 / 14.0
+   * - fs_high
+     - 4.9 / 10.4
+     - 4.3 / 11.8
+     - 5.5 / 13.5
+
+The worst is 14.5 us at ss_low, 85 C and 1 nA, within the 20 us aim and the 100 us of the stretch
+row ``startup``. After every 1 ms ramp the output is already within 2 mV of its rest when the
+ramp ends. No corner starts into a state without current.
+
+What sets the settling is each node's capacitance against the current that charges it. The
+thick-oxide devices of the start-up path need about 0.8 V of supply, so the kick starts some 7 us
+into a 10 us ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - capacitance
+     - charged by
+   * - ``ifb``
+     - 720 um2 of thick-oxide gate (``Nfr``, ``Nfb``, ``Ns``), about 0.9 pF in weak inversion
+     - the kick, about 100 nA, then the 14 nA feed
+   * - ``vbfb`` and its wire
+     - ``Dbfb`` and the gates of 16 ``Mr`` and ``Mlp`` (480 um2), and 1 pF of wire on ``lbfb``
+     - the vbfb line, 14 nA at rest and more while ``ifb`` overshoots
+   * - ``vbp`` and its wire
+     - ``Cvbp`` (216 fF), ``Cbp`` and 16 gates of ``Mp1``, and 1 pF of wire on ``lbp``
+     - the vbp line, 0.3 uA
+   * - ``vcp``
+     - ``Cvcp`` (600 fF) and 1 pF of wire
+     - the vcp line, 0.1 uA
+   * - ``ibias`` and ``vbc``
+     - 1 pF of wire and the foot's ``ibias`` gates
+     - the 0.5 uA feed
+   * - ``in``
+     - the detector's 100 fF and ``Cf``
+     - ``Mf`` and the replica, about 2 ``iref`` less the leakage
+
+The kick releases late, because ``Ns`` must first discharge ``ks`` against ``Cs``, so ``ifb``
+overshoots by about 90 mV at 85 C and the vbfb line briefly carries six times its current. ``Nfr``
+then discharges ``ifb`` with a time constant of its capacitance over its conductance at rest,
+about 0.9 pF x n Ut / 14 nA, or some 3 us. At 0 nA the output settles as soon as the core's
+currents are in place, 4 to 7 us after the ramp. At 1 nA the leakage pulls ``in`` below its rest
+until ``iref`` has come up, and ``in`` then recovers at 2 ``iref`` less the leakage, which adds 5
+to 9 us.
+
 Mismatch results
 ----------------
 
@@ -1023,7 +1281,8 @@ Results on the corrected benches
 to every row of the specification until the layout exists. Its run of the chosen point gave the
 worst figures below over the five corners at -40, 27 and 85 C, both leakages and every charge,
 and over 40 mismatch samples (at tt for the shift and return rows, at sf_low and ss_low, 85 C for
-the gain row), with the far pixel at its group's edge. The aim is 10 % inside each binding limit.
+the gain row), with the far pixel at its group's edge and each column line's wire in every bench.
+The aim is 10 % inside each binding limit.
 
 .. list-table::
    :header-rows: 1
@@ -1037,85 +1296,91 @@ the gain row), with the far pixel at its group's edge. The aim is 10 % inside ea
    * - charge gain
      - at least 20 uV/e
      - 22
-     - 21.83 uV/e
-     - 9.2 %
+     - 21.82 uV/e
+     - 9.1 %
      - ss_low, 85 C, 200 e, no leakage
    * - charge gain, 40 samples
      - at least 20 uV/e
      - 22
-     - 21.25 uV/e
-     - 6.2 %
-     - ss_low, 85 C, sample 34, 200 e
+     - 21.28 uV/e
+     - 6.4 %
+     - sf_low, 85 C, sample 37, 200 e
    * - ENC
      - at most 120 e
      - 108
-     - 107.4 e
-     - 10.5 %
+     - 107.2 e
+     - 10.7 %
      - sf_low, 85 C, 1 nA
    * - rise time
      - at most 25 ns
      - 22.5
-     - 21.29 ns
-     - 14.8 %
+     - 21.69 ns
+     - 13.2 %
      - sf_low, 85 C, 10 ke
    * - supply current
      - at most 4 uA
      - 3.6
-     - 3.54 uA
-     - 11.4 %
+     - 3.42 uA
+     - 14.4 %
      - ff_high, 85 C, near pixel
    * - baseline shift
      - at most 20 mV
      - 18
-     - 15.48 mV
-     - 22.6 %
+     - 15.57 mV
+     - 22.1 %
      - ss_low, 85 C
    * - baseline shift, 40 samples
      - at most 20 mV
      - 18
-     - 17.15 mV
-     - 14.3 %
-     - tt, 85 C, sample 2
+     - 17.02 mV
+     - 14.9 %
+     - tt, 85 C, sample 32
    * - return to baseline
      - at most 2.5 us
      - 2.25
-     - 1.31 us
-     - 47.7 %
+     - 1.32 us
+     - 47.3 %
      - ss_low, 85 C
    * - return, 40 samples
      - at most 2.5 us
      - 2.25
-     - 1.46 us
-     - 41.8 %
-     - tt, -40 C, sample 2
+     - 1.40 us
+     - 43.9 %
+     - tt, -40 C, sample 32
    * - supply edge (stretch)
      - at most 100 e
      -
-     - 62.5 e
-     - 37.5 %
-     - ss_low, 85 C
+     - 42.3 e
+     - 57.7 %
+     - ss_low, 85 C, a 10 mV rise in 1 ns
    * - baseline sigma (stretch)
      - at most 5 mV
      -
-     - 5.91 mV
-     - missed by 0.91 mV
+     - 6.29 mV
+     - missed by 1.29 mV
      - tt, 85 C
+   * - start-up (stretch)
+     - at most 100 us
+     - 20
+     - 14.5 us
+     - 85.5 %
+     - ss_low, 85 C, 1 nA, 10 us ramp
 
 The same run shows the rest of the corrected benches. The far pixel's ground stepped up by 1 mV
 moves the output by 670 to 687 e, against 656 e for the detector's and the test capacitor's
 charge, (100 + 5.15) fF x 1 mV / q. The periphery's mirrors keep at least 461 mV (``ibias``) and
-576 mV (``ifb``) across their output devices, both at ss_low, -40 C. ``Mr`` keeps at least 325 mV
-and the replica's drain stays at least 248 mV above its source (see "The level shift").
+540 mV (``ifb``) across their output devices, both at ss_low, -40 C. ``Mr`` keeps at least 328 mV
+and the replica's drain stays at least 244 mV above its source (see "The level shift").
 
-The two gain rows miss their aim, the nominal one by 0.8 % and the 40 samples' by 3.4 %, and the
+The two gain rows miss their aim, the nominal one by 0.8 % and the 40 samples' by 3.3 %, and the
 trade study shows why the chosen point cannot meet them with the shift's tail and ENC inside their
 own aims. Per 0.1 nA less of ``iref`` the samples' least gain rises about 0.22 uV/e and their
 greatest shift about 1.8 mV. Per fF less of ``Cc`` the gain rises about 0.14 uV/e and ENC about
-0.8 e. The 0.75 uV/e that the samples' gain lacks would take ``iref`` to about 1.05 nA, where the
+0.8 e. The 0.72 uV/e that the samples' gain lacks would take ``iref`` to about 1.07 nA, where the
 shift misses its limit, or ``Cc`` to about 5 fF, where ENC passes 110 e. These figures are
 interpolated from the study's one-change variants and were not simulated. The chosen point keeps
 ENC, the rise, the supply current and both shift rows inside their aims, and leaves the gain rows
-9.2 and 6.2 % inside their limits.
+9.1 and 6.4 % inside their limits.
 
 The baseline sigma (a stretch row) is set by the offsets of ``Min``, ``Msf`` and ``Msb``, which
 move the output's rest level directly. A larger follower would lower its own offset but load the

@@ -626,7 +626,7 @@ Review of the sized CSA at its limits
 Findings G1 to G4 come from the section "Review of the sized CSA at its limits" of "Design review
 of the plan". That round ran one-change copies of the benches on the sized schematic, with the
 column's wires lumped from the kit's extraction deck. G2 and G3 are fixed in the pixel and its
-benches. G1 and G4 concern the group part and the foot and are not yet built.
+benches, G1 and G4 in the group part, the foot and the benches, all on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -644,8 +644,17 @@ benches. G1 and G4 concern the group part and the foot and are not yet built.
      - serious
      - Each current line reaches its diode through a cascode at the group's end, and every
        bench lumps each line's wire from the column's length.
-     - Not yet built. The supply bench has no wires yet, and the stretch row ``supply_edge``
-       reads 62.5 e without them (``signoff run signoff/csa.toml``, ss_low, 85 C).
+     - ``make sizing`` gives each line 1006.5 fF (565 pixels of 25 um, 71.26 aF/um of minimum
+       Metal3 from the kit's Magic extraction rules), and
+       ``tests/test_csa_sizing.py::test_wire_figure_agrees_with_the_kit_stack`` compares the
+       per-um figure with an area-and-fringe hand figure from the kit's interconnect stack (68.4
+       aF/um). ``tests/test_csa_benches.py::test_every_bench_has_the_column_wires_and_feeds``
+       holds every deck's wires to the sizing. The ``vbp``, ``vbsf`` and ``vbfb`` lines reach
+       their diodes through the cascodes ``Kbp``, ``Kbsf`` and ``Kbfb``, gated from the foot's
+       ``ibias`` node. The supply bench steps the far pixel's supply down and up by 10 mV, and
+       ``signoff run signoff/csa.toml`` gives at most 42.3 e (ss_low, 85 C, a rise in 1 ns), which
+       meets the stretch row ``supply_edge``. The same bench on a copy of the group with the
+       cascodes shorted gives 817 to 865 e (design guide of the CSA, "The column's lines").
    * - G2
      - ``fmid`` sat one Vgs of ``Mfr`` and one of ``Mls`` above ``in``, which left ``Mr`` 61 mV
        from source to drain at ss_low, -40 C and 35.6 mV in the worst of 330 samples. ``Mr``
@@ -685,9 +694,10 @@ benches. G1 and G4 concern the group part and the foot and are not yet built.
        (``tests/test_csa_sizing.py::test_drop_to_the_farthest_pixel_just_past_its_budget_fails``).
        ``tests/test_csa_benches.py::test_every_bench_puts_the_far_pixel_at_its_group_edge``
        holds every deck's ``gdrop`` to the sizing's. With the drop, ``signoff run
-       signoff/csa.toml`` gives a worst shift of 15.48 mV (ss_low, 85 C) and 17.15 mV over 40
-       samples (tt, 85 C, sample 2), of which the drop is 0.27 and 0.31 mV (the same bench with
-       ``--at gdrop=0``). ``iref`` was raised from 1.3 to 1.4 nA to win back the margin that the
+       signoff/csa.toml`` gave a worst shift of 15.48 mV (ss_low, 85 C) and 17.15 mV over 40
+       samples (tt, 85 C, sample 2) before the column's wires were added, of which the drop is
+       0.27 and 0.31 mV (the same bench with ``--at gdrop=0``); with the wires it gives 15.57 and
+       17.02 mV. ``iref`` was raised from 1.3 to 1.4 nA to win back the margin that the
        drop and the new shift took (design guide of the CSA, trade study).
    * - G4
      - The foot's ``ifb`` diode and its mirror gates (about 1.44 pF) are charged by the 1 nA
@@ -696,4 +706,11 @@ benches. G1 and G4 concern the group part and the foot and are not yet built.
      - serious
      - A start-up path on ``ifb`` that is released once ``Nfr`` conducts, and a ``startup``
        bench on the schematic.
-     - Not yet built. The stretch row ``startup`` is not measured.
+     - The periphery feeds ``ifb`` at 14 nA into four units of ``Nfr`` against four of ``Nfb``,
+       and a thick-oxide start-up path kicks ``ifb`` until its copy ``Ns`` of ``Nfr`` conducts,
+       then latches off and draws at most 23 pA. ``benches/startup.sp`` ramps both supplies and
+       the references from zero in 10 us and 1 ms at 0 and 1 nA, and ``signoff run
+       signoff/csa.toml`` gives at most 14.5 us after the 10 us ramp (ss_low, 85 C, 1 nA) and 0 us
+       after the 1 ms ramp, with every line at its rest current, which meets the stretch row
+       ``startup``. The bench's measure and its withheld cases are held by the startup tests of
+       ``tests/test_csa_benches.py``.

@@ -15,8 +15,8 @@ import noise_shares  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "csa_bench"
 HEADER = ".lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_{cap}\n.temp 27\n.param vdd=1.2"
 CSA_PORTS = "in out vdd vss vbp vcp vbn vbsf vbfb vbls"
-BIAS_PORTS = "vss ibias ifb vbp vcp vbsf vbfb"
-GROUP_PORTS = "vdd vss vbp vcp vbn vbsf vbfb vbls"
+BIAS_PORTS = "vdd vss ibias ifb lbp vcp lbsf lbfb"
+GROUP_PORTS = "vdd vss vbp vcp vbn vbsf vbfb vbls lbp lbsf lbfb vbc"
 CELLS = ("csa", "csa_bias", "csa_group")
 
 # Bench constants
@@ -28,8 +28,14 @@ CHARGES = (200, 500, 1000, 2000, 5000, 10000)
 LEAKAGES = (0.0, 1e-9)
 SWEEP = (0.25e-9, 0.5e-9, 0.75e-9, 1e-9)
 EDGES_NS = (1, 10, 30)
-SUPPLY_STEP_V = -0.01
+SUPPLY_STEPS_MV = (-10, 10)
 GROUND_STEP_V = 0.001
+RAMPS_US = (10, 1000)
+START_WINDOW_S = 200e-6
+SETTLE_BAND_V = 2e-3
+LINE_BAND = 0.02
+IBIAS_FEED_A = 0.5e-6
+IFB_FEED_A = 14e-9
 
 # Rails at the typical corner: the foot on vdd and 0, the far pixel 20 mV inside each
 VDD = 1.2
@@ -51,10 +57,24 @@ PUSHED_A = 3e-6
 IBIAS_AT = 0.4
 IFB_AT = 0.7
 COUPLING_F = 1e-15
+DIODE_OHM = 1e6
+LINE_OHM = 1e6
+START_PATH_OHM = 120e6
 
 # ngspice puts gmin across every diode, so the detector carries 1.02 pA besides its leakage:
 # in sits on the pixel's ground at 20 mV and sub at -1 V
 DETECTOR_GMIN_A = GMIN_S * (1.0 + PIXEL_GND)
+
+
+# Parameters of the benches
+
+def bench_param(bench, name):
+    """Value in SI units of a .param of a bench, written with an m or f suffix."""
+    text = (BENCHES / f"{bench}.sp").read_text()
+    found = re.findall(rf"^\.param\b.*\b{name}=([\d.]+)([mf])\b", text, re.M)
+    assert len(found) == 1, (bench, name, found)
+    value, unit = found[0]
+    return float(value) * {"m": 1e-3, "f": 1e-15}[unit]
 
 
 # Hand values
@@ -97,6 +117,53 @@ def return_hand(i0, leak, level=0.01, cf=CF, electrons=10000):
     step = (injected(electrons) - net * RAMP_S) / cf
     fall = cf / GMIN_S * math.log((net + GMIN_S * step) / (net + GMIN_S * level * step))
     return 1e6 * (RAMP_S + fall)
+
+
+LINES = ("bp", "cp", "bsf", "bfb")
+
+
+def lines_hand(bench, cascodes=None, sinks=None):
+    """{line: (cascode vds, sink vds, current)} in V and A of the resistive group over the resistive foot.
+
+    Each line runs from the group's supply through its diode, its cascode and the foot's sink to the
+    foot's ground; vcp has no cascode. cascodes and sinks give the resistors that differ from 1 Mohm.
+    """
+    top = PIXEL_VDD + bench_param(bench, "gdrop")
+    result = {}
+    for line in LINES:
+        over = 0.0 if line == "cp" else (cascodes or {}).get(line, LINE_OHM)
+        under = (sinks or {}).get(line, LINE_OHM)
+        current = top / (DIODE_OHM + over + under)
+        result[line] = (current * over, current * under, current)
+    return result
+
+
+def held_line_hand(bench, line, ramp, hold):
+    """Current in A into the foot's line at the run's end, with hold on that line inside the foot.
+
+    The line sees its divider's share of the group's supply through the divider's parallel resistance,
+    charging hold and the wire from zero. The supply starts at gdrop and ramps PIXEL_VDD more over ramp;
+    the foot takes the sink's current and the hold capacitor's.
+    """
+    over = DIODE_OHM + (0.0 if line == "cp" else LINE_OHM)
+    share = LINE_OHM / (over + LINE_OHM)
+    tau = over * LINE_OHM / (over + LINE_OHM) * (hold + bench_param(bench, "cwire"))
+    start, rise = share * bench_param(bench, "gdrop"), share * PIXEL_VDD
+    fill = 1 - math.exp(-ramp / tau)
+    at_ramp_end = start * fill + rise / ramp * (ramp - tau * fill)
+    final = start + rise
+    level = final + (at_ramp_end - final) * math.exp(-START_WINDOW_S / tau)
+    return level / LINE_OHM + hold * (final - level) / tau
+
+
+def lag_left(swing, ramp, tau, after):
+    """Lag in V of one pole of tau behind a ramp of swing over ramp, after seconds past the ramp's end."""
+    return swing / ramp * tau * (1 - math.exp(-ramp / tau)) * math.exp(-after / tau)
+
+
+def settle_hand(swing, ramp, tau):
+    """Time in us from the ramp's end until that lag is within 2 mV."""
+    return 1e6 * tau * math.log(lag_left(swing, ramp, tau, 0.0) / SETTLE_BAND_V)
 
 
 def kept(ramp, tau):
@@ -190,7 +257,7 @@ def read_noise(text):
     return result
 
 
-LEAK_HEAD = ["baseline_mv", "replica_vds_mv", "ibias_room_mv", "ifb_room_mv"]
+LEAK_HEAD = ["baseline_mv", "replica_vds_mv", "ibias_room_mv", "ifb_room_mv", "cascode_vds_mv", "sink_vds_mv"]
 
 
 def read_leak(text):
@@ -209,40 +276,83 @@ def read_recover(text):
     return [(int(returned), back) for returned, back in rows]
 
 
-EDGE_FIGURES = ["edge_ns", "edge_mv", "edge_e"]
+EDGE_FIGURES = ["edge_ns", "step_mv", "edge_mv", "edge_e"]
 GROUND_FIGURES = ["ground_edge_mv", "ground_edge_e"]
 
 
 def read_supply(text):
-    """One dict per leakage: gain50, [(edge ns, edge mV, edge e)] at each edge, and the ground edge."""
-    block = ["gain50_uv_per_e"] + EDGE_FIGURES * len(EDGES_NS) + GROUND_FIGURES
+    """One dict per leakage: gain50, [(edge ns, step mV, edge mV, edge e)] down then up at each edge, and the
+    ground edge."""
+    width = len(EDGE_FIGURES)
+    runs = len(EDGES_NS) * len(SUPPLY_STEPS_MV)
+    block = ["gain50_uv_per_e"] + EDGE_FIGURES * runs + GROUND_FIGURES
     values = in_order(text, "|".join(sorted(set(block))), block * len(LEAKAGES))
     result = []
     for start in range(0, len(values), len(block)):
         part = values[start:start + len(block)]
-        edges = rows_of(part[1:1 + 3 * len(EDGES_NS)], 3)
-        if [edge for edge, _, _ in edges] != list(EDGES_NS):
-            raise GarbledFigure(f"edges {[edge for edge, _, _ in edges]} ns")
+        edges = rows_of(part[1:1 + width * runs], width)
+
+        # Check each edge's steps, down before up
+        expected = [(edge, step) for edge in EDGES_NS for step in SUPPLY_STEPS_MV]
+        if [(edge, step) for edge, step, _, _ in edges] != expected:
+            raise GarbledFigure(f"edges and steps {[row[:2] for row in edges]} for {expected}")
         result.append(dict(gain50_uv_per_e=part[0], edges=edges, ground_edge_mv=part[-2], ground_edge_e=part[-1]))
+    return result
+
+
+STARTUP_FIGURES = ("ramp_us", "line_bp_na", "line_cp_na", "line_bsf_na", "line_bfb_na", "ibias_na", "ifb_na",
+                   "foot_vdd_na", "pixel_ua")
+NOT_SETTLED = "not settled:"
+
+
+def read_startup(text):
+    """One dict per run, each ramp at each leakage; settle_us is None where the bench withheld it."""
+    found = figure_lines(text, "|".join(STARTUP_FIGURES) + r"|settle_us|not settled:")
+    width = len(STARTUP_FIGURES) + 1
+    runs = len(LEAKAGES) * len(RAMPS_US)
+    if len(found) != width * runs:
+        raise GarbledFigure(f"{len(found)} start-up figures for {width * runs}")
+    result = []
+    for start in range(0, len(found), width):
+        block = found[start:start + width]
+        names = [name for name, _ in block]
+        if tuple(names[:-1]) != STARTUP_FIGURES or names[-1] not in ("settle_us", NOT_SETTLED):
+            raise GarbledFigure(f"start-up block out of order: {names}")
+        figures = {name: printed(line, name)[0] for name, line in block[:-1]}
+
+        # Read the settling time, or None where withheld
+        name, line = block[-1]
+        figures["settle_us"] = None if name == NOT_SETTLED else printed(line, "settle_us")[0]
+        if figures["settle_us"] is not None and figures["settle_us"] < 0:
+            raise GarbledFigure(f"settle_us is {figures['settle_us']}, below 0")
+        result.append(figures)
+
+    # Check the ramps' order
+    ramps = [figures["ramp_us"] for figures in result]
+    if ramps != list(RAMPS_US) * len(LEAKAGES):
+        raise GarbledFigure(f"ramps {ramps} us")
     return result
 
 
 # Stand-in cells and runs
 
-def stand_ins(amp, out, load=f"Rload vdd vss {LOAD_OHM:g}", coupling="", skip=()):
+def stand_ins(amp, out, load=f"Rload vdd vss {LOAD_OHM:g}", coupling="", skip=(), out_ports="core out vss",
+              foot="", group=""):
     """Library and the three cells: amp drives core from in, out follows core, load sits on vdd.
 
     fmid sits halfway up the pixel's rails, through an ideal source that draws nothing from them.
+    out_ports lets an output stage also follow the supply. foot and group are parameters of the resistive
+    foot and group parts.
     """
     parts = [(CASES / "stand_ins.spice").read_text()]
     if "csa" not in skip:
-        parts.append(f".subckt csa {CSA_PORTS}\nXamp in core vss {amp}\nXout core out vss {out}\n"
+        parts.append(f".subckt csa {CSA_PORTS}\nXamp in core vss {amp}\nXout {out_ports} {out}\n"
                      f"Efmid fmid vss vdd vss 0.5\nEvfb vfb vss vdd vss 0.4\n{load}\n{coupling}\n.ends csa")
     if "csa_bias" not in skip:
         parts.append(f".subckt csa_bias {BIAS_PORTS}\nXfoot {BIAS_PORTS} resistive_foot "
-                     f"ibias_at={IBIAS_AT} ifb_at={IFB_AT}\n.ends csa_bias")
+                     f"ibias_at={IBIAS_AT} ifb_at={IFB_AT} {foot}\n.ends csa_bias")
     if "csa_group" not in skip:
-        parts.append(f".subckt csa_group {GROUP_PORTS}\nXgroup {GROUP_PORTS} resistive_group\n.ends csa_group")
+        parts.append(f".subckt csa_group {GROUP_PORTS}\nXgroup {GROUP_PORTS} resistive_group {group}\n.ends csa_group")
     return "\n".join(parts)
 
 
@@ -602,6 +712,39 @@ def test_falling_output_shifts_negative(tmp_path):
         assert shift == pytest.approx(-1e3 * 10e6 * leak, rel=1e-3)
 
 
+# Each case makes a different line the least: (cascodes, sinks) in ohm, least cascode, least sink
+LEAST_CASES = {
+    "sink_bp_cascode_bfb": ({"bfb": 0.6e6}, {"bp": 0.5e6}, "bfb", "bp"),
+    "sink_cp_cascode_bsf": ({"bsf": 0.5e6}, {"cp": 0.3e6}, "bsf", "cp"),
+    "sink_bsf_cascode_bp": ({"bp": 0.5e6}, {"bsf": 0.5e6}, "bp", "bsf"),
+    "sink_bfb_cascode_bsf": ({"bsf": 0.5e6}, {"bfb": 0.5e6}, "bsf", "bfb"),
+}
+
+
+@pytest.mark.parametrize("case", LEAST_CASES)
+def test_least_cascode_and_sink_vds_of_the_lines(tmp_path, case):
+    # The resistive cascodes and sinks split the group's supply, 1.18 V and gdrop, over each line's
+    # divider to the foot's ground. The least line sits first in some cases and last in others.
+    cascodes, sinks, least_cascode, least_sink = LEAST_CASES[case]
+    foot = " ".join(f"sink_{line}={ohm:g}" for line, ohm in sinks.items())
+    group = " ".join(f"cascode_{line}={ohm:g}" for line, ohm in cascodes.items())
+    rest, _ = read_leak(run("leak", tmp_path, "charge_amp rf=10Meg", "follower", foot=foot, group=group))
+    hand = lines_hand("leak", cascodes, sinks)
+    cascode = {line: 1e3 * values[0] for line, values in hand.items() if line != "cp"}
+    sink = {line: 1e3 * values[1] for line, values in hand.items()}
+    say(f"{case}: cascode vds {rest['cascode_vds_mv']} mV, hand {cascode}")
+    say(f"  sink vds {rest['sink_vds_mv']} mV, hand {sink}")
+
+    # Keep the intended line the least by a clear margin
+    assert sorted(cascode, key=cascode.get)[0] == least_cascode
+    assert sorted(sink, key=sink.get)[0] == least_sink
+    assert sorted(cascode.values())[1] - min(cascode.values()) > 50
+    assert sorted(sink.values())[1] - min(sink.values()) > 50
+
+    assert rest["cascode_vds_mv"] == pytest.approx(cascode[least_cascode], abs=1e-3)
+    assert rest["sink_vds_mv"] == pytest.approx(sink[least_sink], abs=1e-3)
+
+
 # Supply bench
 
 RF_CF = NOISE_RF * CF
@@ -625,15 +768,16 @@ def supply(tmp_path_factory):
             for name, options in SUPPLY_CASES.items()}
 
 
-def coupled_hand(edge_ns, cx=COUPLING_F):
-    """(edge mV, edge e) of a charge cx times the droop, through Rf Cf, over the deck's 50 e gain.
+def coupled_hand(edge_ns, step_mv, cx=COUPLING_F):
+    """(edge mV, edge e) of a charge cx times the step, through Rf Cf, over the deck's 50 e gain.
 
+    A droop pulls charge out of in, so the output rises, and a rise of the supply makes it fall.
     Rf Cf keeps kept(edge) of a charge ramped in over the edge, and kept(1 ns) of the 50 e that set
     the gain; edge_e is the ratio, in electrons of the coupled charge.
     """
-    charge = cx * abs(SUPPLY_STEP_V)
+    charge = -cx * 1e-3 * step_mv
     ratio = kept(1e-9 * edge_ns, RF_CF) / kept(RAMP_S, RF_CF)
-    return 1e3 * charge / CF * kept(1e-9 * edge_ns, RF_CF), charge / Q_E * ratio
+    return 1e3 * charge / CF * kept(1e-9 * edge_ns, RF_CF), abs(charge) / Q_E * ratio
 
 
 def test_supply_gain_is_q_over_cf(supply):
@@ -651,32 +795,38 @@ def test_supply_edge_is_the_coupled_charge(supply, case, sign):
     # the hand value, so at 30 ns only the time step's error (under 0.01 %) is left inside the 1 %;
     # without kept() that edge would sit 1.5 % low.
     for leak, block in zip(LEAKAGES, read_supply(supply[case])):
-        for edge_ns, edge_mv, edge_e in block["edges"]:
-            hand_mv, hand_e = coupled_hand(edge_ns)
-            say(f"{case} at {leak:g} A, {edge_ns:g} ns: edge {edge_mv} mV, hand {sign * hand_mv:.4f}; {edge_e} e, hand {hand_e:.3f}")
+        for edge_ns, step_mv, edge_mv, edge_e in block["edges"]:
+            hand_mv, hand_e = coupled_hand(edge_ns, step_mv)
+            say(f"{case} at {leak:g} A, {edge_ns:g} ns, {step_mv:+g} mV: edge {edge_mv} mV, hand {sign * hand_mv:.4f}; "
+                f"{edge_e} e, hand {hand_e:.3f}")
             assert edge_e == pytest.approx(hand_e, rel=0.01)
             assert edge_mv == pytest.approx(sign * hand_mv, rel=0.01)
-            assert edge_mv * sign > 0
+            assert edge_mv * sign * step_mv < 0
 
 
 @pytest.mark.parametrize("case, share", [
     ("undershoot_smaller", -1.5), ("undershoot_larger", -2.5), ("undershoot_past", -2.6)])
 def test_supply_edge_takes_the_larger_excursion_with_its_sign(supply, case, share):
-    # The echo adds share times the output 100 ns late: the rise reaches kept(T) of the coupled step,
-    # the undershoot (exp(-100 ns / Rf Cf) + share) of it. At -2.5 every edge is just inside the
-    # 100 e limit (98 to 99.6 e), at -2.6 just past it (104 to 106 e).
+    # The echo adds share times the output 100 ns late: the first move reaches kept(T) of the coupled
+    # step, the undershoot (exp(-100 ns / Rf Cf) + share) of it. At -2.5 every edge is just inside the
+    # 100 e limit (98 to 99.6 e), at -2.6 just past it (104 to 106 e), whichever way the supply steps.
+    # A step down rises first and a step up falls first, so the undershoot is the low excursion of one
+    # and the high excursion of the other.
     hands = []
+    first_wins = share > -1 - math.exp(-100e-9 / RF_CF)
     for leak, block in zip(LEAKAGES, read_supply(supply[case])):
-        for edge_ns, edge_mv, edge_e in block["edges"]:
-            rise_mv, rise_e = coupled_hand(edge_ns)
+        for edge_ns, step_mv, edge_mv, edge_e in block["edges"]:
+            first_mv, first_e = coupled_hand(edge_ns, step_mv)
             factor = math.exp(-100e-9 / RF_CF) + share
-            hand = max((rise_mv, rise_e), (factor * rise_mv, -factor * rise_e), key=lambda pair: abs(pair[0]))
-            say(f"{case} at {leak:g} A, {edge_ns:g} ns: edge {edge_mv} mV, hand {hand[0]:.4f}; {edge_e} e, hand {hand[1]:.3f}")
+            hand = max((first_mv, first_e), (factor * first_mv, -factor * first_e), key=lambda pair: abs(pair[0]))
+            say(f"{case} at {leak:g} A, {edge_ns:g} ns, {step_mv:+g} mV: edge {edge_mv} mV, hand {hand[0]:.4f}; "
+                f"{edge_e} e, hand {hand[1]:.3f}")
             assert edge_mv == pytest.approx(hand[0], rel=0.01)
             assert edge_e == pytest.approx(hand[1], rel=0.01)
+            assert (edge_mv > 0) is (first_wins == (step_mv < 0))
             hands.append((edge_e, hand[1]))
-    assert (read_supply(supply[case])[0]["edges"][0][1] > 0) is (share > -1 - math.exp(-100e-9 / RF_CF))
     assert [edge_e > 100 for edge_e, _ in hands] == [hand > 100 for _, hand in hands]
+    assert len({hand > 100 for _, hand in hands}) == 1
 
 
 def test_ground_edge_is_the_detector_charge(supply):
@@ -696,7 +846,7 @@ def test_ground_edge_is_the_detector_charge(supply):
         assert block["ground_edge_e"] == pytest.approx(detector_only, rel=0.06)
 
         # Without coupling the supply edge moves nothing
-        for _, edge_mv, edge_e in block["edges"]:
+        for _, _, edge_mv, edge_e in block["edges"]:
             assert edge_mv == pytest.approx(0, abs=1e-6)
             assert edge_e == pytest.approx(0, abs=1e-4)
 
@@ -706,10 +856,123 @@ def test_ground_edge_is_the_detector_charge(supply):
         assert block["ground_edge_e"] == pytest.approx(coupled, rel=0.01)
 
 
+# Start-up bench
+
+# Rf Cf of 5 ns clears, within 50 ns, the kick that the detector's 1 V gives in as the run starts from zero
+QUICK_AMP = "charge_amp rf=1Meg"
+SUPPLY_LAG_S = 20e-6
+GROUND_LAG_S = 100e-6
+GROUND_SHARE = 5.0
+HOLD_F = 150e-12
+STARTUP_CASES = {
+    "supply_lag": dict(amp=QUICK_AMP, out=f"lagging tau={SUPPLY_LAG_S!r}", out_ports="core out vss vdd"),
+    "ground_lag": dict(amp=QUICK_AMP, out=f"ground_lagging tau={GROUND_LAG_S!r} share={GROUND_SHARE!r}"),
+}
+
+
+@pytest.fixture(scope="module")
+def startup(tmp_path_factory):
+    """Start-up bench output of each stand-in."""
+    return {name: run("startup", tmp_path_factory.mktemp(f"startup_{name}"), **options)
+            for name, options in STARTUP_CASES.items()}
+
+
+def runs_of(figures):
+    """(leakage, ramp in s, figures) of each run of a start-up output, in the bench's order."""
+    settings = [(leak, 1e-6 * ramp) for leak in LEAKAGES for ramp in RAMPS_US]
+    return [(leak, ramp, run_figures) for (leak, ramp), run_figures in zip(settings, figures)]
+
+
+def test_startup_settles_as_the_supply_lag(startup):
+    # The output lags the pixel's 1.16 V supply through one pole of 20 us, so it ends the ramp
+    # 1.16 V tau / T (1 - exp(-T / tau)) off its rest and decays from there. The bench interpolates
+    # the 2 mV crossing between time steps of at most 1 us, well inside 1 %.
+    for leak, ramp, figures in runs_of(read_startup(startup["supply_lag"])):
+        hand = settle_hand(PIXEL_VDD - PIXEL_GND, ramp, SUPPLY_LAG_S)
+        say(f"supply lag at {leak:g} A, {1e6 * ramp:g} us ramp: settle {figures['settle_us']} us, hand {hand:.3f} us")
+        assert figures["settle_us"] == pytest.approx(hand, rel=0.01)
+        assert 0 < hand < 1e6 * START_WINDOW_S
+
+
+def test_startup_ground_lag_that_never_comes_back_is_withheld(startup):
+    # Five times the ground's lag behind its 20 mV ramp, through one pole of 100 us, leaves the band
+    # 0.2 us into the 10 us ramp and is still 12.9 mV off at the run's end, so that figure is withheld.
+    # After the 1 ms ramp it starts 10 mV off and is back within 2 mV in tau ln 5 (161 us).
+    swing = GROUND_SHARE * PIXEL_GND
+    for leak, ramp, figures in runs_of(read_startup(startup["ground_lag"])):
+        left = lag_left(swing, ramp, GROUND_LAG_S, START_WINDOW_S)
+        hand = settle_hand(swing, ramp, GROUND_LAG_S)
+        say(f"ground lag at {leak:g} A, {1e6 * ramp:g} us ramp: settle {figures['settle_us']} us, "
+            f"hand {hand:.3f} us, {1e3 * left:.3f} mV left at the end")
+        if left > SETTLE_BAND_V:
+            assert figures["settle_us"] is None
+            assert hand > 1e6 * START_WINDOW_S
+        else:
+            assert figures["settle_us"] == pytest.approx(hand, rel=0.01)
+    withheld = [figures["settle_us"] is None for figures in read_startup(startup["ground_lag"])]
+    assert withheld == [True, False] * len(LEAKAGES)
+    assert len(re.findall(r"(?m)^not settled: ", startup["ground_lag"])) == len(LEAKAGES)
+
+
+def test_startup_output_never_within_the_band_is_withheld(tmp_path):
+    # The supply lag of 40 us is about 6 mV off 50 ns into the 10 us ramp, before the detector's kick
+    # has died away, and still 6.9 mV off at the run's end. After the 1 ms ramp it settles in 126 us.
+    tau = 40e-6
+    output = run("startup", tmp_path, QUICK_AMP, f"lagging tau={tau!r}", out_ports="core out vss vdd")
+    for leak, ramp, figures in runs_of(read_startup(output)):
+        left = lag_left(PIXEL_VDD - PIXEL_GND, ramp, tau, START_WINDOW_S)
+        say(f"supply lag of 40 us at {leak:g} A, {1e6 * ramp:g} us ramp: settle {figures['settle_us']} us, "
+            f"{1e3 * left:.3f} mV left at the end")
+        if left > SETTLE_BAND_V:
+            assert figures["settle_us"] is None
+        else:
+            assert figures["settle_us"] == pytest.approx(settle_hand(PIXEL_VDD - PIXEL_GND, ramp, tau), rel=0.01)
+    assert [figures["settle_us"] is None for figures in read_startup(output)] == [True, False] * len(LEAKAGES)
+
+
+@pytest.mark.parametrize("line", LINES)
+def test_startup_line_current_off_its_rest_is_withheld(tmp_path, line):
+    # 150 pF on the line inside the foot charges through the divider's parallel resistance (tau 101 us
+    # with a cascode, 76 us without). At the end of the 10 us run the line's current is over 6 % off its
+    # rest and the figure is withheld; after the 1 ms ramp it is within 0.7 %, inside the 2 % band, and
+    # the settled output's 0 us is printed.
+    rest = lines_hand("startup")
+    output = run("startup", tmp_path, QUICK_AMP, "follower", foot=f"hold_{line}={HOLD_F!r}")
+    for leak, ramp, figures in runs_of(read_startup(output)):
+        hand = 1e9 * held_line_hand("startup", line, ramp, HOLD_F)
+        off = hand / (1e9 * rest[line][2]) - 1
+        say(f"held {line} line at {leak:g} A, {1e6 * ramp:g} us ramp: {figures[f'line_{line}_na']} nA, hand {hand:.3f} nA "
+            f"({100 * off:.2f} % off its rest); settle {figures['settle_us']}")
+        assert figures[f"line_{line}_na"] == pytest.approx(hand, rel=1e-3)
+        for other in LINES:
+            if other != line:
+                assert figures[f"line_{other}_na"] == pytest.approx(1e9 * rest[other][2], rel=1e-4)
+        if off > LINE_BAND:
+            assert figures["settle_us"] is None
+        else:
+            assert figures["settle_us"] == 0
+    offs = [held_line_hand("startup", line, 1e-6 * ramp, HOLD_F) / rest[line][2] - 1 for ramp in RAMPS_US]
+    assert offs[0] > LINE_BAND > offs[1]
+
+
+def test_startup_currents_are_the_stand_ins(startup):
+    # Each line carries its divider's current, the start-up path draws 1.2 V over 120 Mohm, the pixel
+    # its load on 1.16 V, and the kit's mirrors copy their feeds to within 2 %
+    rest = lines_hand("startup")
+    for leak, ramp, figures in runs_of(read_startup(startup["supply_lag"])):
+        say(f"at {leak:g} A, {1e6 * ramp:g} us ramp: {figures}")
+        for line in LINES:
+            assert figures[f"line_{line}_na"] == pytest.approx(1e9 * rest[line][2], rel=1e-4)
+        assert figures["foot_vdd_na"] == pytest.approx(1e9 * VDD / START_PATH_OHM, rel=1e-4)
+        assert figures["pixel_ua"] == pytest.approx(1e6 * (PIXEL_VDD - PIXEL_GND) / LOAD_OHM, rel=1e-4)
+        assert figures["ibias_na"] == pytest.approx(1e9 * IBIAS_FEED_A, rel=0.02)
+        assert figures["ifb_na"] == pytest.approx(1e9 * IFB_FEED_A, rel=0.02)
+
+
 # Missing cells and garbled figures
 
 @pytest.mark.parametrize("cell", CELLS)
-@pytest.mark.parametrize("bench", ["inject", "noise", "leak", "recover", "supply"])
+@pytest.mark.parametrize("bench", ["inject", "noise", "leak", "recover", "supply", "startup"])
 def test_missing_cell_voids_the_run(tmp_path, bench, cell):
     output = void_output(bench, tmp_path, "held_amp", "follower", skip=[cell])
     unknown = re.findall(r"(?m)^Error: unknown subckt: .* (\S+)$", output)
@@ -717,7 +980,8 @@ def test_missing_cell_voids_the_run(tmp_path, bench, cell):
     assert unknown == [cell]
 
 
-READERS = {"inject": read_inject, "noise": read_noise, "leak": read_leak, "recover": read_recover, "supply": read_supply}
+READERS = {"inject": read_inject, "noise": read_noise, "leak": read_leak, "recover": read_recover, "supply": read_supply,
+           "startup": read_startup}
 
 
 def well_formed(bench):
@@ -737,15 +1001,24 @@ def test_well_formed_figures_are_read():
     assert noise[1]["gain_error_pct"] == 0
 
     rest, pairs = read_leak(well_formed("leak"))
-    assert rest == dict(baseline_mv=350.01, replica_vds_mv=580, ibias_room_mv=800, ifb_room_mv=500)
+    assert rest == dict(baseline_mv=350.01, replica_vds_mv=580, ibias_room_mv=800, ifb_room_mv=500,
+                        cascode_vds_mv=393.523, sink_vds_mv=393.523)
     assert pairs == [(-2.51014e-06, 2.50014), (-5.01009e-06, 5.00009), (-7.51003e-06, 7.50003), (-1.001e-05, 9.99997)]
 
     assert read_recover(well_formed("recover")) == [(1, 0.793034), (1, 1.5867)]
 
     supply = read_supply(well_formed("supply"))
-    assert supply[0] == dict(gain50_uv_per_e=32.0225, edges=[(1, 1.9989, 62.4217), (10, 1.99, 62.1438), (30, 1.9702, 61.5255)],
-                             ground_edge_mv=21.2185, ground_edge_e=662.612)
-    assert supply[1]["edges"][-1] == (30, 1.9703, 61.5248)
+    assert supply[0] == dict(gain50_uv_per_e=32.0225,
+                             edges=[(1, -10, 1.9989, 62.4217), (1, 10, -1.999, 62.4249), (10, -10, 1.99, 62.1438),
+                                    (10, 10, -1.99, 62.1438), (30, -10, 1.9702, 61.5255), (30, 10, -1.9703, 61.5286)],
+                             ground_edge_mv=21.2184, ground_edge_e=662.609)
+    assert supply[1]["edges"][-1] == (30, 10, -1.9702, 61.5216)
+
+    startup = read_startup(well_formed("startup"))
+    assert [(figures["ramp_us"], figures["settle_us"]) for figures in startup] == [
+        (10, None), (1000, 160.938), (10, None), (1000, 160.939)]
+    assert startup[0] == dict(ramp_us=10, line_bp_na=393.523, line_cp_na=590.285, line_bsf_na=393.523, line_bfb_na=393.523,
+                              ibias_na=504.324, ifb_na=14.0243, foot_vdd_na=10, pixel_ua=2.9, settle_us=None)
 
 
 def test_noise_reader_keeps_far_before_near():
@@ -762,6 +1035,23 @@ def test_withheld_enc_reads_as_none():
     say(f"withheld at 1 nA: {figures[1]['enc_e']}")
     assert figures[0]["enc_e"] == 28.4717
     assert figures[1]["enc_e"] is None
+
+
+def test_supply_reader_keeps_down_before_up():
+    text = well_formed("supply").replace("step_mv = -10\n", "step_mv = up\n", 1)
+    text = text.replace("step_mv = 10\n", "step_mv = -10\n", 1).replace("step_mv = up\n", "step_mv = 10\n", 1)
+    say("first edge stepped up before down")
+    assert text.count("step_mv = 10\n") == well_formed("supply").count("step_mv = 10\n")
+    with pytest.raises(GarbledFigure):
+        read_supply(text)
+
+
+def test_startup_reader_reads_a_withheld_figure_as_none():
+    withheld = "not settled: the output or a line's current is off its rest at the end"
+    text = well_formed("startup").replace("settle_us = 160.939", withheld)
+    figures = read_startup(text)
+    say(f"withheld in the last run: {[run_figures['settle_us'] for run_figures in figures]}")
+    assert [run_figures["settle_us"] for run_figures in figures] == [None, 160.938, None, None]
 
 
 @pytest.mark.parametrize("bench, old, new", [
@@ -791,10 +1081,29 @@ def test_withheld_enc_reads_as_none():
     ("supply", "edge_ns = 10\n", "edge_ns = 20\n"),
     ("supply", "edge_mv = 1.9989", "edge_mv = 1.99 89"),
     ("supply", "edge_e = 62.4217", "edge_e = nan"),
-    ("supply", "ground_edge_mv = 21.2185", "ground_edge_mv = +-21.2185"),
-    ("supply", "ground_edge_e = 662.612", "ground_edge_e = 662.612e"),
+    ("supply", "ground_edge_mv = 21.2184", "ground_edge_mv = +-21.2184"),
+    ("supply", "ground_edge_e = 662.609", "ground_edge_e = 662.609e"),
     ("supply", "gain50_uv_per_e = 32.0225", "gain50_uv_per_e = 3.2e+1.5"),
     ("supply", "edge_mv = 1.9989\nedge_e = 62.4217", "edge_e = 62.4217\nedge_mv = 1.9989"),
+    ("supply", "edge_ns = 1\nstep_mv = -10", "step_mv = -10\nedge_ns = 1"),
+    ("supply", "step_mv = -10\n", "step_mv = 10\n"),
+    ("supply", "step_mv = 10\n", "step_mv = -10\n"),
+    ("supply", "step_mv = -10\n", "step_mv = -20\n"),
+    ("supply", "step_mv = 10\n", "step_mv = 10 mV\n"),
+    ("supply", "step_mv = -10\n", "step_mv = --10\n"),
+    ("startup", "ramp_us = 10\n", "ramp_us = 100\n"),
+    ("startup", "ramp_us = 1000\n", "ramp_us = 1e3 us\n"),
+    ("startup", "line_bp_na = 393.523", "line_bp_na = 393.523 nA"),
+    ("startup", "line_cp_na = 590.285", "line_cp_na = 590,285"),
+    ("startup", "line_bsf_na = 393.523\nline_bfb_na = 393.523", "line_bfb_na = 393.523\nline_bsf_na = 393.523"),
+    ("startup", "ibias_na = 504.324", "ibias_na = inf"),
+    ("startup", "ifb_na = 14.0243", "ifb_na = 14.0243.1"),
+    ("startup", "foot_vdd_na = 10\n", "foot_vdd_na = \n"),
+    ("startup", "pixel_ua = 2.9\n", "pixel_ua = nan\n"),
+    ("startup", "settle_us = 160.938", "settle_us = -160.938"),
+    ("startup", "settle_us = 160.938", "settle_us 160.938"),
+    ("startup", "not settled: the output", "not settled the output"),
+    ("startup", "pixel_ua = 2.9\nnot settled:", "pixel_ua = 2.9\nsettle_us = 3\nnot settled:"),
 ])
 def test_garbled_figure_is_rejected(bench, old, new):
     say(f"{bench}: {new!r}")
@@ -812,8 +1121,11 @@ def test_garbled_figure_is_rejected(bench, old, new):
     ("leak", "baseline_mv"), ("leak", "replica_vds_mv"), ("leak", "ibias_room_mv"), ("leak", "ifb_room_mv"),
     ("leak", "in_mv"), ("leak", "shift_mv"),
     ("recover", "returned"), ("recover", "return_us"),
-    ("supply", "gain50_uv_per_e"), ("supply", "edge_ns"), ("supply", "edge_mv"), ("supply", "edge_e"),
+    ("supply", "gain50_uv_per_e"), ("supply", "edge_ns"), ("supply", "step_mv"), ("supply", "edge_mv"), ("supply", "edge_e"),
     ("supply", "ground_edge_mv"), ("supply", "ground_edge_e"),
+    ("startup", "ramp_us"), ("startup", "line_bp_na"), ("startup", "line_cp_na"), ("startup", "line_bsf_na"),
+    ("startup", "line_bfb_na"), ("startup", "ibias_na"), ("startup", "ifb_na"), ("startup", "foot_vdd_na"),
+    ("startup", "pixel_ua"), ("startup", "settle_us"), ("startup", "not settled:"),
 ])
 def test_missing_or_repeated_figure_is_rejected(bench, name):
     lines = well_formed(bench).splitlines()
@@ -834,12 +1146,19 @@ def test_output_without_figures_is_rejected(bench):
         READERS[bench]("Error: no simulations run\n")
 
 
-# The group part's rails
+# The group part's rails and the column's wires
+
+CSA_BENCHES = ("inject", "noise", "leak", "recover", "supply", "leak_range", "startup")
+
+
+def sizing():
+    return yaml.safe_load((ROOT / "laypix" / "csa" / "sizing.yaml").read_text())
+
 
 def test_every_bench_puts_the_far_pixel_at_its_group_edge():
     # The group part sits half a group nearer the foot, make sizing's drop outside the far pixel on both rails
-    drop_mv = yaml.safe_load((ROOT / "laypix" / "csa" / "sizing.yaml").read_text())["column"]["group_drop_mv"]
-    for bench in ("inject", "noise", "leak", "recover", "supply"):
+    drop_mv = sizing()["column"]["group_drop_mv"]
+    for bench in CSA_BENCHES:
         text = (BENCHES / f"{bench}.sp").read_text()
         found = re.findall(r"^\.param gdrop=([\d.]+)m$", text, re.M)
         say(f"  {bench}: gdrop {found} mV, make sizing {drop_mv} mV")
@@ -852,3 +1171,68 @@ def test_every_bench_puts_the_far_pixel_at_its_group_edge():
     text = (BENCHES / "noise.sp").read_text()
     for line in ("Vgddn vddf vddgn {gdrop}", "Vgssn gndgn 0 {gdrop}", "Xgroupn vddgn gndgn vbpn"):
         assert re.search(rf"^{re.escape(line)}", text, re.M), line
+
+
+def instance(text, name, cell, ports):
+    """{port: node} of the one instance of cell named name in a bench."""
+    found = re.findall(rf"^{name} (.*) {cell}$", text, re.M)
+    assert len(found) == 1, (name, found)
+    nodes = found[0].split()
+    assert len(nodes) == len(ports.split()), (name, nodes)
+    return dict(zip(ports.split(), nodes))
+
+
+def joined(text, one, other):
+    """Whether two nodes are one, or tied by a 0 V source such as an ammeter."""
+    if one == other:
+        return True
+    pair = rf"({re.escape(one)} {re.escape(other)}|{re.escape(other)} {re.escape(one)})"
+    return bool(re.search(rf"^V\w+ {pair} 0$", text, re.M))
+
+
+def written(text, pattern):
+    """Value of the one source line that pattern finds, through its .param where it names one."""
+    found = re.findall(pattern, text, re.M)
+    assert len(found) == 1, (pattern, found)
+    name = re.fullmatch(r"\{(\w+)\}", found[0])
+    if not name:
+        return found[0]
+    values = re.findall(rf"^\.param\b.*\b{name[1]}=(\S+)", text, re.M)
+    assert len(values) == 1, (name[1], values)
+    return values[0]
+
+
+def test_every_bench_has_the_column_wires_and_feeds():
+    # Each line of the foot reaches the group part on its own wire of make sizing's capacitance, lumped
+    # on the group's side, and the cascodes' gate line vbc leaves the foot from ibias. The noise bench's
+    # near pixel has the same with the near wire.
+    design, column = sizing()["design"], sizing()["column"]
+    for bench in CSA_BENCHES:
+        text = (BENCHES / f"{bench}.sp").read_text()
+        wires = [("", "cwire", column["wire_ff"])]
+        if bench == "noise":
+            wires.append(("n", "cwiren", column["near_wire_ff"]))
+        for suffix, param, wire_ff in wires:
+            found = re.findall(rf"^\.param\b.*\b{param}=([\d.]+)f\b", text, re.M)
+            say(f"  {bench}: {param} {found} fF, make sizing {wire_ff} fF")
+            assert found == [f"{wire_ff:g}"], (bench, param)
+
+            # Check the foot on the foot's rails and each line's wire on the group's node
+            foot = instance(text, f"Xfoot{suffix}", "csa_bias", BIAS_PORTS)
+            group = instance(text, f"Xgroup{suffix}", "csa_group", GROUP_PORTS)
+            assert foot["vss"] == "0" and joined(text, foot["vdd"], "vddf"), (bench, foot)
+            capacitors = re.findall(rf"^Cw\w+ (\S+) 0 \{{{param}\}}$", text, re.M)
+            lines = {"lbp": "lbp", "vcp": "vcp", "lbsf": "lbsf", "lbfb": "lbfb", "vbc": "ibias"}
+            assert sorted(capacitors) == sorted(group[port] for port in lines), (bench, capacitors)
+            for port, foot_port in lines.items():
+                assert joined(text, group[port], foot[foot_port]), (bench, port)
+
+        # Check the periphery's feeds: fixed sources, or the start-up bench's sources that follow the supply
+        if bench == "startup":
+            feeds = {"ifb": r"^Bifb fdi 0 i = (\S+) \* ", "ibias": r"^Bibias bdi 0 i = (\S+) \* "}
+        else:
+            feeds = {"ifb": r"^Ifb fdi 0 (\S+)$", "ibias": r"^Ibias bdi 0 (\S+)$"}
+        found = {name: written(text, pattern) for name, pattern in feeds.items()}
+        say(f"  {bench}: feeds {found}")
+        assert found == {"ifb": f"{design['ifb_na']:g}n", "ibias": f"{design['i_ref_ua']:g}u"}, bench
+        assert found["ifb"] == "14n"

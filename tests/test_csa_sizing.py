@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from pathlib import Path
 
 import pytest
 import yaml
@@ -15,13 +16,13 @@ from laypix.csa import gmid, schematic, sizing
 
 CASES = ROOT / "tests" / "cases" / "csa_sizing"
 CELLS = ("csa", "csa_bias", "csa_group")
-KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "cap_cmim"}
+KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim"}
 
 # Ports as the benches instantiate them
 PORTS = {
     "csa": ["in", "out", "vdd", "vss", "vbp", "vcp", "vbn", "vbsf", "vbfb", "vbls"],
-    "csa_bias": ["vss", "ibias", "ifb", "vbp", "vcp", "vbsf", "vbfb"],
-    "csa_group": ["vdd", "vss", "vbp", "vcp", "vbn", "vbsf", "vbfb", "vbls"],
+    "csa_bias": ["vdd", "vss", "ibias", "ifb", "lbp", "vcp", "lbsf", "lbfb"],
+    "csa_group": ["vdd", "vss", "vbp", "vcp", "vbn", "vbsf", "vbfb", "vbls", "lbp", "lbsf", "lbfb", "vbc"],
 }
 
 # Design values that the hand figures below are worked from
@@ -29,6 +30,7 @@ K = 1
 IREF_NA = 1.4
 LEAK_NA = 1.0
 CF_FF = 5.0
+IFB_NA = 10 * IREF_NA
 
 # Mf's spare current at rest: (k + 1) iref - leak
 HEADROOM_NA = (K + 1) * IREF_NA - LEAK_NA
@@ -39,8 +41,8 @@ GROUP_UA = 3.0 / 10 + 0.05 + 0.05 + 0.1 + 10 * IREF_NA / 1000 + 0.05
 # Pixel supply: Mp1, the follower, the level shift and the pushed iref
 PIXEL_UA = 3.0 + 0.45 + 0.05 + IREF_NA / 1000
 
-# Column foot: the ibias and ifb diodes
-FOOT_UA = 0.5 + 0.001
+# Column foot: the ibias and ifb diodes, the start-up path carrying nothing at rest
+FOOT_UA = 0.5 + IFB_NA / 1000
 
 
 @pytest.fixture(scope="module")
@@ -60,6 +62,11 @@ def test_committed_sizing_is_fresh():
                           capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
     assert "worst:" in done.stdout
+
+    # Check that the report names the source of the wire figure
+    source = next(line for line in done.stdout.splitlines() if line.startswith("column lines:"))
+    say(f"  {source}")
+    assert "13.001 aF/um2 and 34.328 aF/um per edge" in source and "Magic extraction rules" in source
 
 
 def test_sizing_says_it_is_generated():
@@ -118,6 +125,7 @@ def test_hand_values_start_from_the_committed_design(result):
     design = result["design"]
     say(f"  k {design['k']}, iref {design['iref_na']} nA, leak {design['leak_na']} nA, H {HEADROOM_NA:.2f} nA")
     assert (design["k"], design["iref_na"], design["leak_na"], design["cf_ff"]) == (K, IREF_NA, LEAK_NA, CF_FF)
+    assert design["ifb_na"] == pytest.approx(IFB_NA)
     assert HEADROOM_NA == pytest.approx(1.8)
 
 
@@ -314,9 +322,10 @@ def test_schematics_hold_kit_devices_only(cells):
             model = words[3] if len(words) == 7 else words[5]
             assert model in KIT_MODELS, f"{name}: {' '.join(words)}"
 
-    # The foot is thick-oxide NMOS only
-    foot = {words[5] for words in body(cells["csa_bias"])}
-    assert foot == {"sg13_hv_nmos"}
+    # Check the foot's thick-oxide transistors and its one MIM capacitor
+    foot = body(cells["csa_bias"])
+    assert {words[5] for words in foot if len(words) == 10} == {"sg13_hv_nmos", "sg13_hv_pmos"}
+    assert [words[3] for words in foot if len(words) == 7] == ["cap_cmim"]
 
 
 def test_follower_sits_in_its_own_well(cells):
@@ -391,7 +400,10 @@ def test_a_single_device_made_three_units_chains(result):
     ("csa", "devices", "Mn3"),
     ("csa", "capacitors", "Cf"),
     ("csa_bias", "devices", "Nfb"),
+    ("csa_bias", "devices", "Nsw"),
+    ("csa_bias", "capacitors", "Cs"),
     ("csa_group", "devices", "Dbfb"),
+    ("csa_group", "devices", "Kbfb"),
     ("csa_group", "capacitors", "Cvbls"),
 ])
 def test_missing_device_in_sizing_fails(result, cell, kind, name):
@@ -458,13 +470,19 @@ def bench_instances():
     return benches, found
 
 
+# Nets that reach a port under another name: the cascodes' gate line vbc leaves the foot from ibias
+CARRIED = {"vbc": "ibias"}
+
+
 def port_fits(port, net):
-    """A bench net fits a port by name; a second copy adds an n, and the rails are the bench's own."""
+    """A bench net fits a port by name; a second copy adds an n, the foot's side of an ammeter an f, and the
+    rails are the bench's own."""
     if port == "vdd":
         return net.startswith("vdd")
     if port == "vss":
         return net == "0" or net.startswith("gnd")
-    return net in (port, port + "n")
+    name = CARRIED.get(port, port)
+    return net in (name, name + "n", name + "f")
 
 
 def test_ports_are_what_the_benches_instantiate(cells):
@@ -492,9 +510,32 @@ def test_group_decoupling_sits_on_its_lines(result, cells):
         assert caps[name]["c_ff"] == pytest.approx(c_ff, rel=0.005)
         assert lines[f"X{name}"][1:3] == [line, rail]
 
-    # The PMOS gate on vbp, and no capacitor in the foot
+    # Check the PMOS gate on vbp
     assert lines["XCbp"][1:5] == ["vdd", "vbp", "vdd", "vdd"]
-    assert result["csa_bias"]["capacitors"] == {}
+
+
+def test_foot_holds_its_start_up_capacitor(result, cells):
+    caps = result["csa_bias"]["capacitors"]
+    say(f"  foot capacitors: {caps}")
+    assert set(caps) == {"Cs"}
+    assert caps == yaml.safe_load(yaml.safe_dump(sizing.foot_capacitors(result["design"])))
+    assert caps["Cs"]["c_ff"] == pytest.approx(sizing.STARTUP_CAP_FF, rel=0.005)
+    assert caps["Cs"]["w_um"] == caps["Cs"]["l_um"]
+
+    # Cs holds ks, the gate of the start-up switch, to vdd
+    lines = elements(cells["csa_bias"])
+    assert lines["XCs"][1:3] == ["ks", "vdd"]
+    assert lines["XNsw"][1:5] == ["kp", "ks", "kq", "vss"]
+
+
+def test_cascodes_carry_the_foot_sinks_currents(result, cells):
+    group = result["csa_group"]["devices"]
+    foot = result["csa_bias"]["devices"]
+    lines = elements(cells["csa_group"])
+    for cascode, sink, line in (("Kbp", "Nbp", "vbp"), ("Kbsf", "Nbsf", "vbsf"), ("Kbfb", "Nfb", "vbfb")):
+        say(f"  {cascode}: {group[cascode]['id_ua']} uA, {sink} {foot[sink]['id_ua']} uA")
+        assert group[cascode]["id_ua"] == pytest.approx(foot[sink]["id_ua"], abs=1e-4)
+        assert lines[f"X{cascode}"][1:5] == [line, "vbc", "l" + line[1:], "vss"]
 
 
 # Column budget
@@ -528,7 +569,8 @@ def column_of(table, result, **changes):
     design = dict(result["design"], **changes)
     pixel = sizing.size(table, design)
     _, lines = sizing.capacitors(design)
-    return sizing.column(design, sizing.group_devices(pixel, design), lines, PIXEL_UA)
+    group = sizing.group_devices(pixel, design)
+    return sizing.column(design, group, lines, PIXEL_UA, result["column"]["wire_af_per_um"])
 
 
 @pytest.mark.parametrize("budget, inside, outside, says", [
@@ -556,6 +598,177 @@ def test_drop_to_the_farthest_pixel_just_past_its_budget_fails(table, result):
     assert inside["group_drop_mv"] == pytest.approx(2 * 20 * 14 / per_column, abs=0.005)
     with pytest.raises(sizing.SizingError, match="drop 1.02 mV from a group part to its farthest pixel"):
         column_of(table, result, group_pixels=29)
+
+
+# Foot feedback
+
+def test_foot_feedback_diode_and_sink_are_four_units_each(result):
+    foot = result["csa_bias"]["devices"]
+    say(f"  Nfr {foot['Nfr']['fingers']} units at {foot['Nfr']['id_ua']} uA, "
+        f"Nfb {foot['Nfb']['fingers']} units at {foot['Nfb']['id_ua']} uA")
+    for name in ("Nfr", "Nfb"):
+        assert foot[name]["fingers"] == result["design"]["foot_feedback_fingers"] == 4
+        assert foot[name]["id_ua"] == pytest.approx(IFB_NA / 1000, abs=1e-4)
+
+
+@pytest.mark.parametrize("offset_na", [-0.1, 0.1])
+def test_foot_fed_off_the_vbfb_line_current_fails(result, offset_na):
+    design = result["design"]
+    assert sizing.foot_devices(design)["Nfb"]["fingers"] == 4
+
+    # Feed ifb 0.1 nA off ten units of iref
+    ifb_na = design["iref_na"] * sizing.FEEDBACK_UNITS + offset_na
+    say(f"  ifb {ifb_na:g} nA against {design['iref_na'] * sizing.FEEDBACK_UNITS:g} nA on the vbfb line")
+    with pytest.raises(sizing.SizingError, match=f"the foot is fed {ifb_na:g} nA"):
+        sizing.foot_devices(dict(design, ifb_na=ifb_na))
+
+
+# Column lines
+
+def test_column_wires_of_the_committed_sizing(result):
+    share = result["column"]
+    design = result["design"]
+    figure = sizing.wire_af_per_um(design["line_width_um"])
+    column_um = share["pixels_per_column"] * design["pixel_height_um"]
+    near_pixels = design["group_pixels"] / 2
+    say(f"  {share['pixels_per_column']} pixels of {design['pixel_height_um']} um: {share['column_um']} um, "
+        f"{share['wire_af_per_um']} aF/um, {share['wire_ff']} fF; near group {share['near_wire_ff']} fF")
+    assert share["pixel_height_um"] == design["pixel_height_um"] == 25.0
+    assert share["column_um"] == column_um == 14125.0
+    assert share["wire_af_per_um"] == pytest.approx(figure, abs=0.005)
+
+    # Check the far line over the column and the near line over half a group, 8 pixels
+    assert near_pixels == 8
+    assert share["wire_ff"] == pytest.approx(column_um * figure / 1000, abs=0.05)
+    assert share["near_wire_ff"] == pytest.approx(near_pixels * design["pixel_height_um"] * figure / 1000, abs=0.05)
+
+
+def test_benches_take_the_feed_and_wires_of_the_sizing(result):
+    share = result["column"]
+    benches, _ = bench_instances()
+    for bench in benches:
+        text = (ROOT / bench["deck"]).read_text()
+        feeds = re.findall(r"^\.param ifb=([\d.]+)n$", text, re.M)
+        sources = re.findall(r"^(?:Ifb fdi 0 |Bifb fdi 0 i = )(\S+)", text, re.M)
+        wires = re.findall(r"^\.param cwire=([\d.]+)f\b", text, re.M)
+        say(f"  {bench['name']}: ifb {feeds} nA through {sources}, wire {wires} fF")
+        assert [float(value) for value in feeds] == [result["design"]["ifb_na"]], bench["name"]
+        assert sources == ["{ifb}"], bench["name"]
+        assert [float(value) for value in wires] == [share["wire_ff"]], bench["name"]
+
+    # Check the noise bench's near pixel
+    near = re.findall(r"\bcwiren=([\d.]+)f\b", (ROOT / "benches" / "noise.sp").read_text())
+    assert [float(value) for value in near] == [share["near_wire_ff"]]
+
+
+ITF = ("libs.tech", "parasitics", "itf", "sg13g2_typ.itf")
+EPSILON_0_AF_PER_UM = 8.854
+
+
+def interconnect_stack():
+    """(kind, name, {key: value}) of every layer of the kit's typical ITF stack, from the top down."""
+    path = Path(tech.kit_root()).joinpath(*ITF)
+    assert path.is_file(), f"no ITF file at {path}"
+    stack = []
+    for line in path.read_text().splitlines():
+        found = re.match(r"\s*(DIELECTRIC|CONDUCTOR)\s+(\w+)\s*\{([^}]*)\}", line)
+        if found:
+            stack.append((found[1], found[2], dict(re.findall(r"(\w+)=(\S+)", found[3]))))
+    assert stack, f"{path} holds no layers"
+    return stack
+
+
+def test_wire_figure_agrees_with_the_kit_stack(result):
+    # Take Metal3's height over the substrate as the sum of every dielectric below it, field oxide and trench
+    # included (3.43 um), because an ITF conductor sits within the dielectric above its level and adds no height.
+    # The inter-metal oxide under Metal3 gives the permittivity.
+    stack = interconnect_stack()
+    names = [name for _, name, _ in stack]
+    assert names.count("Metal3") == 1, names
+    level = names.index("Metal3")
+    thickness = float(stack[level][2]["THICKNESS"])
+    below = [values for kind, _, values in stack[level + 1:] if kind == "DIELECTRIC"]
+    assert below, "no dielectric under Metal3"
+    height = sum(float(values["THICKNESS"]) for values in below)
+    epsilon = float(below[0]["ER"]) * EPSILON_0_AF_PER_UM
+
+    # Sakurai and Tamaru's single line over a plane
+    width = result["design"]["line_width_um"]
+    hand = epsilon * (1.15 * width / height + 2.80 * (thickness / height) ** 0.222)
+    figure = sizing.wire_af_per_um(width)
+    say(f"  Metal3 {width} x {thickness} um at {height:.2f} um, er {below[0]['ER']}: hand {hand:.1f} aF/um, "
+        f"extraction rules {figure:.2f} aF/um")
+
+    # Allow 15 %, which a factor of 2 breaks. The formula is fitted for W/H and T/H from 0.3 to 30, and this
+    # narrow line on a tall stack lies below that
+    assert figure == pytest.approx(hand, rel=0.15)
+
+
+def write_rules(path, *lines):
+    """A rules file holding the given lines among rules of other layers and kinds."""
+    others = ["style ngspice variants (),(lvs)", "units microns", "defaultareacap allm2 metal2 99.0",
+              "defaultperimeter allm2 metal2 99.0", "defaultsidewall allm3 metal3 37.679 -0.045",
+              "defaultoverlap allm3 metal3 pwell well 99.0", "# defaultareacap allm3 metal3 99.0"]
+    path.write_text("\n".join(others[:4] + list(lines) + others[4:]) + "\n")
+    return path
+
+
+# Two variants, the first with the greater perimeter and the second with the greater area
+VARIANT_RULES = [
+    ["defaultareacap allm3 metal3 11.994", "defaultperimeter allm3 metal3 34.328"],
+    ["defaultareacap allm3 metal3 13.001", "defaultperimeter allm3 metal3 31.352"],
+]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_line_capacitance_takes_the_greatest_variant_in_both_orders(tmp_path, order):
+    lines = [line for variant in VARIANT_RULES[::order] for line in variant]
+    path = write_rules(tmp_path / "extract.tech", *lines)
+    found = sizing.line_capacitance(path)
+    say(f"  variants in order {order}: area {found[0]} aF/um2, perimeter {found[1]} aF/um")
+    assert found == (13.001, 34.328)
+    assert sizing.wire_af_per_um(0.2, path) == pytest.approx(13.001 * 0.2 + 2 * 34.328)
+
+
+def test_line_capacitance_of_the_kit(result):
+    area, perimeter = sizing.line_capacitance()
+    say(f"  kit rules: {area} aF/um2, {perimeter} aF/um per edge")
+    assert (area, perimeter) == (13.001, 34.328)
+    assert round(area * 0.2 + 2 * perimeter, 2) == result["column"]["wire_af_per_um"] == 71.26
+
+
+@pytest.mark.parametrize("lines, says", [
+    pytest.param(["defaultareacap allm3 metal3 13.001"], "no defaultperimeter of metal3", id="no-perimeter"),
+    pytest.param(["defaultperimeter allm3 metal3 34.328"], "no defaultareacap of metal3", id="no-area"),
+    pytest.param(["defaultareacap allm3 metal3 13.0O1", "defaultperimeter allm3 metal3 34.328"], "unreadable rule",
+                 id="letter-in-number"),
+    pytest.param(["defaultareacap allm3 metal3 13.001", "defaultperimeter allm3 metal3 34,328"], "unreadable rule",
+                 id="comma"),
+    pytest.param(["defaultareacap allm3 metal3 13.001", "defaultperimeter allm3 metal3"], "unreadable rule",
+                 id="no-value"),
+])
+def test_line_capacitance_of_garbled_rules_fails(tmp_path, lines, says):
+    path = write_rules(tmp_path / "extract.tech", *lines)
+    with pytest.raises(sizing.SizingError, match=says):
+        sizing.line_capacitance(path)
+
+
+def test_line_capacitance_without_rules_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no extraction rules"):
+        sizing.line_capacitance(tmp_path / "none.tech")
+    with pytest.raises(sizing.SizingError, match="no extraction rules"):
+        sizing.wire_af_per_um(0.2, tmp_path / "none.tech")
+
+
+@pytest.mark.parametrize("width", [0.0, -0.2])
+def test_wire_of_no_width_fails(width):
+    with pytest.raises(sizing.SizingError, match="a wire of"):
+        sizing.wire_af_per_um(width)
+
+
+def test_wire_of_unreadable_width_fails():
+    with pytest.raises(sizing.SizingError):
+        sizing.wire_af_per_um(float("nan"))
 
 
 # Level shift on the simulator
@@ -684,9 +897,9 @@ def test_slowest_sample_returns_within_the_limit(netlists, tmp_path):
     assert max(values) <= 2.5
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the options of signoff/csa.toml (rshunt=1e15 noopiter) sample 456 "
-                                       "at ss_low, -40 C finds no operating point in make mc's leak, inject and recover runs; "
-                                       "without noopiter it does")
+# Sample 456 at ss_low, -40 C found no operating point with the options of signoff/csa.toml until the foot gained
+# its start-up path and the group its cascodes. The draws follow the device order, so the sample is now another
+# circuit, and it finds its operating point
 def test_cold_sample_456_finds_its_operating_point(netlists, tmp_path):
     output = sample_bench(netlists, tmp_path, "leak", "ss_low", -40, 456)
     values = printed(output, "shift_mv")

@@ -6,7 +6,7 @@ import shutil
 import pytest
 import yaml
 from benchlib import ROOT, say
-from laypix.csa import sizing, study
+from laypix.csa import schematic, sizing, study
 from laypix.csa.gmid import read_table
 
 CASES = ROOT / "tests" / "cases" / "csa_study"
@@ -206,17 +206,72 @@ def test_each_variant_changes_only_its_own_quantity(built):
         if change == "Min fingers":
             assert not changed and fingers == value
             assert built[name]["csa"]["devices"]["Min"]["w_um"] == chosen["csa"]["devices"]["Min"]["w_um"]
+        elif change == "iref_na":
+            # The periphery's ifb feed follows iref, ten units of it
+            assert changed == {"iref_na", "ifb_na"} and design[change] == value and fingers == 2
+            assert design["ifb_na"] == pytest.approx(value * sizing.FEEDBACK_UNITS)
         else:
             assert changed == {change} and design[change] == value and fingers == 2
 
 
 def test_variant_netlists_carry_the_change(built, tmp_path):
-    study.write_variant(built["iref_1.2"], tmp_path / "iref", "iref_1.2")
+    written = study.write_variant(built["iref_1.2"], tmp_path / "iref", "iref_1.2")
     study.write_variant(built["cc_13"], tmp_path / "cc", "cc_13")
     study.write_variant(built["min_4"], tmp_path / "min", "min_4")
-    assert "ng=1 m=12" in next(line for line in (tmp_path / "iref" / "csa_bias.spice").open() if line.startswith("XNfb"))
     assert "m=4" in next(line for line in (tmp_path / "min" / "csa.spice").open() if line.startswith("XMin"))
     assert built["cc_13"]["csa"]["capacitors"]["Cc"]["c_ff"] == pytest.approx(13.0, abs=0.05)
+
+    # Check the iref variant's feed: 12 nA into the foot's four-unit diode and out of its sink
+    foot = built["iref_1.2"]["csa_bias"]["devices"]
+    say(f"iref_1.2: ifb {built['iref_1.2']['design']['ifb_na']} nA, Nfr {foot['Nfr']}, Nfb {foot['Nfb']}")
+    assert built["iref_1.2"]["design"]["ifb_na"] == 12.0
+    for name in ("Nfr", "Nfb"):
+        assert foot[name]["fingers"] == 4 and foot[name]["id_ua"] == 0.012
+
+    # Check that its schematic builds, foot included
+    assert len(written) == 3
+    lines = (tmp_path / "iref" / "csa_bias.spice").read_text().splitlines()
+    assert next(line for line in lines if line.startswith(".subckt")).split()[2:] == list(schematic.BIAS_PORTS)
+    assert any(line.startswith("XNfb lbfb ifb vss vss") for line in lines)
+    assert any(line.startswith("XCs ks vdd cap_cmim") for line in lines)
+
+
+def test_iref_variant_simulates_its_own_feed(built, tmp_path, monkeypatch):
+    # The iref variants share the chosen point's netlists, so each must run its benches with its own ifb feed
+    study.write_variant(built["chosen"], tmp_path / "chosen", "chosen")
+    study.write_variant(built["iref_1.2"], tmp_path / "iref", "iref_1.2")
+    same = [cell for cell in ("csa", "csa_bias", "csa_group")
+            if (tmp_path / "chosen" / f"{cell}.spice").read_text() == (tmp_path / "iref" / f"{cell}.spice").read_text()]
+    feeds = {name: study.feed_of(built[name]) for name, *_ in study.VARIANTS}
+    say(f"iref_1.2 netlists equal to the chosen point's: {same}; feeds {feeds}")
+    assert feeds == {"chosen": None, "iref_1.2": "12n", "iref_1.3": "13n", "iref_1.5": "15n", "iref_1.6": "16n",
+                     "cc_7": None, "cc_13": None, "min_1": None, "min_4": None}
+
+    # Capture the commands that simulate would run
+    commands = []
+
+    class Done:
+        returncode = 0
+        stdout = stderr = ""
+
+    monkeypatch.setattr(study.shutil, "which", lambda name: "/bin/true")
+    monkeypatch.setattr(study.subprocess, "run", lambda command, **_: commands.append(command) or Done())
+    (tmp_path / "iref").mkdir(exist_ok=True)
+    study.simulate(tmp_path / "iref", 1, feeds["iref_1.2"])
+    study.simulate(tmp_path / "chosen", 1, feeds["chosen"])
+    half = len(commands) // 2
+    say(f"  {commands[0]}")
+    assert half == len(study.RUNS)
+    assert all(command[-2:] == ["--at", "ifb=12n"] for command in commands[:half])
+    assert all("ifb=12n" not in " ".join(command) and "ifb=" not in " ".join(command) for command in commands[half:])
+
+
+def test_variant_with_its_own_feed_reads_its_own_runs(variant):
+    # The case's runs carry no feed in their folder names, so asking for a feed finds none of them
+    with pytest.raises(study.StudyError, match="no such file|no values"):
+        study.figures(variant, samples=2, feed="12n")
+    assert study.place("tt", 85, 3, "12n") == "tt_ifb_12n_temp_85.0_sample_3"
+    assert study.place("tt", 85) == "tt_temp_85.0"
 
 
 def test_table_is_written_with_its_header_and_every_variant(built, variant, tmp_path):

@@ -9,8 +9,10 @@ from laypix.netlist import Subcircuit
 
 # The ground is vss: ngspice takes a net named gnd for its node 0, even a subcircuit's port
 CSA_PORTS = ("in", "out", "vdd", "vss", "vbp", "vcp", "vbn", "vbsf", "vbfb", "vbls")
-BIAS_PORTS = ("vss", "ibias", "ifb", "vbp", "vcp", "vbsf", "vbfb")
-GROUP_PORTS = ("vdd", "vss", "vbp", "vcp", "vbn", "vbsf", "vbfb", "vbls")
+# The foot sinks each line's current on the line's wire: lbp, lbsf and lbfb reach the group's cascodes, whose gate
+# line vbc leaves the foot from its ibias diode; vcp's wire ends on its diode, which sits near the ground
+BIAS_PORTS = ("vdd", "vss", "ibias", "ifb", "lbp", "vcp", "lbsf", "lbfb")
+GROUP_PORTS = ("vdd", "vss", "vbp", "vcp", "vbn", "vbsf", "vbfb", "vbls", "lbp", "lbsf", "lbfb", "vbc")
 
 # Drain, gate, source, bulk of every transistor, in netlist order. A mismatch sample draws its numbers in
 # device order, so the level shift's diode Mld stands where the single Mls stood and Mls and Mlp come last:
@@ -34,13 +36,19 @@ CSA_CAPACITORS = {"Cf": ("in", "core"), "Cc": ("core", "vss"), "Cfm": ("fmid", "
 
 BIAS_NETS = {
     "Nr": ("ibias", "ibias", "vss", "vss"),
-    "Nbp": ("vbp", "ibias", "vss", "vss"),
+    "Nbp": ("lbp", "ibias", "vss", "vss"),
     "Ncp": ("vcp", "ibias", "vss", "vss"),
-    "Nbsf": ("vbsf", "ibias", "vss", "vss"),
+    "Nbsf": ("lbsf", "ibias", "vss", "vss"),
     "Nfr": ("ifb", "ifb", "vss", "vss"),
-    "Nfb": ("vbfb", "ifb", "vss", "vss"),
+    "Nfb": ("lbfb", "ifb", "vss", "vss"),
+    "Nkg": ("kq", "ibias", "vss", "vss"),
+    "Nsw": ("kp", "ks", "kq", "vss"),
+    "Pkd": ("kp", "kp", "vdd", "vdd"),
+    "Pk": ("ifb", "kp", "vdd", "vdd"),
+    "Pu": ("ks", "kp", "vdd", "vdd"),
+    "Ns": ("ks", "ifb", "vss", "vss"),
 }
-BIAS_CAPACITORS = {}
+BIAS_CAPACITORS = {"Cs": ("ks", "vdd")}
 
 GROUP_NETS = {
     "Dbp": ("vbp", "vbp", "vdd", "vdd"),
@@ -52,6 +60,9 @@ GROUP_NETS = {
     "Pls": ("vbls", "vbsf", "vdd", "vdd"),
     "Dls": ("vbls", "vbls", "vss", "vss"),
     "Cbp": ("vdd", "vbp", "vdd", "vdd"),
+    "Kbp": ("vbp", "vbc", "lbp", "vss"),
+    "Kbsf": ("vbsf", "vbc", "lbsf", "vss"),
+    "Kbfb": ("vbfb", "vbc", "lbfb", "vss"),
 }
 GROUP_CAPACITORS = {"Cvcp": ("vcp", "vss"), "Cvbp": ("vbp", "vdd"), "Cvbn": ("vbn", "vss"), "Cvbls": ("vbls", "vss")}
 

@@ -3,6 +3,7 @@
 import argparse
 import bisect
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -32,7 +33,8 @@ DESIGN = {
     "cf_ff": 5.0,
     "rise_share": 0.68,
     "core_parasitic_ff": 4.0,
-    "feedback_na": 1.0,
+    "ifb_na": 14.0,
+    "foot_feedback_fingers": 4,
     "iref_na": 1.4,
     "k": 1,
     "leak_na": 1.0,
@@ -51,6 +53,8 @@ DESIGN = {
     "group_drop_mv": 1.0,
     "column_ma": 2.0,
     "rail_drop_mv": 20.0,
+    "pixel_height_um": 25.0,
+    "line_width_um": 0.2,
 }
 
 # Device choices: polarity, L, and either a gm/Id target at the tt, 27 C point or a fixed W
@@ -85,6 +89,33 @@ FOOT_FEEDBACK = {"device": "sg13_hv_nmos", "w_um": 4.0, "l_um": 20.0}
 
 # Units of Mr in the group's vbfb diode
 FEEDBACK_UNITS = 10
+
+# Cascodes at the group's end of the vbp, vbsf and vbfb lines, gate vbc: the line's wire sits on the cascode's
+# source, and the group's diode on its drain
+LINE_CASCODE = {"device": "sg13_lv_nmos", "w_um": 2.0, "l_um": 1.0}
+
+# The foot's start-up path, all thick oxide so that it leaks nothing into ifb at rest. Cs holds ks up with vdd at
+# power-up; Nsw then lets Nkg draw a foot unit through the diode Pkd, whose mirrors Pk kick ifb and Pu hold ks up.
+# Once Nfr conducts, its copy Ns sinks more than Pu gives, ks falls, Nsw opens and the path carries nothing
+STARTUP = {
+    "Nkg": {"device": "sg13_hv_nmos", "w_um": 1.0, "l_um": 2.0, "fingers": 1,
+            "role": "start-up sink, a foot unit on ibias"},
+    "Nsw": {"device": "sg13_hv_nmos", "w_um": 1.0, "l_um": 1.0, "fingers": 1,
+            "role": "start-up switch, gate ks, open at rest"},
+    "Pkd": {"device": "sg13_hv_pmos", "w_um": 1.5, "l_um": 1.0, "fingers": 1, "role": "start-up diode on vdd"},
+    "Pk": {"device": "sg13_hv_pmos", "w_um": 1.5, "l_um": 1.0, "fingers": 2,
+           "role": "start-up kick into ifb, twice Pkd"},
+    "Pu": {"device": "sg13_hv_pmos", "w_um": 0.3, "l_um": 2.0, "fingers": 1,
+           "role": "start-up hold of ks, a tenth of Pkd"},
+    "Ns": {"device": "sg13_hv_nmos", "w_um": 4.0, "l_um": 20.0, "fingers": 1,
+           "role": "start-up release, one unit of Nfr on ifb, sinking ks"},
+}
+STARTUP_CAP_FF = 40.0
+
+# The kit's Magic extraction rules, whose metal3 area and perimeter capacitance to the substrate give each
+# column line's capacitance per um; the greatest of the rules' variants is taken
+EXTRACT_RULES = ("libs.tech", "magic", "ihp-sg13g2-extract.tech")
+LINE_LAYER = "metal3"
 
 ROLES = {
     "Min": "input, gate on in",
@@ -419,6 +450,10 @@ def group_devices(pixel, design=DESIGN):
         raise SizingError(f"the level shift's sink carries {design['i_ls_ua']} uA, not one foot unit of {unit} uA")
     # Dcp's gate is small, so that Cvcp holds vcp to vss on a supply edge; Cbp's gate leaks little
     # against the 0.3 uA of the vbp line
+    def cascode(line, current_ua):
+        return dict(LINE_CASCODE, fingers=1, series=1, id_ua=round(current_ua, 4),
+                    role=f"cascode of the {line} line at the group's end, gate vbc")
+
     devices = {
         "Dbp": stack_of(pixel["Mp1"], design["vbp_ratio"], bp, "vbp diode, series units of Mp1"),
         "Dbsf": stack_of(pixel["Msb"], sf_series, unit, "vbsf diode, series units of Msb"),
@@ -433,27 +468,74 @@ def group_devices(pixel, design=DESIGN):
                 "fingers": 1, "series": 1, "id_ua": design["i_ls_ua"], "role": "vbls diode, a copy of Msk"},
         "Cbp": {"device": "sg13_lv_pmos", "w_um": 10.0, "l_um": 10.0, "fingers": 1, "series": 1, "id_ua": 0.0,
                 "role": "vbp decoupling to vdd, a PMOS gate"},
+        "Kbp": cascode("vbp", bp),
+        "Kbsf": cascode("vbsf", unit),
+        "Kbfb": cascode("vbfb", fb_current),
     }
     return devices
 
 
 def foot_devices(design=DESIGN):
-    """The foot part: thick-oxide mirrors of ibias and ifb on the foot's rails, sinking each line's current."""
+    """The foot part: thick-oxide mirrors of ibias and ifb on the foot's rails, sinking each line's current, and
+    the start-up path of ifb."""
     unit = design["foot_unit_ua"]
 
     def foot(current_ua, role):
         return dict(FOOT_UNIT, fingers=units(current_ua, unit, role), series=1, id_ua=round(current_ua, 4), role=role)
 
-    fb_fingers = units(design["iref_na"] * FEEDBACK_UNITS, design["feedback_na"], "vbfb line")
-    return {
+    # The periphery feeds ifb at the vbfb line's own current, into a diode of as many units as the sink
+    fb_na = design["iref_na"] * FEEDBACK_UNITS
+    if abs(fb_na - design["ifb_na"]) > 1e-9:
+        raise SizingError(f"the vbfb line carries {fb_na:g} nA, but the foot is fed {design['ifb_na']:g} nA")
+    fingers = design["foot_feedback_fingers"]
+    devices = {
         "Nr": foot(design["i_ref_ua"], "ibias diode"),
         "Nbp": foot(design["i_p1_ua"] / design["vbp_ratio"], "sink of the vbp line"),
         "Ncp": foot(design["i_cp_ua"], "sink of the vcp line"),
         "Nbsf": foot(unit, "sink of the vbsf line"),
-        "Nfr": dict(FOOT_FEEDBACK, fingers=1, series=1, id_ua=design["feedback_na"] / 1000, role="ifb diode"),
-        "Nfb": dict(FOOT_FEEDBACK, fingers=fb_fingers, series=1, id_ua=round(fb_fingers * design["feedback_na"] / 1000, 4),
-                    role="sink of the vbfb line"),
+        "Nfr": dict(FOOT_FEEDBACK, fingers=fingers, series=1, id_ua=round(design["ifb_na"] / 1000, 4), role="ifb diode"),
+        "Nfb": dict(FOOT_FEEDBACK, fingers=fingers, series=1, id_ua=round(fb_na / 1000, 4), role="sink of the vbfb line"),
     }
+    for name, choice in STARTUP.items():
+        devices[name] = {**{k: v for k, v in choice.items() if k != "role"}, "series": 1, "id_ua": 0.0,
+                         "role": choice["role"]}
+    return devices
+
+
+def foot_capacitors(design=DESIGN):
+    """The start-up path's hold of ks to vdd, a square cap_cmim."""
+    side = mim_side_um(STARTUP_CAP_FF)
+    return {"Cs": {"w_um": side, "l_um": side, "units": 1, "c_ff": round(mim_ff(side, side), 2),
+                   "role": "holds ks up with vdd at power-up"}}
+
+
+def line_capacitance(path=None, layer=LINE_LAYER):
+    """(area aF/um2, perimeter aF/um) of a layer to the substrate, the greatest over the variants of the kit's
+    Magic extraction rules."""
+    if path is None:
+        path = Path(tech.kit_root()).joinpath(*EXTRACT_RULES)
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no extraction rules at {path}")
+    found = {"defaultareacap": [], "defaultperimeter": []}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] in found and words[2] == layer:
+            if len(words) != 4 or not re.fullmatch(r"\d+(\.\d+)?", words[3]):
+                raise SizingError(f"{path}: unreadable rule {line.strip()!r}")
+            found[words[0]].append(float(words[3]))
+    for rule, values in found.items():
+        if not values:
+            raise SizingError(f"{path}: no {rule} of {layer}")
+    return max(found["defaultareacap"]), max(found["defaultperimeter"])
+
+
+def wire_af_per_um(width_um, path=None, layer=LINE_LAYER):
+    """Capacitance in aF per um of a wire of width_um to the substrate: area times width and both edges."""
+    if not math.isfinite(width_um) or width_um <= 0:
+        raise SizingError(f"a wire of {width_um} um")
+    area, perimeter = line_capacitance(path, layer)
+    return area * width_um + 2 * perimeter
 
 
 def capacitors(design=DESIGN):
@@ -498,7 +580,7 @@ def core_capacitance(table, devices, design=DESIGN, limits=LIMITS):
     return chosen
 
 
-def column(design, group, group_caps, idd_ua):
+def column(design, group, group_caps, idd_ua, af_per_um):
     """The group's share per pixel, the pixels per column within the regulator's current, and the drop along a group.
 
     A column's foot holds one pair of reference diodes and one set of line sinks for each group, so the diodes'
@@ -516,7 +598,7 @@ def column(design, group, group_caps, idd_ua):
         raise SizingError(f"the group part holds {per_pixel_mim:.1f} um2 of MIM per pixel, over {design['group_mim_um2_per_pixel']}")
 
     # Pixels per column, and the drop across one group next to the foot, where the rails carry the most
-    foot_ua = design["i_ref_ua"] + design["feedback_na"] / 1000
+    foot_ua = design["i_ref_ua"] + design["ifb_na"] / 1000
     per_column = int((design["column_ma"] * 1000 - foot_ua) // (idd_ua + per_pixel_ua))
 
     # Each rail drops rail_drop_mv under a load spread along the column, twice that per pixel at the foot's end.
@@ -525,10 +607,16 @@ def column(design, group, group_caps, idd_ua):
     if group_drop_mv > design["group_drop_mv"]:
         raise SizingError(f"the rails drop {group_drop_mv:.2f} mV from a group part to its farthest pixel, "
                           f"over {design['group_drop_mv']}")
+
+    # Each line from the foot to the far group runs the column's length on its own wire; the near group's half a group
+    column_um = per_column * design["pixel_height_um"]
+    near_um = pixels / 2 * design["pixel_height_um"]
     return {"group_pixels": pixels, "group_ua": round(group_ua, 4), "group_ua_per_pixel": round(per_pixel_ua, 4),
             "group_mim_um2": round(mim_um2, 1), "group_mim_um2_per_pixel": round(per_pixel_mim, 1),
             "pixel_ua": round(idd_ua, 3), "pixels_per_column": per_column,
-            "group_drop_mv": round(group_drop_mv, 2)}
+            "group_drop_mv": round(group_drop_mv, 2), "pixel_height_um": design["pixel_height_um"],
+            "column_um": round(column_um, 1), "wire_af_per_um": round(af_per_um, 2),
+            "wire_ff": round(column_um * af_per_um / 1000, 1), "near_wire_ff": round(near_um * af_per_um / 1000, 1)}
 
 
 def sizing(table, design=DESIGN):
@@ -537,12 +625,13 @@ def sizing(table, design=DESIGN):
     caps, lines = capacitors(design)
     group = group_devices(pixel, design)
     idd = budgets(table, pixel, "tt", 1.2, 27, design)["supply_current"]
+    af_per_um = wire_af_per_um(design["line_width_um"])
     return {
         "design": dict(design),
         "csa": {"devices": pixel, "capacitors": caps},
-        "csa_bias": {"devices": foot_devices(design), "capacitors": {}},
+        "csa_bias": {"devices": foot_devices(design), "capacitors": foot_capacitors(design)},
         "csa_group": {"devices": group, "capacitors": lines},
-        "column": column(design, group, lines, idd),
+        "column": column(design, group, lines, idd, af_per_um),
     }
 
 
@@ -619,6 +708,9 @@ def report(table, result, limits=LIMITS, out=print):
     out("ENC shares at tt, 27 C: " + ", ".join(f"{k} {v:.0f} e" for k, v in shares.items()))
     if "column" in result:
         out("column: " + ", ".join(f"{k} {v}" for k, v in result["column"].items()))
+        area, perimeter = line_capacitance()
+        out(f"column lines: {design['line_width_um']} um of {LINE_LAYER}, {area} aF/um2 and {perimeter} aF/um per edge "
+            f"to the substrate from the kit's Magic extraction rules (the greatest of their variants)")
     return worst
 
 

@@ -28,10 +28,10 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # Variants, each one change from the chosen point: name, the changed quantity, its value, and the change
 VARIANTS = (
     ("chosen", "chosen point", "", {}),
-    ("iref_1.2", "iref_na", 1.2, {"design": {"iref_na": 1.2}}),
-    ("iref_1.3", "iref_na", 1.3, {"design": {"iref_na": 1.3}}),
-    ("iref_1.5", "iref_na", 1.5, {"design": {"iref_na": 1.5}}),
-    ("iref_1.6", "iref_na", 1.6, {"design": {"iref_na": 1.6}}),
+    ("iref_1.2", "iref_na", 1.2, {"design": {"iref_na": 1.2, "ifb_na": 12.0}}),
+    ("iref_1.3", "iref_na", 1.3, {"design": {"iref_na": 1.3, "ifb_na": 13.0}}),
+    ("iref_1.5", "iref_na", 1.5, {"design": {"iref_na": 1.5, "ifb_na": 15.0}}),
+    ("iref_1.6", "iref_na", 1.6, {"design": {"iref_na": 1.6, "ifb_na": 16.0}}),
     ("cc_7", "cc_ff", 7.0, {"design": {"cc_ff": 7.0}}),
     ("cc_13", "cc_ff", 13.0, {"design": {"cc_ff": 13.0}}),
     ("min_1", "Min fingers", 1, {"choices": {"Min": {"fingers": 1}}}),
@@ -64,10 +64,16 @@ def say(text):
     print(text, flush=True)
 
 
-def place(corner, temp, sample=None):
+def place(corner, temp, sample=None, feed=None):
     """The folder name of one run, as signoff names it."""
-    where = f"{corner} temp={float(temp)}" + (f" sample {sample}" if sample else "")
+    where = f"{corner}" + (f" ifb={feed}" if feed else "") + f" temp={float(temp)}" + (f" sample {sample}" if sample else "")
     return re.sub(r"[^\w.+-]", "_", where)
+
+
+def feed_of(result):
+    """The ifb feed that a variant's benches must be given, or None where the decks' own feed is the variant's."""
+    ifb_na = result["design"]["ifb_na"]
+    return None if ifb_na == sizing.DESIGN["ifb_na"] else f"{ifb_na:g}n"
 
 
 # Variants
@@ -86,9 +92,9 @@ def build(table, changes, chosen_cc_ff):
     return {
         "design": design,
         "csa": {"devices": pixel, "capacitors": caps},
-        "csa_bias": {"devices": sizing.foot_devices(design), "capacitors": {}},
+        "csa_bias": {"devices": sizing.foot_devices(design), "capacitors": sizing.foot_capacitors(design)},
         "csa_group": {"devices": group, "capacitors": lines},
-        "column": sizing.column(design, group, lines, idd),
+        "column": sizing.column(design, group, lines, idd, sizing.wire_af_per_um(design["line_width_um"])),
     }
 
 
@@ -115,7 +121,7 @@ def variants(table):
 
 # Simulation
 
-def simulate(folder, jobs):
+def simulate(folder, jobs, feed=None):
     """Every signoff sim run of one variant, each into its own folder; returns the seconds taken."""
     if not shutil.which("signoff"):
         raise StudyError("signoff is not on PATH")
@@ -124,7 +130,7 @@ def simulate(folder, jobs):
         # Run one set of benches into its own folder
         command = ["signoff", "sim", CONFIG, *benches, "-D", f"netlists={folder}", "--schematic",
                    "--corner", corner, "--at", f"temp={temp}", "--samples", str(samples),
-                   "--out", str(folder / out), "-j", str(jobs)]
+                   "--out", str(folder / out), "-j", str(jobs)] + (["--at", f"ifb={feed}"] if feed else [])
         say(f"  {' '.join(command)}")
         begun = time.monotonic()
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -215,9 +221,10 @@ def read_text(path):
     return path.read_text()
 
 
-def values_at(values, row, corner, temp, where, samples=0):
+def values_at(values, row, corner, temp, where, samples=0, feed=None):
     """The values of a row at a corner and temperature: plain, or {sample: [values]} of exactly samples samples."""
-    found = [v for v in values if v.row == row and v.corner == corner and v.changes == (("temp", str(float(temp))),)]
+    changes = ((("ifb", feed),) if feed else ()) + (("temp", str(float(temp))),)
+    found = [v for v in values if v.row == row and v.corner == corner and v.changes == changes]
     if not samples:
         plain = [v.value for v in found if v.sample is None and not v.statistic]
         if not plain:
@@ -239,7 +246,7 @@ def read_values(path):
         raise StudyError(str(error)) from error
 
 
-def figures(folder, samples=SAMPLES):
+def figures(folder, samples=SAMPLES, feed=None):
     """Every figure of one variant's runs in folder; a missing or garbled figure raises StudyError."""
     folder = Path(folder)
     found = {}
@@ -247,27 +254,27 @@ def figures(folder, samples=SAMPLES):
     # Read gain and rise at sf_low, 85 C
     spec = folder / "sf_low_85" / "spec"
     values = read_values(spec / "values.csv")
-    log = spec / "inject" / place("sf_low", 85) / "run.log"
+    log = spec / "inject" / place("sf_low", 85, feed=feed) / "run.log"
     found["gain_200e_uv_per_e"] = gain_at(read_text(log), 200, 2, log)
-    found["gain_least_uv_per_e"] = min(values_at(values, "charge_gain", "sf_low", 85, spec))
-    found["rise_ns"] = max(values_at(values, "rise_time", "sf_low", 85, spec))
-    values_at(values, "charge_gain_mismatch", "sf_low", 85, spec, samples)
+    found["gain_least_uv_per_e"] = min(values_at(values, "charge_gain", "sf_low", 85, spec, feed=feed))
+    found["rise_ns"] = max(values_at(values, "rise_time", "sf_low", 85, spec, feed=feed))
+    values_at(values, "charge_gain_mismatch", "sf_low", 85, spec, samples, feed)
     least = []
     for sample in range(1, samples + 1):
-        log = spec / "inject" / place("sf_low", 85, sample) / "run.log"
+        log = spec / "inject" / place("sf_low", 85, sample, feed) / "run.log"
         least.append(gain_at(read_text(log), 200, 2, log))
     found["mc_gain_200e_uv_per_e"] = min(least)
 
     # Read ENC and shares at 1 nA, the second leakage
     spec = folder / "sf_low_85_noise" / "spec"
     values = read_values(spec / "values.csv")
-    log = spec / "noise" / place("sf_low", 85) / "run.log"
+    log = spec / "noise" / place("sf_low", 85, feed=feed) / "run.log"
     enc = printed(read_text(log), "enc_e", log)
     if len(enc) != 2:
         raise StudyError(f"{log}: {len(enc)} ENC figures, not one at each leakage")
-    values_at(values, "enc", "sf_low", 85, spec)
+    values_at(values, "enc", "sf_low", 85, spec, feed=feed)
     found["enc_e"] = enc[1]
-    post = spec / "noise" / place("sf_low", 85) / "post.log"
+    post = spec / "noise" / place("sf_low", 85, feed=feed) / "post.log"
     blocks = shares(read_text(post), post)
     if "1e-9" not in blocks:
         raise StudyError(f"{post}: no shares at 1 nA of leakage")
@@ -275,20 +282,20 @@ def figures(folder, samples=SAMPLES):
     if abs(total / enc[1] - 1) > 0.01:
         raise StudyError(f"{post}: the shares' total {total} e is not the ENC at 1 nA, {enc[1]} e")
     found["shares"] = each
-    found["supply_ua"] = max(values_at(values, "supply_current", "sf_low", 85, spec))
+    found["supply_ua"] = max(values_at(values, "supply_current", "sf_low", 85, spec, feed=feed))
 
     # Read shift and return at ss_low
     spec = folder / "ss_low_85" / "spec"
-    found["shift_mv"] = max(values_at(read_values(spec / "values.csv"), "baseline_shift", "ss_low", 85, spec))
+    found["shift_mv"] = max(values_at(read_values(spec / "values.csv"), "baseline_shift", "ss_low", 85, spec, feed=feed))
     spec = folder / "ss_low_-40" / "spec"
-    found["return_us"] = max(values_at(read_values(spec / "values.csv"), "return_to_baseline", "ss_low", -40, spec))
+    found["return_us"] = max(values_at(read_values(spec / "values.csv"), "return_to_baseline", "ss_low", -40, spec, feed=feed))
 
     # Read mismatch tails at tt
     spec = folder / "tt_85" / "spec"
-    by_sample = values_at(read_values(spec / "values.csv"), "baseline_shift_mismatch", "tt", 85, spec, samples)
+    by_sample = values_at(read_values(spec / "values.csv"), "baseline_shift_mismatch", "tt", 85, spec, samples, feed)
     found["mc_shift_mv"] = max(max(v) for v in by_sample.values())
     spec = folder / "tt_-40" / "spec"
-    by_sample = values_at(read_values(spec / "values.csv"), "return_mismatch", "tt", -40, spec, samples)
+    by_sample = values_at(read_values(spec / "values.csv"), "return_mismatch", "tt", -40, spec, samples, feed)
     found["mc_return_us"] = max(max(v) for v in by_sample.values())
     found["mc_samples"] = samples
     return found
@@ -343,13 +350,13 @@ def main(argv=None):
                 continue
             write_variant(built[name], ROOT / folder, name)
             say(f"simulating {name}")
-            seconds = simulate(folder, args.jobs)
+            seconds = simulate(folder, args.jobs, feed_of(built[name]))
             say(f"  {name} took {seconds / 60:.1f} min")
 
         # Read every variant before writing
         measured = {}
         for name, *_ in VARIANTS:
-            measured[name] = figures(ROOT / BUILD / name)
+            measured[name] = figures(ROOT / BUILD / name, feed=feed_of(built[name]))
             say(f"{name}: " + ", ".join(f"{k} {v:.4g}" for k, v in measured[name].items() if k != "shares"))
         say(f"wrote {write_table(measured, built, Path(args.out))}")
     except (StudyError, sizing.SizingError) as error:

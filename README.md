@@ -167,23 +167,28 @@ shared cell enters `Mf`'s saturation current.
 
 The bias is split in two cells. `csa_bias` is the column's foot, on the foot's rails: thick-oxide
 NMOS mirrors of `ibias` and `ifb` that sink one current for each bias line of a group (a column's
-foot holds one pair of diodes and one set of sinks for each group). `csa_group` sits among its 16
-pixels on their own rails and turns those currents into the bias lines with diodes built from
-series units of the pixel's own devices, so that the 20 mV drop along each rail does not move the
-pixels' currents. The group part sits in the middle of its pixels, so its farthest pixel's rails
-differ from its own by at most 0.57 mV (`make sizing`, against 1 mV allowed). `vbp` and `vbsf`
-are decoupled to VDD, `vcp`, `vbn` and `vbls` to ground.
+foot holds one pair of diodes and one set of sinks for each group), and a start-up path that
+charges the `ifb` diode at power-up and carries nothing once it conducts. `csa_group` sits among
+its 16 pixels on their own rails and turns those currents into the bias lines with diodes built
+from series units of the pixel's own devices, so that the 20 mV drop along each rail does not move
+the pixels' currents. The group part sits in the middle of its pixels, so its farthest pixel's
+rails differ from its own by at most 0.57 mV (`make sizing`, against 1 mV allowed). Each line runs
+up the column on its own wire of about 1 pF. The `vbp`, `vbsf` and `vbfb` lines reach their diodes
+through NMOS cascodes at the group's end, so that the wire sits on a cascode's source and not on a
+bias node. `vbp` and `vbsf` are decoupled to VDD, `vcp`, `vbn` and `vbls` to ground.
 
 | port | cell | meaning |
 |---|---|---|
 | `in`, `out` | `csa` | detector input and follower output |
 | `vdd`, `vss` | `csa`, `csa_group` | the pixels' rails |
-| `vss` | `csa_bias` | the foot's ground |
+| `vdd`, `vss` | `csa_bias` | the foot's rails (`vdd` feeds the start-up path alone) |
 | `vbp`, `vcp`, `vbn`, `vbsf` | `csa`, `csa_group` | bias lines of `Mp1`, `Mp2`, `Mn3` and `Msb` |
 | `vbfb`, `vbls` | `csa`, `csa_group` | gate lines of the pixel's reference source `Mr` and of the level shift's sink `Msk` |
-| `vbp`, `vcp`, `vbsf`, `vbfb` | `csa_bias`, `csa_group` | the column wires on which the foot sinks each line's current from the group |
+| `lbp`, `lbsf`, `lbfb` | `csa_bias`, `csa_group` | column wires from the foot's sinks to the group's cascodes |
+| `vcp` | `csa_bias` | column wire of the `vcp` line, which ends on the group's diode |
+| `vbc` | `csa_group` | gate line of the cascodes, wired to the foot's `ibias` |
 | `ibias` | `csa_bias` | 0.5 uA reference from the periphery |
-| `ifb` | `csa_bias` | 1 nA feedback reference from the periphery |
+| `ifb` | `csa_bias` | 14 nA feedback reference from the periphery |
 
 The ground port is `vss` and never `gnd`, because ngspice takes a net named `gnd` as its node 0,
 even a subcircuit's port, which would tie the pixel's ground to the bench's.
@@ -198,8 +203,10 @@ budgets (supply current, 1 ke gain, rise time, unshaped ENC with each device's s
 return at the low 3-sigma reference current, and the core's and the follower's headroom) at every
 corner and temperature, with the ENC of an input device of a quarter of its width beside the
 nominal one. It also prints the column's budget: the group part's current and MIM per pixel
-(at most 0.2 uA and 50 um2), the pixels per column within the regulator's 2 mA, and the drop
-along one group (at most 2 mV). The gm/Id curves come from `laypix/csa/gmid.csv`, which
+(at most 0.2 uA and 50 um2), the pixels per column within the regulator's 2 mA, the drop
+along one group (at most 1 mV), and each column line's capacitance to the substrate, from the
+pixels per column times the pixel's height (25 um until the layout gives one) and the Metal3 area
+and edge capacitance of the kit's Magic extraction rules. The gm/Id curves come from `laypix/csa/gmid.csv`, which
 `python -m laypix.csa.gmid` writes from ngspice runs of the kit's models.
 `python -m laypix.csa.schematic --out build/netlist` (part of `make`) writes the `csa`,
 `csa_bias` and `csa_group` netlists from `sizing.yaml`; a device of N series units is written as
@@ -211,7 +218,9 @@ generators.
 The regulator holds the corner's `{vdd}` at the column's foot. Every bench feeds the foot from
 `{vdd}` and 0, and the far pixel with its group part 20 mV inside each rail (1.10 V at a 1.14 V
 corner). The reference currents reach the foot through PMOS mirrors of kit devices on the foot's
-supply, each fed by an ideal current into its diode. `out` is loaded with 20 fF on the pixel's
+supply, each fed by an ideal current into its diode. Each line from the foot to the far group,
+and the cascodes' gate line, is lumped as its wire's capacitance to the foot's ground (`cwire`,
+1006.5 fF from `make sizing`). `out` is loaded with 20 fF on the pixel's
 ground, and the detector (100 fF and a reverse-biased diode carrying the set leakage, so that its
 shot noise is simulated) sits between `in` and the sensor's bias node. Charge is injected by a
 voltage step on a cap_cmim test capacitor at 10 ns, and the charge is the integral of the step
@@ -221,9 +230,10 @@ source's current.
 |---|---|---|
 | `benches/inject.sp` | `gain_uv_per_e`, `rise_ns`, `peak_ns` | step per electron and 10-90 % rise at 200 and 500 e and 1, 2, 5 and 10 ke, at 0 and 1 nA, in 150 ns windows |
 | `benches/noise.sp` | `idd_ua`, `enc_e`, `vnoise_uv`, `share_*_e` | supply current of the far pixel and of a near pixel at the foot with its own group part, output noise from 100 Hz to 10 GHz over the gain of a 50 e injection, and each device's share, at 0 and 1 nA |
-| `benches/leak.sp` | `baseline_mv`, `shift_mv`, `replica_vds_mv`, `ibias_room_mv`, `ifb_room_mv` | output at rest on the pixel's ground, its shift at 0.25 to 1 nA, the replica's drain above its source, and the voltage left across each periphery mirror's output device |
+| `benches/leak.sp` | `baseline_mv`, `shift_mv`, `replica_vds_mv`, `mr_room_mv`, `level_shift_mv`, `ibias_room_mv`, `ifb_room_mv`, `cascode_vds_mv`, `sink_vds_mv` | output at rest on the pixel's ground, its shift at 0.25 to 1 nA, the replica's drain above its source, `Mr`'s room, the level shift, the voltage left across each periphery mirror's output device, and the least drain-source voltage of the group's cascodes and of the foot's sinks |
 | `benches/recover.sp` | `return_us` | time from a 10 ke injection until the output is within 1 % of the step of its baseline, at 0 and 1 nA |
-| `benches/supply.sp` | `edge_e`, `ground_edge_e` | the far pixel's supply stepped down 10 mV in 1, 10 and 30 ns, and its ground stepped up 1 mV, at 0 and 1 nA; the largest output move on the pixel's ground over the 50 e gain of the same deck |
+| `benches/supply.sp` | `edge_e`, `ground_edge_e` | the far pixel's supply stepped down and up 10 mV in 1, 10 and 30 ns, and its ground stepped up 1 mV, at 0 and 1 nA; the largest output move on the pixel's ground over the 50 e gain of the same deck |
+| `benches/startup.sp` | `settle_us`, `line_*_na`, `ibias_na`, `ifb_na`, `foot_vdd_na`, `pixel_ua` | both supplies and the references ramped up from zero in 10 us and in 1 ms, at 0 and 1 nA; the time from the ramp's end until the output stays within 2 mV of its rest, and every line's current at the end |
 
 The noise bench prints `enc_e` only where the gain of a 25 e injection agrees with that of 50 e
 within 1 % and widening the band by a decade at each end moves the noise by under 2 %. It writes
@@ -244,23 +254,26 @@ each binding limit.
 
 | row | limit | aim | worst | where |
 |---|---|---|---|---|
-| charge gain | at least 20 uV/e | 22 | 21.83 uV/e | ss_low, 85 C, 200 e, no leakage |
-| charge gain, 40 samples | at least 20 uV/e | 22 | 21.25 uV/e | ss_low, 85 C, sample 34, 200 e |
-| ENC | at most 120 e | 108 | 107.4 e | sf_low, 85 C, 1 nA |
-| rise time | at most 25 ns | 22.5 | 21.29 ns | sf_low, 85 C, 10 ke |
-| supply current | at most 4 uA | 3.6 | 3.54 uA | ff_high, 85 C, near pixel |
-| baseline shift | at most 20 mV | 18 | 15.48 mV | ss_low, 85 C |
-| baseline shift, 40 samples | at most 20 mV | 18 | 17.15 mV | tt, 85 C, sample 2 |
-| return to baseline | at most 2.5 us | 2.25 | 1.31 us | ss_low, 85 C |
-| return, 40 samples | at most 2.5 us | 2.25 | 1.46 us | tt, -40 C, sample 2 |
-| supply edge (stretch) | at most 100 e | | 62.5 e | ss_low, 85 C |
-| baseline sigma (stretch) | at most 5 mV | | 5.91 mV | tt, 85 C, missed |
+| charge gain | at least 20 uV/e | 22 | 21.82 uV/e | ss_low, 85 C, 200 e, no leakage |
+| charge gain, 40 samples | at least 20 uV/e | 22 | 21.28 uV/e | sf_low, 85 C, sample 37, 200 e |
+| ENC | at most 120 e | 108 | 107.2 e | sf_low, 85 C, 1 nA |
+| rise time | at most 25 ns | 22.5 | 21.69 ns | sf_low, 85 C, 10 ke |
+| supply current | at most 4 uA | 3.6 | 3.42 uA | ff_high, 85 C, near pixel |
+| baseline shift | at most 20 mV | 18 | 15.57 mV | ss_low, 85 C |
+| baseline shift, 40 samples | at most 20 mV | 18 | 17.02 mV | tt, 85 C, sample 32 |
+| return to baseline | at most 2.5 us | 2.25 | 1.32 us | ss_low, 85 C |
+| return, 40 samples | at most 2.5 us | 2.25 | 1.40 us | tt, -40 C, sample 32 |
+| supply edge (stretch) | at most 100 e | 50 | 42.3 e | ss_low, 85 C, a 10 mV rise in 1 ns |
+| baseline sigma (stretch) | at most 5 mV | | 6.29 mV | tt, 85 C, missed |
+| start-up (stretch) | at most 100 us | 20 | 14.5 us | ss_low, 85 C, 1 nA, 10 us ramp |
 
 Every row holds its limit. The gain rows miss their aim by a little, because the gain at 200 e
 and the shift both fall as `Mf`'s spare current H rises, and `iref` is chosen to keep the shift's
-tail over 500 samples inside its aim (the trade study in `doc/csa_design.rst`). The stretch row
-`startup` is not measured until the foot's start-up path brings its bench. The leak bench's
-references keep at least 461 mV of room (`ibias`) and 576 mV (`ifb`) at every corner and
-temperature, against the 300 mV the bias cell must leave them. `Mr` keeps at least 325 mV from
-`fmid` to its supply, and the replica's drain stays at least 248 mV above its source. The rows stand in
+tail over 500 samples inside its aim (the trade study in `doc/csa_design.rst`). The column's
+start-up path brings the far pixel's output within 2 mV of its rest at most 14.5 us after a 10 us
+ramp of both supplies, and the cascodes keep a 10 mV supply step at 42.3 e with every line's wire
+in place. The leak bench's references keep at least 461 mV of room (`ibias`) and 540 mV (`ifb`) at
+every corner and temperature, against the 300 mV the bias cell must leave them. `Mr` keeps at
+least 328 mV from `fmid` to its supply, and the replica's drain stays at least 244 mV above its
+source. The rows stand in
 `signoff/pending` until the layout is built, because signoff signs off only the extracted netlist.
