@@ -518,10 +518,10 @@ temperature, while the Vgs of ``Mfr`` falls, so the two make up for each other.
 
 Two choices keep the pair cheap. ``Mls``'s gate is the only DC load on ``fmid``, and its gate
 current comes out of ``iref``, so ``Mls`` is narrow (6 um2 of gate in all). Three long units in
-place of nine units of ``Mld``'s own length keep the netlist small, and the sign-off's
-simulations take a sixth less time for it (``signoff run signoff/csa.toml`` on both, 50 against 60
-minutes of processor time). The pair's lengths then differ, which leaves about 13 mV of
-threshold in the shift over the corners at -40 C.
+place of nine units of ``Mld``'s own length keep the netlist small, and in the sign-off before
+the column's wires the simulations took a sixth less time for it (``signoff run
+signoff/csa.toml`` on both, 50 against 60 minutes of processor time). The pair's lengths then
+differ, which leaves about 11 mV of threshold in the shift over the corners at -40 C.
 
 ``signoff run signoff/csa.toml`` on this revision (far pixel, group part 0.57 mV outside its
 rails) gives the figures below from the leak bench at rest. The hand figures come from ``make
@@ -535,23 +535,23 @@ sizing``, which reads each Vgs from the gm/Id table of the kit's models.
      - hand, ss_low and ff_high
      - where it binds
    * - level shift at -40 C (``level_shift_mv``)
-     - 145.9 to 159.4 mV over the five corners
+     - 143.5 to 154.7 mV over the five corners
      - 146.3 and 158.3 mV
      -
    * - level shift at 85 C
-     - 223.7 to 230.6 mV over the five corners
+     - 221.6 to 227.3 mV over the five corners
      - 235.3 and 246.6 mV
      -
    * - ``Mr``'s room (``mr_room_mv``)
-     - 325.4 mV, at least 100
+     - 328.5 mV, at least 100
      - 341.8 mV at -40 C
      - ss_low, -40 C
    * - replica's drain to source (``replica_vds_mv``)
-     - 248.1 mV, at least 150
+     - 243.7 mV, at least 150
      - 280.7 mV at 85 C
      - ff_high, 85 C
 
-The shift spreads by 13.4 mV over the corners at -40 C and by 6.9 mV at 85 C, against some 100 mV
+The shift spreads by 11.1 mV over the corners at -40 C and by 5.7 mV at 85 C, against some 100 mV
 for a threshold. ``make signoff`` checks both rooms in every leak run of the sign-off
 (``python -m laypix.csa.room``), and ``make mc`` in every one of its samples.
 
@@ -574,27 +574,27 @@ operating points and narrows the crossing down to 1 % (``benches/leak_range.sp``
      - at 85 C (nA)
      - rail
    * - tt
-     - 2.73
-     - 2.91
+     - 2.75
+     - 2.89
      - VDD
    * - ss_low
-     - 2.61
+     - 2.63
      - 2.82
      - VDD
    * - ff_high
      - 2.84
-     - 3.02
+     - 2.97
      - VDD
    * - sf_low
      - 2.7
-     - 2.89
+     - 2.87
      - VDD
    * - fs_high
      - 2.78
-     - 2.95
+     - 2.91
      - VDD
 
-Every corner goes to VDD between 2.61 and 3.02 nA, within 7 % of 2 ``iref``. The baseline shift
+Every corner goes to VDD between 2.63 and 2.97 nA, within 6 % of 2 ``iref``. The baseline shift
 is no guide to this limit. It grows slowly up to 1 nA and then steeply as ``Mf`` runs out of
 current, so a straight line through the leak bench's 1 nA figure would put the crossing some ten
 times too high.
@@ -605,8 +605,11 @@ The trade study
 ``make study`` builds one-change variants of the chosen point with the sizing's functions,
 writes each variant's netlists into ``build/study/NAME``, simulates them with ``signoff sim`` on
 the schematic and writes ``doc/csa_study.csv``. It runs outside CI and took 72 minutes at
-``-j 2`` on two cores, while ``make mc`` ran on the other six. Each variant is simulated as
-follows.
+``-j 2`` on two cores, while ``make mc`` ran on the other six. It ran on the revision before the
+column's wires, the line cascodes and the 14 nA feed of the foot, so its chosen point differs a
+little from the sign-off's (rise 21.29 against 21.69 ns, ENC 107.4 against 107.2 e, shift 15.48
+against 15.57 mV). It was not run again on this revision, and the trends below are taken to
+hold. Each variant is simulated as follows.
 
 .. list-table::
    :header-rows: 1
@@ -899,10 +902,11 @@ Every CSA bench puts the far pixel at the edge of its group. The far pixel keeps
 rails (20 mV inside each), and its group part, half a group nearer the foot, sits 0.57 mV outside
 them on both rails (the deck parameter ``gdrop``). The noise bench's near pixel sits on the foot's
 rails with its group part 0.57 mV inside them, which gives the near pixel more Vsg on ``Mp1`` and
-``Msb`` than its own diodes and so the most current. Against group parts on the pixels' own rails
-the drop costs 0.27 mV of baseline shift at ss_low, 85 C (15.21 against 15.48 mV) and 0.31 mV in
-the worst of 40 samples at tt, 85 C (16.84 against 17.15 mV, sample 2). These come from ``signoff
-sim signoff/csa.toml leak`` with ``--at gdrop=0`` beside the sign-off's own run.
+``Msb`` than its own diodes and so the most current. In the sign-off before the column's wires,
+against group parts on the pixels' own rails, the drop cost 0.27 mV of baseline shift at ss_low,
+85 C (15.21 against 15.48 mV) and 0.31 mV in the worst of 40 samples at tt, 85 C (16.84 against
+17.15 mV, sample 2). These come from ``signoff sim signoff/csa.toml leak`` with ``--at gdrop=0``
+beside that sign-off's own run.
 
 The column's lines
 ------------------
@@ -999,8 +1003,129 @@ the foot, all of thick-oxide devices so that it leaks nothing into ``ifb``, char
    than ``Pu`` gives, ``ks`` falls, ``Nsw`` opens and the path latches off.
 
 At rest ``ks`` sits on ground, ``Nsw`` is off, ``Pkd`` carries only leakage, and ``Pk``'s gate is
-at the foot's ``vdd``. The path draws at most 23 pA from the foot's supply at any corner, and every
-line carries its rest current within 2 % at the end of every start-up run.
+at the foot's ``vdd``. The table gives the foot's current at rest at every corner, from the end of
+each start-up run of ``signoff run signoff/csa.toml`` at 0 nA after the 10 us ramp: what it takes
+from the two references, what it sinks from the four lines of its group, and the start-up path's
+current from the foot's ``vdd`` (the largest magnitude over the bench's four runs, which is
+leakage and the simulator's own conductances). Every line carries its rest current within 2 % at
+the end of every start-up run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - ``ibias`` (nA)
+     - ``ifb`` (nA)
+     - four lines (nA)
+     - start-up path (pA)
+     - foot in all (uA)
+   * - tt
+     - -40 C
+     - 501.4
+     - 14.05
+     - 444.9
+     - 1.2
+     - 0.960
+   * - tt
+     - 27 C
+     - 502.3
+     - 14.06
+     - 452.8
+     - 3.2
+     - 0.969
+   * - tt
+     - 85 C
+     - 503.1
+     - 14.07
+     - 457.7
+     - 12.6
+     - 0.975
+   * - ss_low
+     - -40 C
+     - 498.3
+     - 14.02
+     - 437.1
+     - 6.0
+     - 0.949
+   * - ss_low
+     - 27 C
+     - 499.9
+     - 14.04
+     - 446.4
+     - 6.3
+     - 0.960
+   * - ss_low
+     - 85 C
+     - 501.1
+     - 14.05
+     - 451.8
+     - 4.0
+     - 0.967
+   * - ff_high
+     - -40 C
+     - 504.3
+     - 14.08
+     - 452.5
+     - 20.6
+     - 0.971
+   * - ff_high
+     - 27 C
+     - 504.7
+     - 14.08
+     - 459.0
+     - 12.0
+     - 0.978
+   * - ff_high
+     - 85 C
+     - 505.2
+     - 14.09
+     - 463.1
+     - 22.8
+     - 0.982
+   * - sf_low
+     - -40 C
+     - 500.3
+     - 14.04
+     - 442.3
+     - 2.9
+     - 0.957
+   * - sf_low
+     - 27 C
+     - 501.7
+     - 14.05
+     - 450.9
+     - 4.5
+     - 0.967
+   * - sf_low
+     - 85 C
+     - 502.7
+     - 14.06
+     - 456.1
+     - 8.2
+     - 0.973
+   * - fs_high
+     - -40 C
+     - 502.2
+     - 14.06
+     - 447.5
+     - 6.6
+     - 0.964
+   * - fs_high
+     - 27 C
+     - 502.9
+     - 14.06
+     - 454.8
+     - 7.3
+     - 0.972
+   * - fs_high
+     - 85 C
+     - 503.5
+     - 14.07
+     - 459.3
+     - 11.3
+     - 0.977
+
 
 The ``startup`` bench ramps both supplies from zero, in 10 us and in 1 ms, with the far pixel's
 rails keeping their share of the column's drop. The references come through their kit-device
@@ -1041,7 +1166,12 @@ these times after the 10 us ramp, in us.
 
 The worst is 14.5 us at ss_low, 85 C and 1 nA, within the 20 us aim and the 100 us of the stretch
 row ``startup``. After every 1 ms ramp the output is already within 2 mV of its rest when the
-ramp ends. No corner starts into a state without current.
+ramp ends. No corner starts into a state without current. The stretch row has no mismatch
+samples, so the start-up was also run outside CI on 10 samples at ss_low and ff_high, -40 and
+85 C (``signoff sim`` of the startup bench with a copy of the row that asks for samples). Every
+one of the 176 starts settled, at most 15.1 us after the 10 us ramp (ss_low, 85 C, sample 3), and
+the path drew at most 0.10 nA from the foot's supply at the end of a run (ff_high, 85 C, sample 6,
+still settling 200 us after the 10 us ramp, and 0.013 nA after the 1 ms ramp).
 
 What sets the settling is each node's capacitance against the current that charges it. The
 thick-oxide devices of the start-up path need about 0.8 V of supply, so the kick starts some 7 us
@@ -1367,9 +1497,10 @@ The aim is 10 % inside each binding limit.
      - ss_low, 85 C, 1 nA, 10 us ramp
 
 The same run shows the rest of the corrected benches. The far pixel's ground stepped up by 1 mV
-moves the output by 670 to 687 e, against 656 e for the detector's and the test capacitor's
-charge, (100 + 5.15) fF x 1 mV / q. The periphery's mirrors keep at least 461 mV (``ibias``) and
-540 mV (``ifb``) across their output devices, both at ss_low, -40 C. ``Mr`` keeps at least 328 mV
+moves the output by 694 to 715 e, against 656 e for the detector's and the test capacitor's
+charge, (100 + 5.15) fF x 1 mV / q. It was 670 to 687 e before the column's wires were added.
+The periphery's mirrors keep at least 461 mV (``ibias``) and 540 mV (``ifb``) across their output
+devices, both at ss_low, -40 C. ``Mr`` keeps at least 328 mV
 and the replica's drain stays at least 244 mV above its source (see "The level shift").
 
 The two gain rows miss their aim, the nominal one by 0.8 % and the 40 samples' by 3.3 %, and the

@@ -41,8 +41,8 @@ from its section "Minor". What the review lists under "Found sound" needs no row
      - ``Msf`` is a lone device in its own n-well tied to ``out``, spaced from the VDD well, and
        ``Msb`` sits in the VDD well. The stack generator draws such a well with ``well="own"``.
      - On the schematic, ``tests/test_csa_sizing.py::test_follower_sits_in_its_own_well`` and
-       ``signoff run signoff/csa.toml`` (noise bench ``idd_ua``, worst 3.54 uA at ff_high, 85 C
-       in the near pixel, and inject bench, least 21.83 uV/e at ss_low, 85 C, 200 e). The own
+       ``signoff run signoff/csa.toml`` (noise bench ``idd_ua``, worst 3.42 uA at ff_high, 85 C
+       in the near pixel, and inject bench, least 21.82 uV/e at ss_low, 85 C, 200 e). The own
        well is tested by
        ``tests/test_stack.py::test_own_well_has_its_tap_without_implant``. LVS of the CSA with
        bulk terminals is not yet built (pending rows ``csa:spec:supply_current`` and
@@ -62,7 +62,7 @@ from its section "Minor". What the review lists under "Found sound" needs no row
        budget. ``tests/test_csa_sizing.py::test_group_decoupling_sits_on_its_lines`` places each
        line's capacitor. ``signoff run signoff/csa.toml``, noise bench, prints each device's share
        at every corner through ``benches/noise_shares.py`` (``tests/test_noise_shares.py``), worst
-       ENC 107.4 e at sf_low, 85 C, 1 nA. The layout part is not yet built (pending row
+       ENC 107.2 e at sf_low, 85 C, 1 nA. The layout part is not yet built (pending row
        ``csa:spec:enc``).
    * - R3
      - Because the white term does not depend on gm, cutting the input's W to a quarter (4 um to
@@ -76,7 +76,7 @@ from its section "Minor". What the review lists under "Found sound" needs no row
        ``tests/test_csa_sizing.py::test_quarter_width_input_is_noisier``. The hand budget of
        ``make sizing`` gives at most 91.7 e with the quarter-W input (ff_high, 85 C), so only the
        noise bench on a patched copy can show the catch. The nominal worst ENC of
-       ``signoff run signoff/csa.toml`` is 107.4 e (sf_low, 85 C, 1 nA), above the review's
+       ``signoff run signoff/csa.toml`` is 107.2 e (sf_low, 85 C, 1 nA), above the review's
        97 e. That planted fault is not yet built and is held open by the pending row
        ``csa:spec:charge_gain``.
    * - R4
@@ -96,8 +96,8 @@ from its section "Minor". What the review lists under "Found sound" needs no row
        ``tests/test_csa_sizing.py::test_mismatch_shift_and_return_match_hand_values`` and
        ``tests/test_csa_sizing.py::test_level_shift_holds_the_replica_drain_150_mv_up`` (every
        process at 85 C). In ``signoff run signoff/csa.toml`` the leak bench holds the replica's
-       drain at least 248 mV up (ff_high, 85 C), and the mismatch rows give at most 17.15 mV of
-       shift (tt, 85 C) and 1.46 us of return (tt, -40 C). ``make mc`` runs them on 500 samples
+       drain at least 244 mV up (ff_high, 85 C), and the mismatch rows give at most 17.02 mV of
+       shift (tt, 85 C) and 1.40 us of return (tt, -40 C). ``make mc`` runs them on 500 samples
        at ss_low and sf_low, -40 and 85 C. The leak sweep to 6 nA at ff_high, 85 C has not been
        run, and the layout part is not yet built (pending rows
        ``csa:spec:baseline_shift_mismatch`` and ``csa:spec:return_mismatch``).
@@ -169,7 +169,7 @@ from its section "Minor". What the review lists under "Found sound" needs no row
        against the hand value at 0 and 1 nA),
        ``tests/test_csa_sizing.py::test_leakage_share_matches_kt_cf_leak_over_headroom`` (the
        budget's leakage share), and the noise bench in ``signoff run signoff/csa.toml`` on the
-       schematic, worst ENC 107.4 e at sf_low, 85 C with 1 nA. The layout part is not yet built
+       schematic, worst ENC 107.2 e at sf_low, 85 C with 1 nA. The layout part is not yet built
        (pending row ``csa:spec:enc``).
    * - R11
      - The first cut measured the return to 10 mV, while the specification reads 1 % of the
@@ -180,7 +180,7 @@ from its section "Minor". What the review lists under "Found sound" needs no row
      - ``tests/test_csa_benches.py::test_return_at_a_constant_discharge`` and
        ``tests/test_csa_benches.py::test_return_is_the_last_fall_into_the_band`` (the hand
        return to 1 % of the step), and the recover bench in ``signoff run signoff/csa.toml``,
-       worst 1.55 us at ss_low, -40 C. The layout part is not yet built (pending row
+       worst 1.32 us at ss_low, 85 C. The layout part is not yet built (pending row
        ``csa:spec:return_to_baseline``).
 
 Second review
@@ -209,7 +209,7 @@ here.
        group part sits on the pixels' rails, and ``vfb`` is made in each pixel against its own
        ``in`` (B3), so the drop takes no gate drive from ``Mf``.
      - ``signoff run signoff/csa.toml``, all five benches and the mismatch rows (worst shift
-       15.48 mV at ss_low, 85 C, and 17.15 mV over 40 samples at tt, 85 C), and ``make mc``, on
+       15.57 mV at ss_low, 85 C, and 17.02 mV over 40 samples at tt, 85 C), and ``make mc``, on
        the schematic. ``tests/test_csa_benches.py::test_supply_current_is_the_load_with_its_sign``
        checks that the far pixel sits on 1.16 V of the foot's 1.2 V, and
        ``tests/test_csa_benches.py::test_shift_is_leakage_times_rf`` reads the baseline on the
@@ -224,7 +224,7 @@ here.
      - ``tests/test_csa_benches.py::test_gain_moving_with_charge_withholds_enc`` (1.1 % either
        way) and ``tests/test_csa_benches.py::test_gain_just_inside_one_percent_divides_enc_by_the_larger_gain``
        (0.9 %), and the noise bench in ``signoff run signoff/csa.toml`` on the schematic, which
-       printed ENC at all 30 corner, temperature and leakage points (worst 107.4 e at sf_low,
+       printed ENC at all 30 corner, temperature and leakage points (worst 107.2 e at sf_low,
        85 C, 1 nA). The supply bench divides by the 50 e gain of its own deck as well
        (``tests/test_csa_benches.py::test_supply_gain_is_q_over_cf``). The layout part is not yet
        built (pending row ``csa:spec:enc``).
@@ -314,7 +314,7 @@ layout, where most of these faults would show, is not built yet.
        made in each pixel against its own ``in`` by the replica ``Mfr`` (R4), fed by ``Mr``,
        whose gate comes from a diode of ten units of ``Mr`` in the group part.
      - ``signoff run signoff/csa.toml``, all five benches with both drops and the mismatch rows
-       (17.15 mV and 1.46 us over 40 samples), and ``make mc``, on the schematic.
+       (17.02 mV and 1.40 us over 40 samples), and ``make mc``, on the schematic.
        ``tests/test_csa_sizing.py::test_feedback_and_replica_are_of_one_construction`` (both
        sources on ``in``) and
        ``tests/test_csa_sizing.py::test_mismatch_shift_and_return_match_hand_values`` (the spread
@@ -389,8 +389,8 @@ What it found sound (the phase margin, the bias loops and power-up from zero) ne
        also held in 40 mismatch samples (E3).
      - ``tests/test_csa_benches.py::test_gain_is_q_over_cf_at_every_injection`` reads the gain
        at all six charges and both leakages. In ``signoff run signoff/csa.toml`` the least gain
-       is 21.83 uV/e (ss_low, 85 C, 200 e), and 21.25 uV/e over 40 samples (ss_low, 85 C,
-       sample 34, 200 e). ``make mc`` runs the inject bench on 500 samples, and its figures are
+       is 21.82 uV/e (ss_low, 85 C, 200 e), and 21.28 uV/e over 40 samples (sf_low, 85 C,
+       sample 37, 200 e). ``make mc`` runs the inject bench on 500 samples, and its figures are
        in the CSA's design guide. The layout part is not yet built (pending rows
        ``csa:spec:charge_gain`` and ``csa:spec:charge_gain_mismatch``).
    * - C2
@@ -422,7 +422,7 @@ What it found sound (the phase margin, the bias loops and power-up from zero) ne
        either sign) and
        ``tests/test_csa_benches.py::test_supply_edge_takes_the_larger_excursion_with_its_sign``
        (an undershoot just inside and just past 100 e). The supply bench in
-       ``signoff run signoff/csa.toml`` gives at most 61.5 e (ss_low, 85 C) against the 100 e of
+       ``signoff run signoff/csa.toml`` gives at most 42.3 e (ss_low, 85 C) against the 100 e of
        the stretch row ``supply_edge``. The figure after extraction waits for the CSA layout,
        which the ``csa:spec`` rows of the pending list hold open.
    * - C4
@@ -445,7 +445,7 @@ What it found sound (the phase margin, the bias loops and power-up from zero) ne
        (the far pixel on 1.16 V of a 1.2 V foot) and
        ``tests/test_csa_benches.py::test_shift_is_leakage_times_rf`` (each reference's room
        against the foot's supply). In ``signoff run signoff/csa.toml`` every binding row is met
-       on these rails, and the leak bench gives at least 461 mV of room for ``ibias`` and 576 mV
+       on these rails, and the leak bench gives at least 461 mV of room for ``ibias`` and 540 mV
        for ``ifb`` (ss_low, -40 C).
        ``tests/test_csa_sizing.py::test_references_keep_300_mv_of_room_when_cold`` holds both
        rooms to 300 mV at every corner at -40 C, where the foot's diodes take the most gate
@@ -463,14 +463,15 @@ What it found sound (the phase margin, the bias loops and power-up from zero) ne
        leak and recover benches at ss_low and sf_low, -40 and 85 C.
      - ``tests/test_csa_sizing.py::test_mismatch_shift_and_return_match_hand_values`` (the hand
        spread of ln Isat from ``Mf`` against ``Mfr`` and ``Mr`` against its diode). Over 40
-       samples in ``signoff run signoff/csa.toml`` the worst shift is 17.15 mV (tt, 85 C) and the
-       worst return 1.46 us (tt, -40 C). ``make mc`` prints its summary through
+       samples in ``signoff run signoff/csa.toml`` the worst shift is 17.02 mV (tt, 85 C) and the
+       worst return 1.40 us (tt, -40 C). ``make mc`` prints its summary through
        ``laypix/csa/mc.py`` (``tests/test_csa_mc.py::test_well_formed_file_gives_the_worked_figures``),
        and its figures are in the CSA's design guide. Its run of 2026-12-20 on this schematic (500
        samples at each of ss_low and sf_low, -40 and 85 C, read from the logs of the runs that
        converged) finds the greatest shift 17.60 mV (ss_low, 85 C) and the greatest return 1.70 us
        (ss_low, -40 C, sample 97), the sample that
-       ``tests/test_csa_sizing.py::test_slowest_sample_returns_within_the_limit`` draws. The baseline sigma of 5.91 mV (tt, 85 C)
+       ``tests/test_csa_sizing.py::test_slowest_sample_returns_within_the_limit`` draws. The
+       baseline sigma over 40 samples in ``signoff run signoff/csa.toml``, 6.29 mV (tt, 85 C),
        misses the stretch limit of 5 mV and stays open as ``csa-stretch:baseline_sigma``. No
        row samples the supply current. The layout part is not yet built (pending rows
        ``csa:spec:baseline_shift_mismatch`` and ``csa:spec:return_mismatch``).
@@ -565,7 +566,7 @@ plan". That round read the benches and the design as revised for C1 to C5, with 
      - ``tests/test_csa_benches.py::test_supply_current_is_the_load_with_its_sign`` (at the load
        just past the limit, 4.07 uA in the near pixel and 3.93 uA in the far one) and
        ``tests/test_csa_benches.py::test_noise_reader_keeps_far_before_near``. In
-       ``signoff run signoff/csa.toml`` the supply current is at most 3.54 uA (ff_high, 85 C,
+       ``signoff run signoff/csa.toml`` the supply current is at most 3.42 uA (ff_high, 85 C,
        near pixel). The layout part is not yet built (pending row ``csa:spec:supply_current``).
    * - E2
      - The supply bench stepped only VDD. A column current step lifts the far ground as much as
@@ -578,17 +579,18 @@ plan". That round read the benches and the design as revised for C1 to C5, with 
      - ``tests/test_csa_benches.py::test_ground_edge_is_the_detector_charge`` ((Cdet + Ctest)
        x 1 mV, and a coupling capacitor that joins it) and
        ``tests/test_csa_benches.py::test_supply_gain_is_q_over_cf``. In
-       ``signoff run signoff/csa.toml`` the supply bench gives ``ground_edge_e`` of 670 to 687 e
-       over the corners, 2 to 5 % above (Cdet + Ctest) x 1 mV / q (656 e). No row judges it,
-       because it is the figure from which the column's ground impedance is budgeted.
+       ``signoff run signoff/csa.toml`` the supply bench gives ``ground_edge_e`` of 694 to 715 e
+       over the corners with the column's wires, 6 to 9 % above (Cdet + Ctest) x 1 mV / q
+       (656 e). No row judges it, because it is the figure from which the column's ground
+       impedance is budgeted.
    * - E3
      - Signoff samples at the typical corner unless a row names its corners, but the gain's
        tail of C1 is at sf_low, 85 C (19.41 uV/e), and ``make mc`` ran no inject bench.
      - serious
      - The locked row ``charge_gain_mismatch`` names sf_low and ss_low at 85 C, and
        ``make mc`` runs the inject bench too.
-     - ``signoff run signoff/csa.toml``, least 21.25 uV/e over 40 samples (ss_low, 85 C,
-       sample 34, 200 e). ``make mc`` runs the inject, leak and recover benches on 500 samples at
+     - ``signoff run signoff/csa.toml``, least 21.28 uV/e over 40 samples (sf_low, 85 C,
+       sample 37, 200 e). ``make mc`` runs the inject, leak and recover benches on 500 samples at
        ss_low and sf_low, -40 and 85 C, and ``laypix/csa/mc.py`` takes the least gain of each
        sample (``tests/test_csa_mc.py::test_values_in_either_order_give_the_same_figures`` and
        ``tests/test_csa_mc.py::test_exactly_the_asked_count_passes_and_one_more_fails``). The
@@ -664,10 +666,10 @@ benches, G1 and G4 in the group part, the foot and the benches, all on the schem
        devices of one width on one source node (``Mls`` at a high current density, ``Mld`` at a
        low one), so it follows Ut and not the threshold. The leak bench prints ``mr_room_mv``,
        ``replica_vds_mv`` and ``level_shift_mv``.
-     - ``signoff run signoff/csa.toml``: ``Mr`` keeps at least 325.4 mV (ss_low, -40 C) and the
-       replica 248.1 mV (ff_high, 85 C), and ``python -m laypix.csa.room``, run by ``make
+     - ``signoff run signoff/csa.toml``: ``Mr`` keeps at least 328.5 mV (ss_low, -40 C) and the
+       replica 243.7 mV (ff_high, 85 C), and ``python -m laypix.csa.room``, run by ``make
        signoff``, holds both in every leak run of the sign-off (``tests/test_csa_room.py``). The
-       shift spreads by 13.4 mV over the corners at -40 C
+       shift spreads by 11.1 mV over the corners at -40 C
        (``tests/test_csa_sizing.py::test_level_shift_follows_temperature_and_not_the_corner``),
        ``tests/test_csa_sizing.py::test_reference_source_keeps_100_mv_of_room_when_cold`` holds
        ``Mr``'s room at every corner, and
@@ -695,10 +697,11 @@ benches, G1 and G4 in the group part, the foot and the benches, all on the schem
        ``tests/test_csa_benches.py::test_every_bench_puts_the_far_pixel_at_its_group_edge``
        holds every deck's ``gdrop`` to the sizing's. With the drop, ``signoff run
        signoff/csa.toml`` gave a worst shift of 15.48 mV (ss_low, 85 C) and 17.15 mV over 40
-       samples (tt, 85 C, sample 2) before the column's wires were added, of which the drop is
-       0.27 and 0.31 mV (the same bench with ``--at gdrop=0``); with the wires it gives 15.57 and
-       17.02 mV. ``iref`` was raised from 1.3 to 1.4 nA to win back the margin that the
-       drop and the new shift took (design guide of the CSA, trade study).
+       samples (tt, 85 C, sample 2) before the column's wires were added, of which the drop was
+       0.27 and 0.31 mV (the same bench with ``--at gdrop=0``). With the wires it gives 15.57 mV
+       (ss_low, 85 C) and 17.02 mV (tt, 85 C, sample 32). ``iref`` was raised from 1.3 to 1.4 nA
+       to win back the margin that the drop and the new shift took (design guide of the CSA,
+       trade study).
    * - G4
      - The foot's ``ifb`` diode and its mirror gates (about 1.44 pF) are charged by the 1 nA
        reference alone, so the column takes about 0.6 ms to power up, with every output at the

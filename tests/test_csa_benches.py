@@ -930,6 +930,50 @@ def test_startup_output_never_within_the_band_is_withheld(tmp_path):
     assert [figures["settle_us"] is None for figures in read_startup(output)] == [True, False] * len(LEAKAGES)
 
 
+def bisect_for(function, target, low, high):
+    """The argument in low to high at which a rising function reaches target."""
+    for _ in range(100):
+        middle = (low + high) / 2
+        if function(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+@pytest.mark.parametrize("left_mv", [1.9, 2.1])
+def test_startup_output_just_inside_and_past_the_band(tmp_path, left_mv):
+    # A lag chosen to leave the output 1.9 or 2.1 mV off its rest 200 us after the 10 us ramp
+    swing = PIXEL_VDD - PIXEL_GND
+    tau = bisect_for(lambda t: lag_left(swing, 1e-5, t, START_WINDOW_S), 1e-3 * left_mv, 10e-6, 100e-6)
+    output = run("startup", tmp_path, QUICK_AMP, f"lagging tau={tau!r}", out_ports="core out vss vdd")
+    figures = [figures for leak, ramp, figures in runs_of(read_startup(output)) if abs(ramp - 1e-5) < 1e-9]
+    hand = settle_hand(swing, 1e-5, tau)
+    say(f"lag of {1e6 * tau:.3f} us, {left_mv} mV left: settle {[f['settle_us'] for f in figures]} us, hand {hand:.2f} us")
+    for each in figures:
+        if left_mv > 1e3 * SETTLE_BAND_V:
+            assert each["settle_us"] is None
+        else:
+            assert each["settle_us"] == pytest.approx(hand, rel=0.01)
+
+
+@pytest.mark.parametrize("off_pct", [1.8, 2.2])
+def test_startup_line_just_inside_and_past_its_band(tmp_path, off_pct):
+    # A hold on the vbsf line chosen to leave its current 1.8 or 2.2 % off its rest after the 10 us ramp
+    rest = lines_hand("startup")["bsf"][2]
+    hold = bisect_for(lambda h: abs(held_line_hand("startup", "bsf", 1e-5, h) / rest - 1), off_pct / 100, 1e-12, 1e-9)
+    output = run("startup", tmp_path, QUICK_AMP, "follower", foot=f"hold_bsf={hold!r}")
+    figures = [figures for leak, ramp, figures in runs_of(read_startup(output)) if abs(ramp - 1e-5) < 1e-9]
+    say(f"hold of {1e12 * hold:.2f} pF, {off_pct} % off: lines {[f['line_bsf_na'] for f in figures]} nA, "
+        f"settle {[f['settle_us'] for f in figures]}")
+    for each in figures:
+        assert abs(each["line_bsf_na"] / (1e9 * rest) - 1) == pytest.approx(off_pct / 100, abs=0.001)
+        if off_pct / 100 > LINE_BAND:
+            assert each["settle_us"] is None
+        else:
+            assert each["settle_us"] == 0
+
+
 @pytest.mark.parametrize("line", LINES)
 def test_startup_line_current_off_its_rest_is_withheld(tmp_path, line):
     # 150 pF on the line inside the foot charges through the divider's parallel resistance (tau 101 us

@@ -448,12 +448,12 @@ def group_devices(pixel, design=DESIGN):
     mr = pixel["Mr"]
     if abs(design["i_ls_ua"] - unit) > 1e-9:
         raise SizingError(f"the level shift's sink carries {design['i_ls_ua']} uA, not one foot unit of {unit} uA")
-    # Dcp's gate is small, so that Cvcp holds vcp to vss on a supply edge; Cbp's gate leaks little
-    # against the 0.3 uA of the vbp line
     def cascode(line, current_ua):
         return dict(LINE_CASCODE, fingers=1, series=1, id_ua=round(current_ua, 4),
                     role=f"cascode of the {line} line at the group's end, gate vbc")
 
+    # Dcp's gate is small, so that Cvcp holds vcp to vss on a supply edge; Cbp's gate leaks little
+    # against the 0.3 uA of the vbp line
     devices = {
         "Dbp": stack_of(pixel["Mp1"], design["vbp_ratio"], bp, "vbp diode, series units of Mp1"),
         "Dbsf": stack_of(pixel["Msb"], sf_series, unit, "vbsf diode, series units of Msb"),
