@@ -1221,14 +1221,10 @@ figure over the samples, with the sample count, for each corner and temperature.
 error when a row is missing, a line or a value is garbled, or a corner and temperature has fewer
 samples than asked.
 
-The run of 2026-12-20 on this revision (``make mc JOBS=6``, 2000 runs of each bench, 2 h 12 min
-on six cores while ``make study`` and ``.ci/run`` ran on the other two) found no operating point
-in two samples at ss_low, -40 C: sample 456 in all three benches and sample 213 at one leakage step
-of the leak bench. ``signoff sim`` then writes no values of the three mismatch rows, so
-``python -m laypix.csa.mc`` stops without a summary, and the room check stops on the void logs, as
-they must. The table below is read instead from the logs of every run that converged, with the
-same statistic of each sample (``build/mc/spec/<bench>/<corner>_temp_<T>_sample_<n>/run.log``).
-The sample counts show what is left out.
+The run of 2026-12-21 on this revision (``make mc JOBS=6``, 2000 runs of each bench, 2 h 17 min
+on six cores while ``signoff run``, ``.ci/run`` and ``make leak-range`` ran on the other two) found
+an operating point in every run and printed its summary, and the room check passed. The last four
+rows of the table are read from the same leak runs' logs (``cascode_vds_mv`` and ``sink_vds_mv``).
 
 .. list-table::
    :header-rows: 1
@@ -1243,160 +1239,220 @@ The sample counts show what is left out.
    * - least gain (uV/e)
      - ss_low
      - -40 C
-     - 21.59
-     - 23.61
-     - 0.306
-     - 499
+     - 21.81
+     - 23.63
+     - 0.307
+     - 500
    * - least gain (uV/e)
      - ss_low
      - 85 C
-     - 21.11
-     - 22.48
-     - 0.216
+     - 21.22
+     - 22.61
+     - 0.218
      - 500
    * - least gain (uV/e)
      - sf_low
      - -40 C
-     - 21.56
-     - 23.59
+     - 21.75
+     - 23.54
      - 0.31
      - 500
    * - least gain (uV/e)
      - sf_low
      - 85 C
-     - 21.1
-     - 22.5
-     - 0.219
+     - 21.22
+     - 22.59
+     - 0.222
      - 500
    * - greatest shift (mV)
      - ss_low
      - -40 C
-     - 8.962
-     - 13.16
-     - 0.844
-     - 498
-   * - greatest shift (mV)
-     - ss_low
-     - 85 C
-     - 13.63
-     - 17.6
-     - 0.778
-     - 500
-   * - greatest shift (mV)
-     - sf_low
-     - -40 C
-     - 8.903
+     - 8.907
      - 13.11
-     - 0.841
+     - 0.696
+     - 500
+   * - greatest shift (mV)
+     - ss_low
+     - 85 C
+     - 13.59
+     - 17.59
+     - 0.661
+     - 500
+   * - greatest shift (mV)
+     - sf_low
+     - -40 C
+     - 8.863
+     - 13.01
+     - 0.691
      - 500
    * - greatest shift (mV)
      - sf_low
      - 85 C
-     - 13.47
-     - 17.37
-     - 0.767
+     - 13.5
+     - 17.45
+     - 0.656
      - 500
    * - greatest return (us)
      - ss_low
      - -40 C
-     - 0.968
-     - 1.703
-     - 0.143
-     - 499
+     - 0.9607
+     - 1.669
+     - 0.118
+     - 500
    * - greatest return (us)
      - ss_low
      - 85 C
-     - 1.091
-     - 1.588
-     - 0.0938
+     - 1.089
+     - 1.57
+     - 0.0801
      - 500
    * - greatest return (us)
      - sf_low
      - -40 C
-     - 0.9617
-     - 1.665
-     - 0.138
+     - 0.9549
+     - 1.632
+     - 0.114
      - 500
    * - greatest return (us)
      - sf_low
      - 85 C
-     - 1.073
-     - 1.557
-     - 0.0915
+     - 1.078
+     - 1.55
+     - 0.0788
      - 500
    * - ``Mr``'s room (mV)
      - ss_low
      - -40 C
-     - 271.3
-     - 369.2
-     - 16.8
-     - 499
+     - 274.0
+     - 377.3
+     - 16.6
+     - 500
    * - ``Mr``'s room (mV)
      - ss_low
      - 85 C
-     - 434.4
-     - 529
+     - 437.2
+     - 537.6
+     - 16.2
+     - 500
+   * - ``Mr``'s room (mV)
+     - sf_low
+     - -40 C
+     - 321.9
+     - 424.7
      - 16.5
      - 500
    * - ``Mr``'s room (mV)
      - sf_low
-     - -40 C
-     - 318.4
-     - 415.3
-     - 16.7
-     - 500
-   * - ``Mr``'s room (mV)
-     - sf_low
      - 85 C
-     - 484.2
-     - 578
-     - 16.4
+     - 487.7
+     - 587.6
+     - 16.2
      - 500
    * - replica's drain to source (mV)
      - ss_low
      - -40 C
-     - 361.4
-     - 459.8
-     - 16.3
-     - 499
+     - 356.1
+     - 456.7
+     - 16.1
+     - 500
    * - replica's drain to source (mV)
      - ss_low
      - 85 C
-     - 297
-     - 392.1
-     - 15.9
+     - 291.7
+     - 389.2
+     - 15.6
      - 500
    * - replica's drain to source (mV)
      - sf_low
      - -40 C
-     - 341.5
-     - 439.1
-     - 16.3
+     - 335.3
+     - 435.4
+     - 16.0
      - 500
    * - replica's drain to source (mV)
      - sf_low
      - 85 C
-     - 275.7
-     - 369.9
-     - 15.9
+     - 269.7
+     - 366.7
+     - 15.6
+     - 500
+   * - least drain-source of a line cascode (mV)
+     - ss_low
+     - -40 C
+     - 89.1
+     - 143.7
+     - 9.0
+     - 500
+   * - least drain-source of a line cascode (mV)
+     - ss_low
+     - 85 C
+     - 111.0
+     - 159.2
+     - 7.97
+     - 500
+   * - least drain-source of a line cascode (mV)
+     - sf_low
+     - -40 C
+     - 156.9
+     - 212.2
+     - 9.11
+     - 500
+   * - least drain-source of a line cascode (mV)
+     - sf_low
+     - 85 C
+     - 183.2
+     - 231.8
+     - 8.0
+     - 500
+   * - least drain-source of a foot sink (mV)
+     - ss_low
+     - -40 C
+     - 200.1
+     - 321.1
+     - 21.9
+     - 500
+   * - least drain-source of a foot sink (mV)
+     - ss_low
+     - 85 C
+     - 111.8
+     - 241.5
+     - 21.9
+     - 500
+   * - least drain-source of a foot sink (mV)
+     - sf_low
+     - -40 C
+     - 304.8
+     - 327.3
+     - 2.96
+     - 500
+   * - least drain-source of a foot sink (mV)
+     - sf_low
+     - 85 C
+     - 215.9
+     - 305.5
+     - 14.7
      - 500
 
-The least gain is 21.10 uV/e (sf_low, 85 C, sample 245), 5.5 % inside the 20 uV/e limit and short
-of the 22 uV/e aim. The greatest shift is 17.60 mV (ss_low, 85 C, sample 97), 12 % inside its
-limit, and the greatest return 1.70 us (ss_low, -40 C, sample 97), 32 % inside.
+The least gain is 21.22 uV/e (sf_low, 85 C, sample 245), 6.1 % inside the 20 uV/e limit and short
+of the 22 uV/e aim. The greatest shift is 17.59 mV (ss_low, 85 C, sample 186), 12 % inside its
+limit, and the greatest return 1.67 us (ss_low, -40 C, sample 405), 33 % inside.
 ``tests/test_csa_sizing.py::test_slowest_sample_returns_within_the_limit`` draws that sample as
-signoff draws it. ``Mr`` keeps at least 271 mV of room in every converged sample (ss_low, -40 C,
-sample 15), and the replica at least 276 mV from drain to source (sf_low, 85 C, sample 84).
-Sample 329 at ss_low, -40 C, which returned in 2.56 us in the run on the earlier schematic because
-its ``Mr`` left saturation, now returns in 1.55 us.
+signoff draws it and gets the same 1.669 us. ``Mr`` keeps at least 274 mV of room in every sample
+(ss_low, -40 C, sample 406), and the replica at least 270 mV from drain to source (sf_low, 85 C,
+sample 76). The baseline's sigma over the 500 samples is 5.90 to 6.24 mV at the four places, so
+the stretch row ``baseline_sigma`` stays missed.
 
-The two void samples converge when each operating point starts with ngspice's first direct
-iteration, that is, with ``rshunt=1e15`` alone in place of ``rshunt=1e15 noopiter``. Run that way,
-sample 456 gives a least gain of 21.98 uV/e, a shift of 9.68 mV, a return of 1.08 us, 309 mV of
-room for ``Mr`` and 427 mV across the replica, and sample 213 a shift of 10.24 mV and 312 mV of
-room. Both are inside every limit. The options of ``signoff/csa.toml`` are left as they are until a
-whole ``make mc`` has run on the other options, and sample 456 stays a listed miss
-(``tests/test_csa_sizing.py::test_cold_sample_456_finds_its_operating_point``, strict xfail).
+The line cascodes keep at least 89 mV from drain to source (ss_low, -40 C, sample 433), more than
+4 Ut. The tightest foot sink is ``Ncp`` under ``vcp``, which rests lowest of the lines, and it is
+left 112 mV at ss_low, 85 C (sample 147), some 3.6 Ut, where it carries a few percent less than in
+saturation. No row moves with it, because ``vcp`` only sets the folding cascode's gate.
+
+The mismatch draws follow the order of the devices in the netlists, so the new devices of the foot
+and the group give every sample other numbers than in the run of 2026-12-20 on the revision before
+the column's wires. That run found no operating point in samples 456 and 213 at ss_low, -40 C with
+``rshunt=1e15 noopiter``. Sample 456 of this revision finds its operating point
+(``tests/test_csa_sizing.py::test_cold_sample_456_finds_its_operating_point``), and so did every
+sample of this run, so the options of ``signoff/csa.toml`` stay as they are.
 
 Two samples at -40 C found no operating point with ngspice's defaults. Sample 110 at ss_low needed
 a 1e15 ohm shunt on every node, and, with the shunt, the leak bench of sample 337 at sf_low needed

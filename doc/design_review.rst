@@ -466,10 +466,10 @@ What it found sound (the phase margin, the bias loops and power-up from zero) ne
        samples in ``signoff run signoff/csa.toml`` the worst shift is 17.02 mV (tt, 85 C) and the
        worst return 1.40 us (tt, -40 C). ``make mc`` prints its summary through
        ``laypix/csa/mc.py`` (``tests/test_csa_mc.py::test_well_formed_file_gives_the_worked_figures``),
-       and its figures are in the CSA's design guide. Its run of 2026-12-20 on this schematic (500
-       samples at each of ss_low and sf_low, -40 and 85 C, read from the logs of the runs that
-       converged) finds the greatest shift 17.60 mV (ss_low, 85 C) and the greatest return 1.70 us
-       (ss_low, -40 C, sample 97), the sample that
+       and its figures are in the CSA's design guide. Its run of 2026-12-21 on this schematic (500
+       samples at each of ss_low and sf_low, -40 and 85 C, every run converged) finds the
+       greatest shift 17.59 mV (ss_low, 85 C, sample 186) and the greatest return 1.67 us
+       (ss_low, -40 C, sample 405), the sample that
        ``tests/test_csa_sizing.py::test_slowest_sample_returns_within_the_limit`` draws. The
        baseline sigma over 40 samples in ``signoff run signoff/csa.toml``, 6.29 mV (tt, 85 C),
        misses the stretch limit of 5 mV and stays open as ``csa-stretch:baseline_sigma``. No
@@ -674,13 +674,14 @@ benches, G1 and G4 in the group part, the foot and the benches, all on the schem
        ``tests/test_csa_sizing.py::test_reference_source_keeps_100_mv_of_room_when_cold`` holds
        ``Mr``'s room at every corner, and
        ``tests/test_csa_sizing.py::test_reference_figures_agree_with_the_hand_figures`` compares
-       the three figures with ``make sizing``. Sample 329 now returns in 1.55 us, and
+       the three figures with ``make sizing``.
        ``tests/test_csa_sizing.py::test_slowest_sample_returns_within_the_limit`` holds the
-       slowest sample of ``make mc``, 97 at ss_low, -40 C, at 1.70 us. ``make mc`` of 2026-12-20
-       leaves ``Mr`` at least 271 mV in every converged sample (ss_low, -40 C, sample 15). Two
-       samples at ss_low, -40 C found no operating point with the options of
-       ``signoff/csa.toml`` (``tests/test_csa_sizing.py::test_cold_sample_456_finds_its_operating_point``,
-       a listed miss), and converge and pass without ``noopiter``.
+       slowest sample of ``make mc``, 405 at ss_low, -40 C, at 1.67 us. ``make mc`` of 2026-12-21
+       leaves ``Mr`` at least 274 mV in every sample (ss_low, -40 C, sample 406), and every run
+       found its operating point with the options of ``signoff/csa.toml``, sample 456 at ss_low,
+       -40 C included
+       (``tests/test_csa_sizing.py::test_cold_sample_456_finds_its_operating_point``), which
+       failed in the run of 2026-12-20 on the revision before the column's wires.
    * - G3
      - ``Mr``'s gate comes from the group's diode, so a pixel whose supply sits under its group
        part's loses ``iref``. No bench had that drop. At ss_low, 85 C, 1 nA the shift was
