@@ -237,18 +237,26 @@ NOISE_FIGURES = ("idd_ua", "idd_ua", "gain50_uv_per_e", "gain25_uv_per_e", "vnoi
 WITHHELD = "no enc:"
 
 
-def read_noise(text):
-    """One dict per leakage of the noise figures; enc_e is None where the bench withheld it."""
-    found = figure_lines(text, "|".join(sorted(set(NOISE_FIGURES))) + r"|enc_e|no ENC:")
-    width = len(NOISE_FIGURES) + 1
-    if len(found) != width * len(LEAKAGES):
-        raise GarbledFigure(f"{len(found)} noise figures for {width * len(LEAKAGES)}")
-    result = []
+def read_blocks(text, heads, last, withheld, count, what):
+    """One list of (name, line) per block of heads followed by last or its withheld line, count blocks in all."""
+    found = figure_lines(text, "|".join(sorted(set(heads))) + f"|{last}|{withheld}")
+    width = len(heads) + 1
+    if len(found) != width * count:
+        raise GarbledFigure(f"{len(found)} {what} figures for {width * count}")
+    blocks = []
     for start in range(0, len(found), width):
         block = found[start:start + width]
         names = [name for name, _ in block]
-        if tuple(names[:-1]) != NOISE_FIGURES or names[-1] not in ("enc_e", WITHHELD):
-            raise GarbledFigure(f"noise block out of order: {names}")
+        if tuple(names[:-1]) != tuple(heads) or names[-1] not in (last, withheld.lower()):
+            raise GarbledFigure(f"{what} block out of order: {names}")
+        blocks.append(block)
+    return blocks
+
+
+def read_noise(text):
+    """One dict per leakage of the noise figures; enc_e is None where the bench withheld it."""
+    result = []
+    for block in read_blocks(text, NOISE_FIGURES, "enc_e", WITHHELD, len(LEAKAGES), "noise"):
         values = [printed(line, name)[0] for name, line in block[:-1]]
         figures = dict(zip(("idd_far_ua", "idd_near_ua") + NOISE_FIGURES[2:], values))
         name, line = block[-1]
@@ -307,17 +315,9 @@ NOT_SETTLED = "not settled:"
 
 def read_startup(text):
     """One dict per run, each ramp at each leakage; settle_us is None where the bench withheld it."""
-    found = figure_lines(text, "|".join(STARTUP_FIGURES) + r"|settle_us|not settled:")
-    width = len(STARTUP_FIGURES) + 1
-    runs = len(LEAKAGES) * len(RAMPS_US)
-    if len(found) != width * runs:
-        raise GarbledFigure(f"{len(found)} start-up figures for {width * runs}")
     result = []
-    for start in range(0, len(found), width):
-        block = found[start:start + width]
-        names = [name for name, _ in block]
-        if tuple(names[:-1]) != STARTUP_FIGURES or names[-1] not in ("settle_us", NOT_SETTLED):
-            raise GarbledFigure(f"start-up block out of order: {names}")
+    for block in read_blocks(text, STARTUP_FIGURES, "settle_us", NOT_SETTLED, len(LEAKAGES) * len(RAMPS_US),
+                             "start-up"):
         figures = {name: printed(line, name)[0] for name, line in block[:-1]}
 
         # Read the settling time, or None where withheld
