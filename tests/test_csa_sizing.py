@@ -27,7 +27,7 @@ PORTS = {
 
 # Design values that the hand figures below are worked from
 K = 1
-IREF_NA = 1.4
+IREF_NA = 1.0
 LEAK_NA = 1.0
 CF_FF = 5.0
 IFB_NA = 10 * IREF_NA
@@ -126,7 +126,7 @@ def test_hand_values_start_from_the_committed_design(result):
     say(f"  k {design['k']}, iref {design['iref_na']} nA, leak {design['leak_na']} nA, H {HEADROOM_NA:.2f} nA")
     assert (design["k"], design["iref_na"], design["leak_na"], design["cf_ff"]) == (K, IREF_NA, LEAK_NA, CF_FF)
     assert design["ifb_na"] == pytest.approx(IFB_NA)
-    assert HEADROOM_NA == pytest.approx(1.8)
+    assert HEADROOM_NA == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("temp", [-40, 27, 85])
@@ -137,7 +137,7 @@ def test_shift_budget_matches_hand_value(table, result, temp):
     say(f"  {temp} C: shift {budget['baseline_shift']:.3f} mV, hand {hand:.3f} mV")
     assert budget["baseline_shift"] == pytest.approx(hand, rel=1e-6)
     if temp == 27:
-        assert 11.4 < hand < 11.5
+        assert 17.9 < hand < 18.0
 
 
 @pytest.mark.parametrize("temp", [-40, 27, 85])
