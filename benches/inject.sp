@@ -4,7 +4,7 @@ CSA charge gain and rise time
 
 * The periphery's feedback reference, the drop from a group part to its farthest pixel, and each column line's
 * wire to the foot's ground, from make sizing
-.param ifb=10n
+.param ifb=14n
 .param gdrop=0.57m
 .param cwire=1006.5f
 

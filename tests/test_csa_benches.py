@@ -1279,4 +1279,4 @@ def test_every_bench_has_the_column_wires_and_feeds():
         found = {name: written(text, pattern) for name, pattern in feeds.items()}
         say(f"  {bench}: feeds {found}")
         assert found == {"ifb": f"{design['ifb_na']:g}n", "ibias": f"{design['i_ref_ua']:g}u"}, bench
-        assert found["ifb"] == "10n"
+        assert found["ifb"] == "14n"

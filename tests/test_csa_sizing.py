@@ -26,17 +26,17 @@ PORTS = {
 }
 
 # Design values that the hand figures below are worked from
-K = 1
-IREF_NA = 1.0
+K = 0.5
+IREF_NA = 2.0
 LEAK_NA = 1.0
 CF_FF = 5.0
-IFB_NA = 10 * IREF_NA
+IFB_NA = 7 * IREF_NA
 
 # Mf's spare current at rest: (k + 1) iref - leak
 HEADROOM_NA = (K + 1) * IREF_NA - LEAK_NA
 
-# Group current from its vdd: Dbp Ip1/10, Dbsf, Pbn (on through Dbn), Dcp, Dbfb 10 units of iref, Pls (on through Dls)
-GROUP_UA = 3.0 / 10 + 0.05 + 0.05 + 0.1 + 10 * IREF_NA / 1000 + 0.05
+# Group current from its vdd: Dbp Ip1/10, Dbsf, Pbn (on through Dbn), Dcp, Dbfb 7 units of iref, Pls (on through Dls)
+GROUP_UA = 3.0 / 10 + 0.05 + 0.05 + 0.1 + 7 * IREF_NA / 1000 + 0.05
 
 # Pixel supply: Mp1, the follower, the level shift and the pushed iref
 PIXEL_UA = 3.0 + 0.45 + 0.05 + IREF_NA / 1000
@@ -126,7 +126,7 @@ def test_hand_values_start_from_the_committed_design(result):
     say(f"  k {design['k']}, iref {design['iref_na']} nA, leak {design['leak_na']} nA, H {HEADROOM_NA:.2f} nA")
     assert (design["k"], design["iref_na"], design["leak_na"], design["cf_ff"]) == (K, IREF_NA, LEAK_NA, CF_FF)
     assert design["ifb_na"] == pytest.approx(IFB_NA)
-    assert HEADROOM_NA == pytest.approx(1.0)
+    assert HEADROOM_NA == pytest.approx(2.0)
 
 
 @pytest.mark.parametrize("temp", [-40, 27, 85])
@@ -137,18 +137,18 @@ def test_shift_budget_matches_hand_value(table, result, temp):
     say(f"  {temp} C: shift {budget['baseline_shift']:.3f} mV, hand {hand:.3f} mV")
     assert budget["baseline_shift"] == pytest.approx(hand, rel=1e-6)
     if temp == 27:
-        assert 17.9 < hand < 18.0
+        assert 10.4 < hand < 10.6
 
 
 @pytest.mark.parametrize("temp", [-40, 27, 85])
 def test_mismatch_shift_and_return_match_hand_values(table, result, temp):
-    # Mf against Mfr, each two units of 1 x 4 um, seen through k / (k + 1) and the NMOS slope; Mr at 1 x 16 um
-    # against the group's diode of ten such units, through the PMOS slope
+    # Mf, two units of 1 x 4 um, against Mfr, two fingers of them, seen through k / (k + 1) and the NMOS slope;
+    # Mr at 1 x 16 um against the group's diode of seven such units, through the PMOS slope
     ut = sizing.thermal_voltage(temp)
     slope = sizing.Device(table, "sg13_lv_nmos", "tt", temp, 4.0).slope_factor()
     slope_p = sizing.Device(table, "sg13_lv_pmos", "tt", temp, 8.0).slope_factor()
-    offset_mv = 3.9 * math.sqrt(2 / (1.0 * 4.0 * 2)) * K / (K + 1)
-    source_mv = 3.9 * math.sqrt((1 + 1 / 10) / (1.0 * 16.0))
+    offset_mv = 3.9 * math.sqrt(1 / (1.0 * 4.0 * 2) + 1 / (2 * 1.0 * 4.0 * 2)) * K / (K + 1)
+    source_mv = 3.9 * math.sqrt((1 + 1 / 7) / (1.0 * 16.0))
     sigma = math.hypot(offset_mv / slope, source_mv / slope_p) * 1e-3 / ut
 
     # Headroom at the low 3-sigma iref, then the shift and the return after 10 ke
@@ -191,14 +191,14 @@ def test_input_noise_floor_matches_kt_cf(table, result):
 
 
 def test_leakage_share_matches_kt_cf_leak_over_headroom(table, result):
-    # kT Cf leak / H at 1 nA and H = 1.8 nA, about 21 e at 27 C; Mf's share stays kT Cf
+    # kT Cf leak / H at 1 nA and H = 2 nA, about 20 e at 27 C; Mf's share stays kT Cf
     budget = sizing.budgets(table, result["csa"]["devices"], "tt", 1.2, 27, result["design"])
     kt_cf = sizing.K_BOLTZMANN * 300.15 * CF_FF * 1e-15
     hand = math.sqrt(kt_cf * LEAK_NA / HEADROOM_NA) / sizing.Q
     say(f"  leakage {budget['enc_shares']['leakage']:.2f} e, hand {hand:.2f} e")
     assert budget["enc_shares"]["leakage"] == pytest.approx(hand, rel=1e-6)
     assert budget["enc_shares"]["Mf"] == pytest.approx(math.sqrt(kt_cf) / sizing.Q, rel=1e-6)
-    assert 21.0 < hand < 21.3
+    assert 20.0 < hand < 20.2
 
 
 def test_quarter_width_input_is_noisier(table, result):
@@ -338,21 +338,52 @@ def test_feedback_capacitor_has_in_on_its_top_plate(cells):
     assert elements(cells["csa"])["XCf"][1:3] == ["in", "core"]
 
 
-def test_feedback_and_replica_are_of_one_construction(result, cells):
+def test_feedback_and_replica_are_of_one_unit(result, cells):
     pixel = result["csa"]["devices"]
-    shape = ("device", "w_um", "l_um", "fingers", "series")
-    say(f"  Mf {[pixel['Mf'][key] for key in shape]}, Mfr {[pixel['Mfr'][key] for key in shape]}")
+    shape = ("device", "w_um", "l_um", "series")
+    say(f"  Mf {[pixel['Mf'][key] for key in shape + ('fingers',)]}, Mfr {[pixel['Mfr'][key] for key in shape + ('fingers',)]}")
     assert [pixel["Mf"][key] for key in shape] == [pixel["Mfr"][key] for key in shape]
-    assert pixel["Mf"]["series"] == 2 and result["design"]["k"] == 1
+    assert pixel["Mf"]["series"] == 2 and pixel["Mf"]["fingers"] == 1 and pixel["Mfr"]["fingers"] == 2
+    assert result["design"]["k"] == K
     assert pixel["Mf"]["w_um"] >= 0.5 and pixel["Mf"]["l_um"] >= 4.0
 
-    # Same units in the netlist, both gates on vfb and both sources on in
+    # Same units in the netlist, Mfr of two fingers, both gates on vfb and both sources on in
     lines = elements(cells["csa"])
     for unit in (1, 2):
         assert lines[f"XMf_{unit}"][2] == lines[f"XMfr_{unit}"][2] == "vfb"
-        assert lines[f"XMf_{unit}"][4:] == lines[f"XMfr_{unit}"][4:]
+        assert lines[f"XMf_{unit}"][4:-1] == lines[f"XMfr_{unit}"][4:-1]
+        assert (lines[f"XMf_{unit}"][-1], lines[f"XMfr_{unit}"][-1]) == ("m=1", "m=2")
     assert lines["XMf_1"][3] == lines["XMfr_1"][3] == "in"
     assert lines["XMf_2"][1] == "core" and lines["XMfr_2"][1] == "fmid"
+
+
+def test_feedback_device_saturates_at_the_specified_feedback_current(result):
+    # The specification names its test case above the binding rows; Mf saturates at k iref
+    text = sizing.LIMITS.read_text()
+    found = re.findall(r"^# Binding rows,.*\bfeedback current ([\d.]+) nA", text, re.M)
+    design = result["design"]
+    say(f"  specification: {found} nA; k {design['k']} x iref {design['iref_na']} nA")
+    assert len(found) == 1
+    assert design["k"] * design["iref_na"] == pytest.approx(float(found[0]), abs=1e-9)
+    assert result["csa"]["devices"]["Mf"]["id_ua"] * 1000 == pytest.approx(float(found[0]), abs=1e-6)
+
+
+@pytest.mark.parametrize("k, fingers, passes", [
+    (0.5, 2, True),
+    (0.5 + 1e-6, 2, False),
+    (0.5, 3, False),
+    (1 / 3, 3, True),
+])
+def test_k_must_be_the_squares_of_mf_over_mfr(result, k, fingers, passes):
+    feedback = copy.deepcopy(sizing.FEEDBACK)
+    feedback["Mfr"]["fingers"] = fingers
+    design = dict(result["design"], k=k)
+    say(f"  k {k:.7g}, Mfr of {fingers} fingers: {'builds' if passes else 'refused'}")
+    if passes:
+        assert sizing.pixel_currents(design, feedback)["Mf"] == pytest.approx(k * design["iref_na"] / 1000)
+    else:
+        with pytest.raises(sizing.SizingError, match="of Mfr's squares, but k is"):
+            sizing.pixel_currents(design, feedback)
 
 
 def chain_holds(lines, device, size, nets):
@@ -616,7 +647,7 @@ def test_foot_fed_off_the_vbfb_line_current_fails(result, offset_na):
     design = result["design"]
     assert sizing.foot_devices(design)["Nfb"]["fingers"] == 4
 
-    # Feed ifb 0.1 nA off ten units of iref
+    # Feed ifb 0.1 nA off the vbfb line, seven units of iref
     ifb_na = design["iref_na"] * sizing.FEEDBACK_UNITS + offset_na
     say(f"  ifb {ifb_na:g} nA against {design['iref_na'] * sizing.FEEDBACK_UNITS:g} nA on the vbfb line")
     with pytest.raises(sizing.SizingError, match=f"the foot is fed {ifb_na:g} nA"):

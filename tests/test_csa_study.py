@@ -206,27 +206,36 @@ def test_each_variant_changes_only_its_own_quantity(built):
         if change == "Min fingers":
             assert not changed and fingers == value
             assert built[name]["csa"]["devices"]["Min"]["w_um"] == chosen["csa"]["devices"]["Min"]["w_um"]
-        elif change == "iref_na":
-            # The periphery's ifb feed follows iref, ten units of it
-            assert changed == {"iref_na", "ifb_na"} and design[change] == value and fingers == 2
+        elif change == "Mfr fingers":
+            # Mf still saturates at 1 nA; the replica pushes its fingers times that, and the feed follows iref
+            replica = built[name]["csa"]["devices"]["Mfr"]
+            assert changed == {"k", "iref_na", "ifb_na"} and replica["fingers"] == value and fingers == 2
+            assert design["k"] * design["iref_na"] == pytest.approx(1.0)
+            assert design["iref_na"] == pytest.approx(value)
             assert design["ifb_na"] == pytest.approx(value * sizing.FEEDBACK_UNITS)
+        elif change == "Mf series":
+            # Mf halved by its series units in place of the replica's second finger
+            devices = built[name]["csa"]["devices"]
+            assert not changed and devices["Mf"]["series"] == value and devices["Mfr"]["fingers"] == 1
+            assert sizing.squares(devices["Mf"]) / sizing.squares(devices["Mfr"]) == pytest.approx(design["k"])
         else:
             assert changed == {change} and design[change] == value and fingers == 2
 
 
 def test_variant_netlists_carry_the_change(built, tmp_path):
-    written = study.write_variant(built["iref_1.2"], tmp_path / "iref", "iref_1.2")
+    written = study.write_variant(built["replica_1"], tmp_path / "iref", "replica_1")
     study.write_variant(built["cc_13"], tmp_path / "cc", "cc_13")
     study.write_variant(built["min_4"], tmp_path / "min", "min_4")
     assert "m=4" in next(line for line in (tmp_path / "min" / "csa.spice").open() if line.startswith("XMin"))
     assert built["cc_13"]["csa"]["capacitors"]["Cc"]["c_ff"] == pytest.approx(13.0, abs=0.05)
 
-    # Check the iref variant's feed: 12 nA into the foot's four-unit diode and out of its sink
-    foot = built["iref_1.2"]["csa_bias"]["devices"]
-    say(f"iref_1.2: ifb {built['iref_1.2']['design']['ifb_na']} nA, Nfr {foot['Nfr']}, Nfb {foot['Nfb']}")
-    assert built["iref_1.2"]["design"]["ifb_na"] == 12.0
+    # Check the replica variant's feed: 7 nA into the foot's four-unit diode and out of its sink
+    foot = built["replica_1"]["csa_bias"]["devices"]
+    say(f"replica_1: ifb {built['replica_1']['design']['ifb_na']} nA, Nfr {foot['Nfr']}, Nfb {foot['Nfb']}")
+    assert built["replica_1"]["design"]["ifb_na"] == 7.0
     for name in ("Nfr", "Nfb"):
-        assert foot[name]["fingers"] == 4 and foot[name]["id_ua"] == 0.012
+        assert foot[name]["fingers"] == 4 and foot[name]["id_ua"] == 0.007
+    assert "m=1" in next(line for line in (tmp_path / "iref" / "csa.spice").open() if line.startswith("XMfr_1"))
 
     # Check that its schematic builds, foot included
     assert len(written) == 3
@@ -236,15 +245,15 @@ def test_variant_netlists_carry_the_change(built, tmp_path):
     assert any(line.startswith("XCs ks vdd cap_cmim") for line in lines)
 
 
-def test_iref_variant_simulates_its_own_feed(built, tmp_path, monkeypatch):
-    # The iref variants share the chosen point's netlists, so each must run its benches with its own ifb feed
+def test_replica_variant_simulates_its_own_feed(built, tmp_path, monkeypatch):
+    # A replica variant's foot differs from the chosen point's only by its feed, so it must run its benches with it
     study.write_variant(built["chosen"], tmp_path / "chosen", "chosen")
-    study.write_variant(built["iref_1.2"], tmp_path / "iref", "iref_1.2")
+    study.write_variant(built["replica_1"], tmp_path / "iref", "replica_1")
     same = [cell for cell in ("csa", "csa_bias", "csa_group")
             if (tmp_path / "chosen" / f"{cell}.spice").read_text() == (tmp_path / "iref" / f"{cell}.spice").read_text()]
     feeds = {name: study.feed_of(built[name]) for name, *_ in study.VARIANTS}
-    say(f"iref_1.2 netlists equal to the chosen point's: {same}; feeds {feeds}")
-    assert feeds == {"chosen": None, "iref_1.2": "12n", "iref_1.3": "13n", "iref_1.5": "15n", "iref_1.6": "16n",
+    say(f"replica_1 netlists equal to the chosen point's: {same}; feeds {feeds}")
+    assert feeds == {"chosen": None, "replica_1": "7n", "replica_3": "21n", "mf_series_4": None,
                      "cc_7": None, "cc_13": None, "min_1": None, "min_4": None}
 
     # Capture the commands that simulate would run
@@ -257,13 +266,13 @@ def test_iref_variant_simulates_its_own_feed(built, tmp_path, monkeypatch):
     monkeypatch.setattr(study.shutil, "which", lambda name: "/bin/true")
     monkeypatch.setattr(study.subprocess, "run", lambda command, **_: commands.append(command) or Done())
     (tmp_path / "iref").mkdir(exist_ok=True)
-    study.simulate(tmp_path / "iref", 1, feeds["iref_1.2"])
+    study.simulate(tmp_path / "iref", 1, feeds["replica_1"])
     study.simulate(tmp_path / "chosen", 1, feeds["chosen"])
     half = len(commands) // 2
     say(f"  {commands[0]}")
     assert half == len(study.RUNS)
-    assert all(command[-2:] == ["--at", "ifb=12n"] for command in commands[:half])
-    assert all("ifb=12n" not in " ".join(command) and "ifb=" not in " ".join(command) for command in commands[half:])
+    assert all(command[-2:] == ["--at", "ifb=7n"] for command in commands[:half])
+    assert all("ifb=" not in " ".join(command) for command in commands[half:])
 
 
 def test_variant_with_its_own_feed_reads_its_own_runs(variant):
@@ -281,7 +290,7 @@ def test_table_is_written_with_its_header_and_every_variant(built, variant, tmp_
     assert lines[0].startswith("# Generated by laypix/csa/study.py")
     rows = list(csv.DictReader(lines[1:]))
     assert [row["variant"] for row in rows] == [name for name, *_ in study.VARIANTS]
-    assert rows[1]["h_na"] == "1.4" and rows[0]["h_na"] == "1.8"
+    assert rows[1]["h_na"] == "1" and rows[2]["h_na"] == "3" and rows[0]["h_na"] == "2"
     assert rows[0]["mc_gain_200e_uv_per_e"] == "21.6"
 
 

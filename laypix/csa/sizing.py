@@ -33,10 +33,10 @@ DESIGN = {
     "cf_ff": 5.0,
     "rise_share": 0.68,
     "core_parasitic_ff": 4.0,
-    "ifb_na": 10.0,
+    "ifb_na": 14.0,
     "foot_feedback_fingers": 4,
-    "iref_na": 1.0,
-    "k": 1,
+    "iref_na": 2.0,
+    "k": 0.5,
     "leak_na": 1.0,
     "i_p1_ua": 3.0,
     "i_n3_ua": 0.3,
@@ -67,15 +67,18 @@ CHOICES = {
     "Msb": {"device": "sg13_lv_pmos", "l_um": 4.0, "w_um": 1.2, "fingers": 1},
 }
 
-# Feedback devices: Mf and its replica Mfr alike, each two series units, which keep the drain's pull on the
-# current of the lower unit small; the source Mr; and the level shift from fmid down to vfb.
+# Feedback devices: Mf and its replica Mfr, of one unit and two series units each, which keep the drain's pull on
+# the current of the lower unit small; the source Mr; and the level shift from fmid down to vfb.
+# Mfr has two fingers where Mf has one, so Mf saturates at k = 1/2 of iref and the replica pushes iref into in.
+# Mf is not made of four series units instead, because such a chain gave Mf 30 % more noise on the schematic
+# (49 against 38 e at sf_low, 85 C).
 # The shift is a pair of one width on one source node xls: the follower Mls, three long series units at a high
 # current density, and the diode Mld at a low density, fed into vfb by Mlp, so that their thresholds nearly
 # cancel and fmid sits above vfb by a shift that follows Ut. Msk sinks both. Mls is narrow because its gate
 # current comes out of iref
 FEEDBACK = {
     "Mf": {"device": "sg13_lv_nmos", "w_um": 1.0, "l_um": 4.0, "fingers": 1, "series": 2},
-    "Mfr": {"device": "sg13_lv_nmos", "w_um": 1.0, "l_um": 4.0, "fingers": 1, "series": 2},
+    "Mfr": {"device": "sg13_lv_nmos", "w_um": 1.0, "l_um": 4.0, "fingers": 2, "series": 2},
     "Mls": {"device": "sg13_lv_nmos", "w_um": 0.25, "l_um": 8.0, "fingers": 1, "series": 3},
     "Mld": {"device": "sg13_lv_nmos", "w_um": 0.25, "l_um": 2.0, "fingers": 1},
     "Mlp": {"device": "sg13_lv_pmos", "w_um": 1.0, "l_um": 4.0, "fingers": 1},
@@ -88,7 +91,7 @@ FOOT_UNIT = {"device": "sg13_hv_nmos", "w_um": 1.0, "l_um": 2.0}
 FOOT_FEEDBACK = {"device": "sg13_hv_nmos", "w_um": 4.0, "l_um": 20.0}
 
 # Units of Mr in the group's vbfb diode
-FEEDBACK_UNITS = 10
+FEEDBACK_UNITS = 7
 
 # Cascodes at the group's end of the vbp, vbsf and vbfb lines, gate vbc: the line's wire sits on the cascode's
 # source, and the group's diode on its drain
@@ -252,11 +255,25 @@ def corners(limits=LIMITS):
     return points, temps, limit
 
 
+def squares(choice):
+    """W over L of a device of parallel fingers and series units."""
+    return choice["w_um"] * choice["fingers"] / (choice["l_um"] * choice.get("series", 1))
+
+
+def gate_area(choice):
+    """Gate area in um2 of a device of parallel fingers and series units."""
+    return choice["w_um"] * choice["fingers"] * choice["l_um"] * choice.get("series", 1)
+
+
 def pixel_currents(design=DESIGN, feedback=FEEDBACK):
     """Drain current in uA of every pixel device at rest."""
+    # Mf shares its gate and source with Mfr, so it saturates at iref times its squares over Mfr's
+    ratio = squares(feedback["Mf"]) / squares(feedback["Mfr"])
+    if abs(ratio - design["k"]) > 1e-9:
+        raise SizingError(f"Mf has {ratio:g} of Mfr's squares, but k is {design['k']:g}")
+
     # Mlp shares Mr's gate, so it carries iref times its squares over Mr's
-    squares = {name: feedback[name]["w_um"] * feedback[name]["fingers"] / feedback[name]["l_um"] for name in ("Mlp", "Mr")}
-    feed = design["iref_na"] / 1000 * squares["Mlp"] / squares["Mr"]
+    feed = design["iref_na"] / 1000 * squares(feedback["Mlp"]) / squares(feedback["Mr"])
     currents = {
         "Min": design["i_p1_ua"] - design["i_n3_ua"],
         "Mp1": design["i_p1_ua"],
@@ -379,8 +396,8 @@ def budgets(table, devices, process, vdd, temp, design=DESIGN, input_scale=1.0):
     n_f = point["Mn3"]["n"]
     n_r = Device(table, devices["Mr"]["device"], process, temp, max(LENGTHS_UM)).slope_factor()
     mf, mr = devices["Mf"], devices["Mr"]
-    offset_mv = PELGROM_MV_UM * math.sqrt(2 / (mf["w_um"] * mf["fingers"] * mf["l_um"] * mf["series"]))
-    source_mv = PELGROM_MV_UM * math.sqrt((1 + 1 / FEEDBACK_UNITS) / (mr["w_um"] * mr["l_um"]))
+    offset_mv = PELGROM_MV_UM * math.sqrt(1 / gate_area(mf) + 1 / gate_area(devices["Mfr"]))
+    source_mv = PELGROM_MV_UM * math.sqrt((1 + 1 / FEEDBACK_UNITS) / gate_area(mr))
     sigma_ln = math.hypot(design["k"] * offset_mv / ((design["k"] + 1) * n_f), source_mv / n_r) * 1e-3 / ut
     low = headroom(design, iref_scale=math.exp(-3 * sigma_ln))
     nominal = headroom(design)
