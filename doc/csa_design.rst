@@ -133,15 +133,15 @@ in the netlist, from its source up.
      - 4
      - 1
      - 2
-     - 1.4 nA
+     - 1 nA
      - feedback from core to in, gate vfb
    * - ``Mfr``
      - sg13_lv_nmos
      - 1
      - 4
-     - 1
      - 2
-     - 1.4 nA
+     - 2
+     - 2 nA
      - feedback replica from fmid to in, gate vfb, pushing iref into in
    * - ``Mls``
      - sg13_lv_nmos
@@ -149,7 +149,7 @@ in the netlist, from its source up.
      - 8
      - 1
      - 3
-     - 44.4 nA
+     - 42 nA
      - level shift follower, gate fmid, source xls, at a high current density
    * - ``Mld``
      - sg13_lv_nmos
@@ -157,7 +157,7 @@ in the netlist, from its source up.
      - 2
      - 1
      - 1
-     - 5.6 nA
+     - 8 nA
      - level shift diode from vfb to xls, of Mls's width, at a low current density
    * - ``Mlp``
      - sg13_lv_pmos
@@ -165,7 +165,7 @@ in the netlist, from its source up.
      - 4
      - 1
      - 1
-     - 5.6 nA
+     - 8 nA
      - feed of the level shift diode into vfb, gate vbfb, four squares of Mr
    * - ``Msk``
      - sg13_lv_nmos
@@ -181,7 +181,7 @@ in the netlist, from its source up.
      - 16
      - 1
      - 1
-     - 1.4 nA
+     - 2 nA
      - the pixel's feedback reference source into fmid, gate vbfb
 
 The pixel's capacitors are square cap_cmim units.
@@ -386,7 +386,7 @@ of the ``vbn`` and ``vbls`` diodes, and ``Cbp`` is a PMOS gate that decouples ``
      - sg13_lv_pmos
      - 1
      - 16
-     - 10
+     - 7
      - 1
      - 0.014 uA
      - vbfb diode, units of Mr
@@ -466,34 +466,40 @@ of the ``vbn`` and ``vbls`` diodes, and ``Cbp`` is a PMOS gate that decouples ``
 The feedback reference
 ----------------------
 
-``Mf`` must saturate at a known current, because that current sets the baseline shift with
-leakage, the return after a large hit and the gain for small charges. The pixel makes ``Mf``'s
-gate against its input node.
+``Mf`` must saturate at a known current, the specification's feedback current of 1 nA, because
+that current sets the baseline shift with leakage, the return after a large hit and the gain for
+small charges. The pixel makes ``Mf``'s gate against its input node.
 
-``Mr`` sources ``iref`` (1.4 nA, ``iref_na`` in the sizing) into the node ``fmid``. Its gate line
-``vbfb`` comes from the group's diode ``Dbfb`` of ten units of ``Mr``, which carries the foot's
-14 nA. The replica ``Mfr`` is a copy of ``Mf`` (two series units of W 1 um, L 4 um) with its drain
-on ``fmid``, its gate on ``vfb`` and its source on ``in``. A level shift follows ``fmid`` down to
-``vfb``. When ``Mfr`` carries less than ``iref``, ``fmid`` rises and lifts ``vfb`` until ``Mfr``
-carries exactly ``iref``.
+``Mr`` sources ``iref`` (2 nA, ``iref_na`` in the sizing) into the node ``fmid``. Its gate line
+``vbfb`` comes from the group's diode ``Dbfb`` of seven units of ``Mr``, which carries the foot's
+14 nA, so each unit carries ``iref``. The replica ``Mfr`` has its drain on ``fmid``, its gate on
+``vfb`` and its source on ``in``. It has two fingers of ``Mf``'s unit, and each finger is two
+series units of W 1 um, L 4 um, as ``Mf`` is. A level shift follows ``fmid`` down to ``vfb``. When
+``Mfr`` carries less than ``iref``, ``fmid`` rises and lifts ``vfb`` until ``Mfr`` carries exactly
+``iref``.
 
-``Mf`` shares the gate ``vfb`` and the source ``in`` with ``Mfr`` and has the same size, so it
-saturates at k times ``iref`` with k = 1. The replica also pushes ``iref`` into ``in``. At rest
-``Mf`` therefore has H = 2 iref - leak to spare, 2.8 nA without leakage and 1.8 nA at 1 nA.
-Three figures turn on H:
+``Mf`` shares the gate ``vfb`` and the source ``in`` with ``Mfr`` and has half its width, so it
+saturates at k ``iref`` with k = 1/2 (``k`` in the sizing), the feedback current. The replica also
+pushes ``iref`` into ``in``. At rest ``Mf`` therefore has H = k iref + iref - leak to spare, 3 nA
+without leakage and 2 nA at 1 nA. Three figures turn on H:
 
-- the baseline shift with leakage, about Ut ln(H(0) / H(1 nA)),
+- the baseline shift with leakage, about Ut ln(H(0) / H(1 nA)), that is Ut ln 1.5,
 - the return after a 10 ke hit, about Q / H,
 - the gain for small charges, because ``Mf``'s rest conductance H / Ut discharges ``Cf`` during
   the rise.
 
-A larger ``iref`` gives a smaller shift and a faster return, and costs gain at 200 e.
+A larger push into ``in`` gives a smaller shift and a faster return, and costs gain at 200 e.
+
+The other way to halve ``Mf`` against its replica is to make ``Mf`` of four series units and keep
+the replica at one finger. That longer ``Mf`` is noisier and slower. In the trade study it gives
+``Mf`` a noise share of 47.2 e against 37.7 e in the chosen pair, an ENC of 113.9 e against
+108.9 e and a rise of 22.47 ns against 21.74 ns (noise and inject benches at sf_low, 85 C).
 
 The reference is made on ``in`` itself to avoid an offset between ``Min`` and a copy of it. The
-design review found that the offset between ``Min`` and the input-node copy of the earlier
-reference set 87 % of the variance of ln Isat, the log of ``Mf``'s saturation current. With the
-replica's source on the pixel's own ``in`` that term is gone. What is left is the offset between
-``Mf`` and ``Mfr`` and the spread of ``Mr``'s current, which is why both are long devices.
+design review found that, with the reference made on a copy of the input node, the offset between
+``Min`` and that copy set 87 % of the variance of ln Isat, the log of ``Mf``'s saturation current.
+With the replica's source on the pixel's own ``in`` that term is gone. What is left is the offset
+between ``Mf`` and ``Mfr`` and the spread of ``Mr``'s current, which is why both are long devices.
 
 The level shift
 ~~~~~~~~~~~~~~~
@@ -501,31 +507,33 @@ The level shift
 The shift must keep two devices in saturation at once. ``Mfr`` needs its drain at least 150 mV
 above its source, and ``Mr`` needs at least 100 mV from ``fmid`` to the pixel's supply. With
 ``in`` at one Vgs of ``Min`` above ground, ``fmid`` sits at ``in`` plus the Vgs of ``Mfr`` plus
-the shift. The Vgs of ``Mfr`` alone runs from about 20 mV (ff_high, 85 C) to about 260 mV
-(ss_low, -40 C), so a shift made of one more gate-source voltage spreads as widely and leaves no
-window. A source follower at 50 nA did that in the first cut and left ``Mr`` 61 mV at ss_low,
+the shift. The Vgs of ``Mfr`` alone runs from about 8 mV (ff_high, 85 C) to about 250 mV (ss_low,
+-40 C) in the leak bench, so a shift made of one more gate-source voltage spreads as widely and
+leaves no window. A source follower at 50 nA is such a shift. It left ``Mr`` 61 mV at ss_low,
 -40 C, where ``Mr`` fell out of saturation and lost 18 % of ``iref`` (design review, G2).
 
 The shift is therefore the difference of two gate-source voltages of NMOS devices of one width
 on one source node ``xls``, so that the body effect cancels and the thresholds nearly do. The
-follower ``Mls`` (gate ``fmid``) is three series units of W 0.25 um, L 8 um and carries about
-44 nA, and the diode ``Mld`` (gate and drain ``vfb``, W 0.25 um, L 2 um) is fed with about 5.6 nA
-by ``Mlp``, a PMOS of four squares of ``Mr`` on ``vbfb``. ``Msk`` sinks both currents at 50 nA
-from ``xls``. The two differ in current density by a factor of about 95. In weak inversion that
-would put ``fmid`` n Ut ln 95 (about 150 mV at 27 C) above ``vfb``, and ``Mls`` in moderate
-inversion adds some 40 mV that follows the mobility, not the threshold. The shift grows with
-temperature, while the Vgs of ``Mfr`` falls, so the two make up for each other.
+follower ``Mls`` (gate ``fmid``) is three series units of W 0.25 um, L 8 um and carries 42 nA, and
+the diode ``Mld`` (gate and drain ``vfb``, W 0.25 um, L 2 um) is fed with 8 nA by ``Mlp``, a PMOS
+of four squares of ``Mr`` on ``vbfb``. ``Msk`` sinks both currents at 50 nA from ``xls``. The two
+differ in current density by a factor of 63 (42 nA on a W/L of 0.25/24 against 8 nA on 0.25/2).
+In weak inversion that would put ``fmid`` n Ut ln 63 above ``vfb``, about 120 mV at 27 C with the
+slope factor of the kit's gm/Id table. The leak bench gives 172 mV at tt, 27 C, because ``Mls``
+runs in moderate inversion and adds about 50 mV that follows the mobility, not the threshold. The
+shift grows with temperature, while the Vgs of ``Mfr`` falls, so the two make up for each other.
 
 Two choices keep the pair cheap. ``Mls``'s gate is the only DC load on ``fmid``, and its gate
 current comes out of ``iref``, so ``Mls`` is narrow (6 um2 of gate in all). Three long units in
-place of nine units of ``Mld``'s own length keep the netlist small, and in the sign-off before
+place of a chain of units of ``Mld``'s own length keep the netlist small, and in the sign-off before
 the column's wires the simulations took a sixth less time for it (``signoff run
 signoff/csa.toml`` on both, 50 against 60 minutes of processor time). The pair's lengths then
-differ, which leaves about 11 mV of threshold in the shift over the corners at -40 C.
+differ, which leaves some threshold in the shift and spreads it over the corners at -40 C.
 
-``signoff run signoff/csa.toml`` on this revision (far pixel, group part 0.57 mV outside its
-rails) gives the figures below from the leak bench at rest. The hand figures come from ``make
-sizing``, which reads each Vgs from the gm/Id table of the kit's models.
+``signoff run signoff/csa.toml`` (far pixel, group part 0.57 mV outside its rails) gives the
+figures below from the leak bench at rest without leakage. The hand figures come from the
+sizing's model of the reference (``laypix.csa.sizing.reference_room``, whose replica and ``Mr``
+figures ``make sizing`` prints), which reads each Vgs from the gm/Id table of the kit's models.
 
 .. list-table::
    :header-rows: 1
@@ -535,36 +543,36 @@ sizing``, which reads each Vgs from the gm/Id table of the kit's models.
      - hand, ss_low and ff_high
      - where it binds
    * - level shift at -40 C (``level_shift_mv``)
-     - 143.5 to 154.7 mV over the five corners
-     - 146.3 and 158.3 mV
+     - 129.6 to 140.9 mV over the five corners
+     - 133.1 and 145.0 mV
      -
    * - level shift at 85 C
-     - 221.6 to 227.3 mV over the five corners
-     - 235.3 and 246.6 mV
+     - 200.5 to 206.3 mV over the five corners
+     - 215.1 and 226.5 mV
      -
    * - ``Mr``'s room (``mr_room_mv``)
-     - 328.5 mV, at least 100
-     - 341.8 mV at -40 C
+     - 350.3 mV, at least 100
+     - 363.4 mV at -40 C
      - ss_low, -40 C
    * - replica's drain to source (``replica_vds_mv``)
-     - 243.7 mV, at least 150
-     - 280.7 mV at 85 C
+     - 210.7 mV, at least 150
+     - 244.1 mV at 85 C
      - ff_high, 85 C
 
-The shift spreads by 11.1 mV over the corners at -40 C and by 5.7 mV at 85 C, against some 100 mV
+The shift spreads by 11.4 mV over the corners at -40 C and by 5.8 mV at 85 C, against some 100 mV
 for a threshold. ``make signoff`` checks both rooms in every leak run of the sign-off
 (``python -m laypix.csa.room``), and ``make mc`` in every one of its samples.
 
 Leakage range
 -------------
 
-``Mf`` and the replica together carry at most about 2 ``iref`` (2.8 nA) to the core, so a
-leakage past that takes the output toward VDD. The
-specification asks for 0 to 1 nA. For a sensor that leaks more, for example after irradiation,
-the table gives the leakage at which the far pixel's ``out`` comes within 100 mV of a rail. It
-comes from ``make leak-range`` on this revision, which steps the leak bench's leakage up by
-operating points and narrows the crossing down to 1 % (``benches/leak_range.sp``), and writes
-``doc/csa_leak_range.csv``. It is a report, not a row of the specification.
+``Mf`` and the replica together take at most about H(0) = k ``iref`` + ``iref`` (3 nA) of
+leakage, so a leakage past that takes the output toward VDD. The specification asks for 0 to
+1 nA. For a sensor that leaks more, for example after irradiation, the table gives the leakage at
+which the far pixel's ``out`` comes within 100 mV of a rail. It comes from ``make leak-range`` of
+2026-12-21 on the committed sizing, which steps the leak bench's leakage up by operating points and
+narrows the crossing down to 1 % (``benches/leak_range.sp``), and writes ``doc/csa_leak_range.csv``.
+It is a report, not a row of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -574,42 +582,40 @@ operating points and narrows the crossing down to 1 % (``benches/leak_range.sp``
      - at 85 C (nA)
      - rail
    * - tt
-     - 2.75
-     - 2.89
+     - 2.97
+     - 3.08
      - VDD
    * - ss_low
-     - 2.63
-     - 2.82
+     - 2.87
+     - 3.02
      - VDD
    * - ff_high
-     - 2.84
-     - 2.97
+     - 3.02
+     - 3.14
      - VDD
    * - sf_low
-     - 2.7
-     - 2.87
+     - 2.93
+     - 3.06
      - VDD
    * - fs_high
-     - 2.78
-     - 2.91
+     - 2.98
+     - 3.1
      - VDD
 
-Every corner goes to VDD between 2.63 and 2.97 nA, within 6 % of 2 ``iref``. The baseline shift
-is no guide to this limit. It grows slowly up to 1 nA and then steeply as ``Mf`` runs out of
-current, so a straight line through the leak bench's 1 nA figure would put the crossing some ten
-times too high.
+Every corner goes to VDD between 2.87 and 3.14 nA, within 5 % of H(0). The baseline shift is no
+guide to this limit. It grows slowly up to 1 nA and then steeply as ``Mf`` runs out of current, so
+a straight line through the leak bench's 1 nA figure would put the crossing some ten times too
+high.
 
 The trade study
 ---------------
 
 ``make study`` builds one-change variants of the chosen point with the sizing's functions,
 writes each variant's netlists into ``build/study/NAME``, simulates them with ``signoff sim`` on
-the schematic and writes ``doc/csa_study.csv``. It runs outside CI and took 72 minutes at
-``-j 2`` on two cores, while ``make mc`` ran on the other six. It ran on the revision before the
-column's wires, the line cascodes and the 14 nA feed of the foot, so its chosen point differs a
-little from the sign-off's (rise 21.29 against 21.69 ns, ENC 107.4 against 107.2 e, shift 15.48
-against 15.57 mV). It was not run again on this revision, and the trends below are taken to
-hold. Each variant is simulated as follows.
+the schematic and writes ``doc/csa_study.csv``. It runs outside CI. Its run of 2026-12-21 on the
+committed sizing took 72 minutes at ``-j 2`` on two cores, while ``make mc`` ran on the other six,
+and its chosen point gives the same figures as ``signoff run signoff/csa.toml`` at the same places.
+Each variant is simulated as follows.
 
 .. list-table::
    :header-rows: 1
@@ -655,7 +661,8 @@ Every figure in the next table comes from ``make study`` for the named variant. 
 ENC are at sf_low, 85 C, the shift at ss_low, 85 C and the return at ss_low, -40 C. The three
 columns headed "40 samples" are the worst of 40 mismatch samples, the shift at tt, 85 C, the
 return at tt, -40 C and the 200 e gain at sf_low, 85 C. The limits are 20 uV/e for the gain,
-25 ns for the rise, 120 e for ENC, 20 mV for the shift and 2.5 us for the return.
+25 ns for the rise, 120 e for ENC, 20 mV for the shift and 2.5 us for the return. ``Mf``
+saturates at the feedback current in every variant.
 
 .. list-table::
    :header-rows: 1
@@ -670,128 +677,120 @@ return at tt, -40 C and the 200 e gain at sf_low, 85 C. The limits are 20 uV/e f
      - 40 samples shift (mV)
      - 40 samples return (us)
      - 40 samples gain at 200 e (uV/e)
-   * - chosen point
-     - 1.8
-     - 21.84
-     - 21.29
-     - 107.4
-     - 15.48
-     - 1.275
-     - 17.15
-     - 1.456
-     - 21.26
-   * - iref 1.2 nA
-     - 1.4
-     - 22.29
-     - 21.54
-     - 107.3
-     - 18.92
-     - 1.705
-     - 21.15
-     - 1.989
-     - 21.72
-   * - iref 1.3 nA
-     - 1.6
-     - 22.06
-     - 21.41
-     - 107.2
-     - 17.02
-     - 1.461
-     - 18.93
-     - 1.684
-     - 21.48
-   * - iref 1.5 nA
+   * - chosen point (replica of two fingers)
      - 2
-     - 21.63
-     - 21.17
-     - 107.8
-     - 14.2
-     - 1.129
-     - 15.68
-     - 1.28
-     - 21.04
-   * - iref 1.6 nA
-     - 2.2
-     - 21.43
-     - 21.05
-     - 108.3
-     - 13.12
-     - 1.013
-     - 14.45
-     - 1.139
-     - 20.83
+     - 21.5
+     - 21.74
+     - 108.9
+     - 13.87
+     - 1.095
+     - 14.55
+     - 1.094
+     - 20.99
+   * - replica of one finger
+     - 1
+     - 22.76
+     - 22.22
+     - 108.9
+     - 24.64
+     - 2.507
+     - 27.37
+     - 2.854
+     - 22.23
+   * - replica of three fingers
+     - 3
+     - 20.43
+     - 21.31
+     - 113.5
+     - 9.751
+     - 0.684
+     - 10.12
+     - 0.6633
+     - 19.94
+   * - ``Mf`` of four series units
+     - 2
+     - 21.48
+     - 22.47
+     - 113.9
+     - 14.27
+     - 1.072
+     - 15.22
+     - 1.147
+     - 20.93
    * - Cc 7 fF
-     - 1.8
-     - 22.28
-     - 18.88
-     - 110.1
-     - 15.48
-     - 1.276
-     - 17.15
-     - 1.455
-     - 21.7
+     - 2
+     - 21.95
+     - 19.31
+     - 111.5
+     - 13.87
+     - 1.095
+     - 14.55
+     - 1.094
+     - 21.45
    * - Cc 13 fF
-     - 1.8
-     - 21.44
-     - 23.89
-     - 105.4
-     - 15.48
-     - 1.274
-     - 17.15
-     - 1.456
-     - 20.85
+     - 2
+     - 21.09
+     - 24.36
+     - 106.9
+     - 13.87
+     - 1.094
+     - 14.55
+     - 1.093
+     - 20.58
    * - Min, 1 finger
-     - 1.8
-     - 21.67
-     - 22.14
-     - 113.7
-     - 15.52
-     - 1.281
-     - 17.21
-     - 1.463
-     - 21.07
+     - 2
+     - 21.32
+     - 22.61
+     - 115.3
+     - 13.89
+     - 1.098
+     - 14.58
+     - 1.097
+     - 20.8
    * - Min, 4 fingers
-     - 1.8
-     - 21.34
-     - 22.01
-     - 106.2
-     - 15.44
-     - 1.273
-     - 17.07
-     - 1.455
-     - 20.75
+     - 2
+     - 20.92
+     - 22.48
+     - 107.6
+     - 13.84
+     - 1.094
+     - 14.5
+     - 1.094
+     - 20.38
 
 In every variant the least gain at any charge is the gain at 200 e, because larger charges
-saturate ``Mf`` and lose less of their step. The supply current is 3.47 uA in all variants
+saturate ``Mf`` and lose less of their step. The supply current is 3.39 uA in all variants
 (``make study``, noise bench at sf_low, 85 C, the greater of the far and near pixel).
 
-**The reference current.** Each 0.1 nA of ``iref`` adds 0.2 nA to H. Going from 1.2 to 1.6 nA
-costs 0.86 uV/e of gain at 200 e (22.29 to 21.43 uV/e) and buys 5.8 mV of shift (18.92 to
-13.12 mV) and 0.69 us of return (1.71 to 1.01 us). Per 0.1 nA the samples' least gain falls about
-0.22 uV/e and their greatest shift about 1.8 mV. At 1.2 nA the greatest shift over 40 samples
-(21.15 mV) misses its limit. At 1.3 nA it is 18.93 mV, past the 18 mV aim, and the tail of 500
-samples reaches about a millivolt further than CI's 40 (19.19 against 18.32 mV in the run of the
-earlier schematic, "Mismatch results"), which would leave it about 1 % inside the limit. The
-chosen 1.4 nA keeps the 40 samples' shift at 17.15 mV, inside its aim, for 0.22 uV/e of the
-samples' gain. It was 1.3 nA until the drop along a group and the new level shift (design review,
-G2 and G3) took some 0.6 mV of the shift's margin. ENC barely moves with ``iref`` (107.2 to
-108.3 e).
+**The replica's push.** A replica of m fingers carries m nA and pushes it into ``in``, while ``Mf``
+still saturates at the feedback current, so H is 1 + m nA less the leakage. From one finger to three
+the gain at 200 e falls from 22.76 to 20.43 uV/e, and its least over 40 samples from 22.23 to 19.94
+uV/e, which is under the 20 uV/e limit. The shift falls from 24.64 to 9.75 mV (from 27.37 to 10.12
+mV over 40 samples) and the return from 2.51 to 0.68 us. A replica of one finger, k = 1, misses the
+shift limit, and over 40 samples the return limit too (2.85 us). A replica of three fingers misses
+the gain limit over 40 samples and raises ENC to 113.5 e. The chosen two fingers keep every row
+inside its limit. Over 40 samples the shift stays 27 % inside its limit and the gain 5 % inside.
+
+**Mf of four series units.** Halving ``Mf`` by four series units against a replica of one finger
+gives about the same shift and return (14.27 mV and 1.07 us, 15.22 mV over 40 samples), but ENC
+rises to 113.9 e and the rise to 22.47 ns. ``Mf``'s own share of the noise is 47.2 e there, against
+37.7 e in the chosen point.
 
 **The core capacitor.** ``Cc`` sets the core's bandwidth, so it trades rise time and gain
-against noise. From 7 to 13 fF the rise grows from 18.88 to 23.89 ns and the gain at 200 e falls
-from 22.28 to 21.44 uV/e, because ``Mf`` has longer to discharge ``Cf`` before the peak. ENC
-falls from 110.1 to 105.4 e. Shift and return do not depend on ``Cc``. At 13 fF the rise is
-within 1.1 ns of its limit at sf_low, 85 C, before any parasitics of the layout are added, and
-10 fF keeps 3.7 ns.
+against noise. From 7 to 13 fF the rise grows from 19.31 to 24.36 ns and the gain at 200 e falls
+from 21.95 to 21.09 uV/e, because ``Mf`` has longer to discharge ``Cf`` before the peak. ENC
+falls from 111.5 to 106.9 e. Shift and return do not depend on ``Cc``. At 13 fF the rise is
+within 0.64 ns of its limit at sf_low, 85 C, before any parasitics of the layout are added, and
+10 fF keeps 3.26 ns.
 
 **The input device.** ``Min`` keeps its finger (W 2.33 um, L 0.4 um) and changes its finger
-count. One finger raises ENC to 113.7 e and slows the rise to 22.14 ns, and four fingers lower
-ENC to 106.2 e but add gate capacitance on ``in``, so the rise is 22.01 ns and the gain at 200 e
-falls to 21.34 uV/e. Two fingers give the highest gain and the fastest rise of the three.
+count. One finger raises ENC to 115.3 e and slows the rise to 22.61 ns, and four fingers lower
+ENC to 107.6 e but add gate capacitance on ``in``, so the rise is 22.48 ns and the gain at 200 e
+falls to 20.92 uV/e. Two fingers give the highest gain and the fastest rise of the three.
 
 At the chosen point the noise at 1 nA of leakage divides among the devices as follows (``make
 study``, chosen point, noise bench at sf_low, 85 C). The shares add in power to the ENC of
-107.4 e. The foot, the group part and the periphery's mirrors are lumped, and ``ddet`` is the
+108.9 e. The foot, the group part and the periphery's mirrors are lumped, and ``ddet`` is the
 detector leakage's shot noise.
 
 .. list-table::
@@ -801,61 +800,61 @@ detector leakage's shot noise.
      - share (e)
      - of the noise power
    * - ``Min``
-     - 59.5
-     - 30.7 %
+     - 60.5
+     - 30.9 %
    * - ``Mp1``
-     - 47.7
-     - 19.7 %
+     - 48.6
+     - 19.9 %
    * - ``Mf``
-     - 40.3
-     - 14.1 %
+     - 37.7
+     - 12.0 %
    * - ``Mfr``
-     - 30.1
-     - 7.9 %
+     - 36.1
+     - 11.0 %
    * - ``Mn3``
-     - 27.4
+     - 27.8
      - 6.5 %
-   * - ``ddet``
-     - 23.2
-     - 4.7 %
    * - ``Msf``
-     - 22.8
+     - 23.2
      - 4.5 %
+   * - ``ddet``
+     - 22.3
+     - 4.2 %
    * - ``Msb``
-     - 20.4
+     - 20.8
      - 3.6 %
    * - group
-     - 17.5
-     - 2.7 %
+     - 18.3
+     - 2.8 %
    * - ``Mp2``
-     - 14.2
+     - 14.4
      - 1.7 %
-   * - foot
-     - 10.3
-     - 0.9 %
    * - ``Mlp``
-     - 9.75
+     - 9.64
      - 0.8 %
-   * - periphery
-     - 9.14
-     - 0.7 %
    * - ``Mr``
-     - 8.78
-     - 0.7 %
+     - 8.09
+     - 0.6 %
    * - ``Msk``
-     - 7.25
-     - 0.5 %
-   * - ``Mld``
-     - 4.64
-     - 0.2 %
+     - 7.26
+     - 0.4 %
+   * - foot
+     - 6.7
+     - 0.4 %
+   * - periphery
+     - 6.17
+     - 0.3 %
    * - ``Mls``
-     - 4.39
+     - 4.35
      - 0.2 %
+   * - ``Mld``
+     - 4.08
+     - 0.1 %
 
 The capacitors and the near pixel add under 0.02 e each. ``Min`` and ``Mp1`` give half of the
 noise power. The feedback reference (``Mfr``, ``Mr``, the level shift ``Mls``, ``Mld``, ``Mlp``
-and its sink ``Msk``) adds 34 e in power, which is the price of making the reference on ``in``.
-The level shift's diode node ``vfb`` is fed by only 5.6 nA, so ``Mlp``'s noise reaches ``Mf``'s
+and its sink ``Msk``) adds 39 e in power, which is the price of making the reference on ``in``.
+The level shift's diode node ``vfb`` is fed by only 8 nA, so ``Mlp``'s noise reaches ``Mf``'s
 gate, and ``Cvf`` filters it.
 
 The group and column budget
@@ -883,7 +882,7 @@ A group is 16 pixels with its group part in the middle of them. The figures belo
      - 46.6 um2
      - 50 um2
    * - pixel supply current at tt, 27 C (hand budget)
-     - 3.501 uA
+     - 3.502 uA
      -
    * - pixels per column within the regulator's 2 mA
      - 565
@@ -902,11 +901,10 @@ Every CSA bench puts the far pixel at the edge of its group. The far pixel keeps
 rails (20 mV inside each), and its group part, half a group nearer the foot, sits 0.57 mV outside
 them on both rails (the deck parameter ``gdrop``). The noise bench's near pixel sits on the foot's
 rails with its group part 0.57 mV inside them, which gives the near pixel more Vsg on ``Mp1`` and
-``Msb`` than its own diodes and so the most current. In the sign-off before the column's wires,
-against group parts on the pixels' own rails, the drop cost 0.27 mV of baseline shift at ss_low,
-85 C (15.21 against 15.48 mV) and 0.31 mV in the worst of 40 samples at tt, 85 C (16.84 against
-17.15 mV, sample 2). These come from ``signoff sim signoff/csa.toml leak`` with ``--at gdrop=0``
-beside that sign-off's own run.
+``Msb`` than its own diodes and so the most current. Against group parts on the pixels' own rails,
+the drop costs 0.23 mV of baseline shift at ss_low, 85 C (13.64 against 13.87 mV) and 0.24 mV in
+the worst of 40 samples at tt, 85 C (14.31 against 14.55 mV, sample 32). These come from
+``signoff sim signoff/csa.toml leak`` with ``--at gdrop=0`` beside the sign-off's own run.
 
 The column's lines
 ------------------
@@ -930,18 +928,19 @@ where the foot's sink sets the current, and the diode sees only the cascode's dr
 gate line ``vbc`` is the foot's own ``ibias`` diode node, sent up the column on a fifth wire of
 the same capacitance. That gate is steady against the foot's ground and draws no current, and
 because ``Kbp`` is a thin-oxide device at a lower current density than ``Nr``, each wire rests
-0.3 to 0.4 V above the foot's ground at every corner. The least drain-source voltage of a cascode
-is 121 mV (``Kbp`` at ss_low, -40 C, about 6 Ut) and of a foot sink 184 mV (``Ncp`` at ss_low,
-85 C), both from the leak bench's ``cascode_vds_mv`` and ``sink_vds_mv`` in ``signoff run
-signoff/csa.toml``.
+above the foot's ground by enough for its sink. The least drain-source voltage of a line cascode
+is 121 mV (``Kbp`` at ss_low, -40 C, about 6 Ut) and of a foot sink 184 mV (``Ncp`` under ``vcp``
+at ss_low, 85 C), both from the leak bench's ``cascode_vds_mv`` and ``sink_vds_mv`` in ``signoff
+run signoff/csa.toml``.
 
-``vcp`` has no cascode. It rests at 0.18 to 0.53 V, too low for a cascode with a sink under it,
+``vcp`` has no cascode. It rests lowest of the lines, too low for a cascode with a sink under it,
 and it is decoupled to ground anyway (``Cvcp``, 600 fF), so its wire only adds to that decoupling.
 
 The supply bench steps the far pixel's supply and its group part's down and up by 10 mV with 1,
 10 and 30 ns edges, at 0 and 1 nA. The table gives the largest output excursion over both
 leakages and the three edges at each corner (``signoff run signoff/csa.toml``). The 1 ns edge is
-the worst everywhere, and a rising supply moves the output down.
+the worst everywhere. At 27 and 85 C a rising supply moves the output down. At -40 C the 1 ns
+edge moves it the way the supply moves.
 
 .. list-table::
    :header-rows: 1
@@ -951,36 +950,36 @@ the worst everywhere, and a rising supply moves the output down.
      - 27 C, down / up (e)
      - 85 C, down / up (e)
    * - tt
-     - 26.6 / 25.5
-     - 28.6 / 29.9
-     - 38.6 / 39.4
+     - 26.7 / 25.7
+     - 28.9 / 30.2
+     - 39.0 / 39.7
    * - ss_low
-     - 26.3 / 25.5
-     - 31.6 / 33.1
-     - 41.1 / 42.3
+     - 26.4 / 25.6
+     - 31.9 / 33.4
+     - 41.6 / 42.8
    * - ff_high
-     - 28.7 / 27.1
-     - 23.2 / 25.1
-     - 33.6 / 34.6
+     - 28.9 / 27.2
+     - 23.4 / 25.3
+     - 33.8 / 34.8
    * - sf_low
-     - 29.2 / 27.7
-     - 26.9 / 28.6
-     - 38.7 / 39.7
+     - 29.4 / 27.9
+     - 27.2 / 29.0
+     - 39.1 / 40.1
    * - fs_high
-     - 24.9 / 24.1
-     - 29.4 / 30.4
-     - 38.0 / 38.6
+     - 25.0 / 24.2
+     - 29.7 / 30.7
+     - 38.3 / 38.9
 
-The worst is 42.3 e at ss_low, 85 C (a 10 mV rise in 1 ns, 0.92 mV at the output), within the
+The worst is 42.8 e at ss_low, 85 C (a 10 mV rise in 1 ns, 0.92 mV at the output), within the
 50 e aim and the 100 e of the stretch row ``supply_edge``. With the same wires joined straight to
 the diodes, a one-change copy of the group's netlist with each cascode replaced by 1 ohm gives
-817 to 865 e at ss_low, 85 C (``signoff sim`` of the supply bench on that copy), as the design
+823 to 876 e at ss_low, 85 C (``signoff sim`` of the supply bench on that copy), as the design
 review found.
 
-The cascodes cost a little current. The foot's sinks now sit 0.2 to 0.4 V above ground, where
-before they sat on the diode nodes, so the thick-oxide sinks carry slightly less. The vbp line
-carries 282 to 298 nA over the corners (from the startup bench at rest), and the near pixel's
-supply current is at most 3.42 uA (ff_high, 85 C), against 3.54 uA before.
+The cascodes cost a little current. The foot's sinks sit on the wires, below the diode nodes, so
+the thick-oxide sinks carry slightly less than their nominal currents. The vbp line carries 282 to
+298 nA over the corners (from the startup bench at rest), and the near pixel's supply current
+stays within its aim (see "Results on the corrected benches").
 
 The column's power-up
 ---------------------
@@ -1025,35 +1024,35 @@ the end of every start-up run.
      - 501.4
      - 14.05
      - 444.9
-     - 1.2
+     - 1.5
      - 0.960
    * - tt
      - 27 C
      - 502.3
      - 14.06
      - 452.8
-     - 3.2
+     - 10.3
      - 0.969
    * - tt
      - 85 C
      - 503.1
      - 14.07
      - 457.7
-     - 12.6
+     - 12.4
      - 0.975
    * - ss_low
      - -40 C
      - 498.3
      - 14.02
      - 437.1
-     - 6.0
+     - 4.5
      - 0.949
    * - ss_low
      - 27 C
      - 499.9
      - 14.04
      - 446.4
-     - 6.3
+     - 6.4
      - 0.960
    * - ss_low
      - 85 C
@@ -1067,65 +1066,64 @@ the end of every start-up run.
      - 504.3
      - 14.08
      - 452.5
-     - 20.6
+     - 16.0
      - 0.971
    * - ff_high
      - 27 C
      - 504.7
      - 14.08
      - 459.0
-     - 12.0
+     - 29.1
      - 0.978
    * - ff_high
      - 85 C
      - 505.2
      - 14.09
      - 463.1
-     - 22.8
+     - 22.6
      - 0.982
    * - sf_low
      - -40 C
      - 500.3
      - 14.04
      - 442.3
-     - 2.9
+     - 3.8
      - 0.957
    * - sf_low
      - 27 C
      - 501.7
      - 14.05
      - 450.9
-     - 4.5
+     - 4.6
      - 0.967
    * - sf_low
      - 85 C
      - 502.7
      - 14.06
      - 456.1
-     - 8.2
+     - 7.5
      - 0.973
    * - fs_high
      - -40 C
      - 502.2
      - 14.06
      - 447.5
-     - 6.6
+     - 14.0
      - 0.964
    * - fs_high
      - 27 C
      - 502.9
      - 14.06
      - 454.8
-     - 7.3
+     - 16.1
      - 0.972
    * - fs_high
      - 85 C
      - 503.5
      - 14.07
      - 459.3
-     - 11.3
+     - 34.5
      - 0.977
-
 
 The ``startup`` bench ramps both supplies from zero, in 10 us and in 1 ms, with the far pixel's
 rails keeping their share of the column's drop. The references come through their kit-device
@@ -1144,34 +1142,30 @@ these times after the 10 us ramp, in us.
      - 27 C, 0 / 1 nA
      - 85 C, 0 / 1 nA
    * - tt
-     - 5.5 / 10.7
-     - 4.9 / 12.1
-     - 5.2 / 13.7
+     - 7.3 / 10.2
+     - 5.7 / 11.1
+     - 4.8 / 12.5
    * - ss_low
-     - 6.7 / 11.5
-     - 6.0 / 12.9
-     - 5.8 / 14.5
-   * - ff_high
-     - 4.5 / 9.9
-     - 4.1 / 11.4
+     - 7.0 / 10.8
+     - 5.9 / 11.9
      - 5.6 / 13.2
+   * - ff_high
+     - 6.2 / 9.4
+     - 4.1 / 10.3
+     - 4.9 / 11.8
    * - sf_low
-     - 6.0 / 11.1
-     - 5.6 / 12.5
-     - 5.6 / 14.0
+     - 7.1 / 10.4
+     - 5.5 / 11.5
+     - 5.2 / 12.8
    * - fs_high
-     - 4.9 / 10.4
-     - 4.3 / 11.8
-     - 5.5 / 13.5
+     - 6.8 / 9.9
+     - 5.1 / 10.7
+     - 4.6 / 12.2
 
-The worst is 14.5 us at ss_low, 85 C and 1 nA, within the 20 us aim and the 100 us of the stretch
-row ``startup``. After every 1 ms ramp the output is already within 2 mV of its rest when the
-ramp ends. No corner starts into a state without current. The stretch row has no mismatch
-samples, so the start-up was also run outside CI on 10 samples at ss_low and ff_high, -40 and
-85 C (``signoff sim`` of the startup bench with a copy of the row that asks for samples). Every
-one of the 176 starts settled, at most 15.1 us after the 10 us ramp (ss_low, 85 C, sample 3), and
-the path drew at most 0.10 nA from the foot's supply at the end of a run (ff_high, 85 C, sample 6,
-still settling 200 us after the 10 us ramp, and 0.013 nA after the 1 ms ramp).
+The slowest start (ss_low, 85 C, 1 nA) is within the 20 us aim and the 100 us of the stretch row
+``startup``. After every 1 ms ramp the output is already within 2 mV of its rest when the ramp
+ends. No corner starts into a state without current. The stretch row has no mismatch samples, and
+the start-up has not been run on mismatch samples of this sizing.
 
 What sets the settling is each node's capacitance against the current that charges it. The
 thick-oxide devices of the start-up path need about 0.8 V of supply, so the kick starts some 7 us
@@ -1187,7 +1181,7 @@ into a 10 us ramp.
      - 720 um2 of thick-oxide gate (``Nfr``, ``Nfb``, ``Ns``), about 0.9 pF in weak inversion
      - the kick, about 100 nA, then the 14 nA feed
    * - ``vbfb`` and its wire
-     - ``Dbfb`` and the gates of 16 ``Mr`` and ``Mlp`` (480 um2), and 1 pF of wire on ``lbfb``
+     - ``Dbfb`` and the gates of 16 ``Mr`` and ``Mlp`` (432 um2), and 1 pF of wire on ``lbfb``
      - the vbfb line, 14 nA at rest and more while ``ifb`` overshoots
    * - ``vbp`` and its wire
      - ``Cvbp`` (216 fF), ``Cbp`` and 16 gates of ``Mp1``, and 1 pF of wire on ``lbp``
@@ -1200,15 +1194,15 @@ into a 10 us ramp.
      - the 0.5 uA feed
    * - ``in``
      - the detector's 100 fF and ``Cf``
-     - ``Mf`` and the replica, about 2 ``iref`` less the leakage
+     - ``Mf`` and the replica, H = 3 nA less the leakage
 
 The kick releases late, because ``Ns`` must first discharge ``ks`` against ``Cs``, so ``ifb``
-overshoots by about 90 mV at 85 C and the vbfb line briefly carries six times its current. ``Nfr``
-then discharges ``ifb`` with a time constant of its capacitance over its conductance at rest,
-about 0.9 pF x n Ut / 14 nA, or some 3 us. At 0 nA the output settles as soon as the core's
-currents are in place, 4 to 7 us after the ramp. At 1 nA the leakage pulls ``in`` below its rest
-until ``iref`` has come up, and ``in`` then recovers at 2 ``iref`` less the leakage, which adds 5
-to 9 us.
+overshoots and the vbfb line briefly carries several times its current. ``Nfr`` then discharges
+``ifb`` with a time constant of its capacitance over its conductance at rest, about
+0.9 pF x n Ut / 14 nA, or some 3 us. At 0 nA the output settles as soon as the core's currents
+are in place, 4.1 to 7.3 us after the ramp. At 1 nA the leakage pulls ``in`` below its rest until
+``iref`` has come up, and ``in`` then recovers at H, 3 nA less the leakage, which adds 2.8 to
+7.7 us.
 
 Mismatch results
 ----------------
@@ -1221,10 +1215,11 @@ figure over the samples, with the sample count, for each corner and temperature.
 error when a row is missing, a line or a value is garbled, or a corner and temperature has fewer
 samples than asked.
 
-The run of 2026-12-21 on this revision (``make mc JOBS=6``, 2000 runs of each bench, 2 h 17 min
-on six cores while ``signoff run``, ``.ci/run`` and ``make leak-range`` ran on the other two) found
-an operating point in every run and printed its summary, and the room check passed. The last four
-rows of the table are read from the same leak runs' logs (``cascode_vds_mv`` and ``sink_vds_mv``).
+The run of 2026-12-21 on the committed sizing (``make mc JOBS=6``, 2000 runs of each bench,
+2 h 27 min on six cores while ``make study``, ``make leak-range`` and ``.ci/run`` ran on the other
+two) found an operating point in every run and printed its summary, and the room check passed. The
+last four rows of the table are read from the same leak runs' logs (``cascode_vds_mv`` and
+``sink_vds_mv``).
 
 .. list-table::
    :header-rows: 1
@@ -1239,149 +1234,149 @@ rows of the table are read from the same leak runs' logs (``cascode_vds_mv`` and
    * - least gain (uV/e)
      - ss_low
      - -40 C
-     - 21.81
-     - 23.63
-     - 0.307
+     - 21.43
+     - 23.21
+     - 0.301
      - 500
    * - least gain (uV/e)
      - ss_low
      - 85 C
-     - 21.22
-     - 22.61
-     - 0.218
+     - 20.9
+     - 22.2
+     - 0.214
      - 500
    * - least gain (uV/e)
      - sf_low
      - -40 C
-     - 21.75
-     - 23.54
-     - 0.31
+     - 21.36
+     - 23.11
+     - 0.304
      - 500
    * - least gain (uV/e)
      - sf_low
      - 85 C
-     - 21.22
-     - 22.59
-     - 0.222
+     - 20.88
+     - 22.18
+     - 0.219
      - 500
    * - greatest shift (mV)
      - ss_low
      - -40 C
-     - 8.907
-     - 13.11
-     - 0.696
+     - 8.278
+     - 11.02
+     - 0.459
      - 500
    * - greatest shift (mV)
      - ss_low
      - 85 C
-     - 13.59
-     - 17.59
-     - 0.661
+     - 12.49
+     - 15.18
+     - 0.448
      - 500
    * - greatest shift (mV)
      - sf_low
      - -40 C
-     - 8.863
-     - 13.01
-     - 0.691
+     - 8.247
+     - 10.97
+     - 0.458
      - 500
    * - greatest shift (mV)
      - sf_low
      - 85 C
-     - 13.5
-     - 17.45
-     - 0.656
+     - 12.43
+     - 15.09
+     - 0.445
      - 500
    * - greatest return (us)
      - ss_low
      - -40 C
-     - 0.9607
-     - 1.669
-     - 0.118
+     - 0.8875
+     - 1.326
+     - 0.073
      - 500
    * - greatest return (us)
      - ss_low
      - 85 C
-     - 1.089
-     - 1.57
-     - 0.0801
+     - 0.9839
+     - 1.289
+     - 0.051
      - 500
    * - greatest return (us)
      - sf_low
      - -40 C
-     - 0.9549
-     - 1.632
-     - 0.114
+     - 0.8834
+     - 1.31
+     - 0.0712
      - 500
    * - greatest return (us)
      - sf_low
      - 85 C
-     - 1.078
-     - 1.55
-     - 0.0788
+     - 0.976
+     - 1.276
+     - 0.0504
      - 500
    * - ``Mr``'s room (mV)
      - ss_low
      - -40 C
-     - 274.0
-     - 377.3
+     - 294.8
+     - 401.3
+     - 17
+     - 500
+   * - ``Mr``'s room (mV)
+     - ss_low
+     - 85 C
+     - 469.0
+     - 572.4
+     - 16.7
+     - 500
+   * - ``Mr``'s room (mV)
+     - sf_low
+     - -40 C
+     - 342.6
+     - 448.6
+     - 17
+     - 500
+   * - ``Mr``'s room (mV)
+     - sf_low
+     - 85 C
+     - 519.5
+     - 622.5
      - 16.6
-     - 500
-   * - ``Mr``'s room (mV)
-     - ss_low
-     - 85 C
-     - 437.2
-     - 537.6
-     - 16.2
-     - 500
-   * - ``Mr``'s room (mV)
-     - sf_low
-     - -40 C
-     - 321.9
-     - 424.7
-     - 16.5
-     - 500
-   * - ``Mr``'s room (mV)
-     - sf_low
-     - 85 C
-     - 487.7
-     - 587.6
-     - 16.2
      - 500
    * - replica's drain to source (mV)
      - ss_low
      - -40 C
-     - 356.1
-     - 456.7
+     - 332.1
+     - 435.9
+     - 16.6
+     - 500
+   * - replica's drain to source (mV)
+     - ss_low
+     - 85 C
+     - 256.8
+     - 357.3
      - 16.1
      - 500
    * - replica's drain to source (mV)
-     - ss_low
-     - 85 C
-     - 291.7
-     - 389.2
-     - 15.6
-     - 500
-   * - replica's drain to source (mV)
      - sf_low
      - -40 C
-     - 335.3
-     - 435.4
-     - 16.0
+     - 311.4
+     - 414.6
+     - 16.5
      - 500
    * - replica's drain to source (mV)
      - sf_low
      - 85 C
-     - 269.7
-     - 366.7
-     - 15.6
+     - 234.8
+     - 334.8
+     - 16
      - 500
    * - least drain-source of a line cascode (mV)
      - ss_low
      - -40 C
      - 89.1
      - 143.7
-     - 9.0
+     - 9
      - 500
    * - least drain-source of a line cascode (mV)
      - ss_low
@@ -1402,7 +1397,7 @@ rows of the table are read from the same leak runs' logs (``cascode_vds_mv`` and
      - 85 C
      - 183.2
      - 231.8
-     - 8.0
+     - 8
      - 500
    * - least drain-source of a foot sink (mV)
      - ss_low
@@ -1433,32 +1428,27 @@ rows of the table are read from the same leak runs' logs (``cascode_vds_mv`` and
      - 14.7
      - 500
 
-The least gain is 21.22 uV/e (sf_low, 85 C, sample 245), 6.1 % inside the 20 uV/e limit and short
-of the 22 uV/e aim. The greatest shift is 17.59 mV (ss_low, 85 C, sample 186), 12 % inside its
-limit, and the greatest return 1.67 us (ss_low, -40 C, sample 405), 33 % inside.
+The least gain is 20.88 uV/e (sf_low, 85 C, sample 245), 4.4 % inside the 20 uV/e limit and short
+of the 22 uV/e aim. The greatest shift is 15.18 mV (ss_low, 85 C, sample 168), 24 % inside its
+limit, and the greatest return 1.33 us (ss_low, -40 C, sample 168), 47 % inside.
 ``tests/test_csa_sizing.py::test_slowest_sample_returns_within_the_limit`` draws that sample as
-signoff draws it and gets the same 1.669 us. ``Mr`` keeps at least 274 mV of room in every sample
-(ss_low, -40 C, sample 406), and the replica at least 270 mV from drain to source (sf_low, 85 C,
-sample 76). The baseline's sigma over the 500 samples is 5.90 to 6.24 mV at the four places, so
-the stretch row ``baseline_sigma`` stays missed.
+signoff draws it and gets the same 1.326 us. ``Mr`` keeps at least 294.8 mV of room in every
+sample (ss_low, -40 C, sample 406), and the replica at least 234.8 mV from drain to source
+(sf_low, 85 C, sample 76). The baseline's sigma over the 500 samples is 5.91 to 6.23 mV at the
+four places, so the stretch row ``baseline_sigma`` stays missed.
 
 The line cascodes keep at least 89 mV from drain to source (ss_low, -40 C, sample 433), more than
 4 Ut. The tightest foot sink is ``Ncp`` under ``vcp``, which rests lowest of the lines, and it is
 left 112 mV at ss_low, 85 C (sample 147), some 3.6 Ut, where it carries a few percent less than in
 saturation. No row moves with it, because ``vcp`` only sets the folding cascode's gate.
 
-The mismatch draws follow the order of the devices in the netlists, so the new devices of the foot
-and the group give every sample other numbers than in the run of 2026-12-20 on the revision before
-the column's wires. That run found no operating point in samples 456 and 213 at ss_low, -40 C with
-``rshunt=1e15 noopiter``. Sample 456 of this revision finds its operating point
-(``tests/test_csa_sizing.py::test_cold_sample_456_finds_its_operating_point``), and so did every
-sample of this run, so the options of ``signoff/csa.toml`` stay as they are.
-
-Two samples at -40 C found no operating point with ngspice's defaults. Sample 110 at ss_low needed
-a 1e15 ohm shunt on every node, and, with the shunt, the leak bench of sample 337 at sf_low needed
-each operating point to start from gmin stepping (``noopiter``). Both options stand in
-``signoff/csa.toml`` for every CSA deck. The sign-off's figures did not move with ``noopiter``
-(``.ci/run`` of the same day: least gain 22.094 uV/e, worst shift 16.9158 mV, as before).
+Every CSA deck runs with the options of ``signoff/csa.toml``, a 1e15 ohm shunt on every node and
+each operating point started from gmin stepping (``noopiter``), because two samples at -40 C found
+no operating point with ngspice's defaults (sample 110 at ss_low needed the shunt, and the leak
+bench of sample 337 at sf_low needed ``noopiter`` as well). Every run of this ``make mc`` found its
+operating point with them.
+``tests/test_csa_sizing.py::test_cold_sample_456_finds_its_operating_point`` runs sample 456 at
+ss_low, -40 C, which found none on an earlier revision of the foot and the group.
 
 Results on the corrected benches
 --------------------------------
@@ -1482,92 +1472,95 @@ The aim is 10 % inside each binding limit.
    * - charge gain
      - at least 20 uV/e
      - 22
-     - 21.82 uV/e
-     - 9.1 %
-     - ss_low, 85 C, 200 e, no leakage
+     - 21.50 uV/e
+     - 7.5 %
+     - sf_low, 85 C, 200 e, no leakage
    * - charge gain, 40 samples
      - at least 20 uV/e
      - 22
-     - 21.28 uV/e
-     - 6.4 %
-     - sf_low, 85 C, sample 37, 200 e
+     - 20.99 uV/e
+     - 5.0 %
+     - sf_low, 85 C, sample 37, 200 e, no leakage
    * - ENC
      - at most 120 e
      - 108
-     - 107.2 e
-     - 10.7 %
+     - 108.9 e
+     - 9.3 %
      - sf_low, 85 C, 1 nA
    * - rise time
      - at most 25 ns
      - 22.5
-     - 21.69 ns
-     - 13.2 %
-     - sf_low, 85 C, 10 ke
+     - 21.74 ns
+     - 13.0 %
+     - sf_low, 85 C, 10 ke, 1 nA
    * - supply current
      - at most 4 uA
      - 3.6
      - 3.42 uA
-     - 14.4 %
+     - 14.5 %
      - ff_high, 85 C, near pixel
    * - baseline shift
      - at most 20 mV
      - 18
-     - 15.57 mV
-     - 22.1 %
+     - 13.87 mV
+     - 30.7 %
      - ss_low, 85 C
    * - baseline shift, 40 samples
      - at most 20 mV
      - 18
-     - 17.02 mV
-     - 14.9 %
+     - 14.55 mV
+     - 27.3 %
      - tt, 85 C, sample 32
    * - return to baseline
      - at most 2.5 us
      - 2.25
-     - 1.32 us
-     - 47.3 %
+     - 1.14 us
+     - 54.6 %
      - ss_low, 85 C
    * - return, 40 samples
      - at most 2.5 us
      - 2.25
-     - 1.40 us
-     - 43.9 %
+     - 1.09 us
+     - 56.2 %
      - tt, -40 C, sample 32
    * - supply edge (stretch)
      - at most 100 e
      -
-     - 42.3 e
-     - 57.7 %
+     - 42.8 e
+     - 57.2 %
      - ss_low, 85 C, a 10 mV rise in 1 ns
    * - baseline sigma (stretch)
      - at most 5 mV
      -
-     - 6.29 mV
-     - missed by 1.29 mV
+     - 6.32 mV
+     - missed by 1.32 mV
      - tt, 85 C
    * - start-up (stretch)
      - at most 100 us
      - 20
-     - 14.5 us
-     - 85.5 %
+     - 13.2 us
+     - 86.8 %
      - ss_low, 85 C, 1 nA, 10 us ramp
 
 The same run shows the rest of the corrected benches. The far pixel's ground stepped up by 1 mV
-moves the output by 694 to 715 e, against 656 e for the detector's and the test capacitor's
-charge, (100 + 5.15) fF x 1 mV / q. It was 670 to 687 e before the column's wires were added.
-The periphery's mirrors keep at least 461 mV (``ibias``) and 540 mV (``ifb``) across their output
-devices, both at ss_low, -40 C. ``Mr`` keeps at least 328 mV
-and the replica's drain stays at least 244 mV above its source (see "The level shift").
+moves the output by 696 to 722 e, against 656 e for the detector's and the test capacitor's
+charge, (100 + 5.15) fF x 1 mV / q. The periphery's mirrors keep at least 461 mV (``ibias``) and
+540 mV (``ifb``) across their output devices, both at ss_low, -40 C. The room check
+(``python -m laypix.csa.room``, as ``make signoff`` runs it) read all 135 leak runs, 15 nominal
+and 120 samples, and found ``Mr``'s room and the replica's drain above their floors in every one.
+The nominal least figures are in "The level shift". Over the 40 samples at tt, ``Mr`` keeps at
+least 470.5 mV (-40 C, sample 24) and the replica's drain at least 235.3 mV (85 C, sample 33).
 
-The two gain rows miss their aim, the nominal one by 0.8 % and the 40 samples' by 3.3 %, and the
-trade study shows why the chosen point cannot meet them with the shift's tail and ENC inside their
-own aims. Per 0.1 nA less of ``iref`` the samples' least gain rises about 0.22 uV/e and their
-greatest shift about 1.8 mV. Per fF less of ``Cc`` the gain rises about 0.14 uV/e and ENC about
-0.8 e. The 0.72 uV/e that the samples' gain lacks would take ``iref`` to about 1.07 nA, where the
-shift misses its limit, or ``Cc`` to about 5 fF, where ENC passes 110 e. These figures are
-interpolated from the study's one-change variants and were not simulated. The chosen point keeps
-ENC, the rise, the supply current and both shift rows inside their aims, and leaves the gain rows
-9.1 and 6.4 % inside their limits.
+Three rows miss their aims and hold their limits. The nominal gain misses its 22 uV/e aim by 2.3 %
+and the 40 samples' gain by 4.6 %, and ENC misses its 108 e aim by 0.9 e. The gain at 200 e falls as
+H(0) rises, because ``Mf``'s rest conductance discharges ``Cf`` during the rise. The specification
+fixes the current at which ``Mf`` saturates, so the free choice is the replica's push J = ``iref``.
+It sets H(0) = 1 nA + J and the shift at about Ut ln((1 + J) / J), with J in nA, so a smaller push
+gives more gain, a larger shift and a slower return. The trade study's replicas of one and three
+fingers push 1 and 3 nA. Their least gain at 200 e over 40 samples is 22.23 and 19.94 uV/e,
+and their greatest shift over 40 samples 27.37 and 10.12 mV. A smaller ``Cc`` would also
+raise the gain, but it raises ENC (the trade study), which has no room left under its aim. The
+chosen 2 nA keeps the rise, the supply current and both shift and return rows inside their aims.
 
 The baseline sigma (a stretch row) is set by the offsets of ``Min``, ``Msf`` and ``Msb``, which
 move the output's rest level directly. A larger follower would lower its own offset but load the

@@ -11,11 +11,11 @@ Each table gives the failing case of a finding, its severity as the review class
 the reason for none, and the test or run that covers it. Tests run with ``make test``, which also
 runs ``make check-layout`` on every swept cell. A part that is not built yet carries the rule it
 must meet, and the row of ``signoff/pending`` that keeps the case open is named where there is
-one. The CSA layout is not built yet, so the CSA's simulated figures below come from one run of
-``signoff run signoff/csa.toml`` on the schematics of ``csa``, ``csa_bias`` and ``csa_group`` at
-the committed sizing. Each is the worst over the five corners at -40, 27 and 85 C, both leakages
-and every injected charge, or over 40 mismatch samples where a row names samples. The hand
-figures come from ``make sizing``.
+one. The CSA layout is not built yet, so the CSA's simulated figures below come from the run of
+``signoff run signoff/csa.toml`` of 2026-12-21 on commit abf62b5, on the schematics of ``csa``,
+``csa_bias`` and ``csa_group``. Each is the worst over the five corners at -40, 27 and 85 C, both
+leakages and every injected charge, or over 40 mismatch samples where a row names samples. The
+hand figures come from ``make sizing``.
 
 First review
 ------------
@@ -42,7 +42,7 @@ from its section "Minor". What the review lists under "Found sound" needs no row
        ``Msb`` sits in the VDD well. The stack generator draws such a well with ``well="own"``.
      - On the schematic, ``tests/test_csa_sizing.py::test_follower_sits_in_its_own_well`` and
        ``signoff run signoff/csa.toml`` (noise bench ``idd_ua``, worst 3.42 uA at ff_high, 85 C
-       in the near pixel, and inject bench, least 21.82 uV/e at ss_low, 85 C, 200 e). The own
+       in the near pixel, and inject bench, least 21.50 uV/e at sf_low, 85 C, 200 e). The own
        well is tested by
        ``tests/test_stack.py::test_own_well_has_its_tap_without_implant``. LVS of the CSA with
        bulk terminals is not yet built (pending rows ``csa:spec:supply_current`` and
@@ -62,7 +62,7 @@ from its section "Minor". What the review lists under "Found sound" needs no row
        budget. ``tests/test_csa_sizing.py::test_group_decoupling_sits_on_its_lines`` places each
        line's capacitor. ``signoff run signoff/csa.toml``, noise bench, prints each device's share
        at every corner through ``benches/noise_shares.py`` (``tests/test_noise_shares.py``), worst
-       ENC 107.2 e at sf_low, 85 C, 1 nA. The layout part is not yet built (pending row
+       ENC 108.9 e at sf_low, 85 C, 1 nA. The layout part is not yet built (pending row
        ``csa:spec:enc``).
    * - R3
      - Because the white term does not depend on gm, cutting the input's W to a quarter (4 um to
@@ -74,9 +74,9 @@ from its section "Minor". What the review lists under "Found sound" needs no row
        as a listed miss with both figures.
      - ``make sizing`` (column ``enc W/4``) and
        ``tests/test_csa_sizing.py::test_quarter_width_input_is_noisier``. The hand budget of
-       ``make sizing`` gives at most 91.7 e with the quarter-W input (ff_high, 85 C), so only the
+       ``make sizing`` gives at most 91.5 e with the quarter-W input (ff_high, 85 C), so only the
        noise bench on a patched copy can show the catch. The nominal worst ENC of
-       ``signoff run signoff/csa.toml`` is 107.2 e (sf_low, 85 C, 1 nA), above the review's
+       ``signoff run signoff/csa.toml`` is 108.9 e (sf_low, 85 C, 1 nA), above the review's
        97 e. That planted fault is not yet built and is held open by the pending row
        ``csa:spec:charge_gain``.
    * - R4
@@ -85,19 +85,20 @@ from its section "Minor". What the review lists under "Found sound" needs no row
        not return within 6 us. The diode-connected replica has only 34 mV across it at ff, 85 C,
        so ``Mf`` saturates at 4.7 nA instead of 3 nA.
      - serious
-     - Each pixel holds a replica ``Mfr`` of ``Mf`` (k = 1, both of two series units of W 1 um
-       and L 4 um) with its source on ``in``. The pixel's PMOS ``Mr`` feeds it 1.4 nA, so ``Mf``
-       saturates at 1.4 nA. The replica pushes that current into ``in``, which leaves ``Mf``
-       twice 1.4 nA less the leakage to spare at rest (1.8 nA at 1 nA). A level shift (``Mls``
-       and ``Mld`` over their sink ``Msk``, G2) holds the replica's drain at least 150 mV above
-       its source, and two
-       binding mismatch rows (shift and return, 40 samples each) are in the specification.
-     - ``tests/test_csa_sizing.py::test_feedback_and_replica_are_of_one_construction``,
+     - Each pixel holds a replica ``Mfr`` of two fingers of ``Mf``'s unit (two series units of
+       W 1 um and L 4 um, so k = 1/2) with its gate on ``vfb`` and its source on ``in``. The
+       pixel's PMOS ``Mr`` feeds it 2 nA, so ``Mf`` saturates at 1 nA, the specification's
+       feedback current. The replica pushes its 2 nA into ``in``, which leaves ``Mf`` 3 nA less
+       the leakage to spare at rest (2 nA at 1 nA). A level shift (``Mls`` and ``Mld`` over
+       their sink ``Msk``, G2) holds the replica's drain at least 150 mV above its source, and
+       two binding mismatch rows (shift and return, 40 samples each) are in the specification.
+     - ``tests/test_csa_sizing.py::test_feedback_and_replica_are_of_one_unit``,
+       ``tests/test_csa_sizing.py::test_k_must_be_the_squares_of_mf_over_mfr``,
        ``tests/test_csa_sizing.py::test_mismatch_shift_and_return_match_hand_values`` and
        ``tests/test_csa_sizing.py::test_level_shift_holds_the_replica_drain_150_mv_up`` (every
        process at 85 C). In ``signoff run signoff/csa.toml`` the leak bench holds the replica's
-       drain at least 244 mV up (ff_high, 85 C), and the mismatch rows give at most 17.02 mV of
-       shift (tt, 85 C) and 1.40 us of return (tt, -40 C). ``make mc`` runs them on 500 samples
+       drain at least 211 mV up (ff_high, 85 C), and the mismatch rows give at most 14.55 mV of
+       shift (tt, 85 C) and 1.09 us of return (tt, -40 C). ``make mc`` runs them on 500 samples
        at ss_low and sf_low, -40 and 85 C. The leak sweep to 6 nA at ff_high, 85 C has not been
        run, and the layout part is not yet built (pending rows
        ``csa:spec:baseline_shift_mismatch`` and ``csa:spec:return_mismatch``).
@@ -169,7 +170,7 @@ from its section "Minor". What the review lists under "Found sound" needs no row
        against the hand value at 0 and 1 nA),
        ``tests/test_csa_sizing.py::test_leakage_share_matches_kt_cf_leak_over_headroom`` (the
        budget's leakage share), and the noise bench in ``signoff run signoff/csa.toml`` on the
-       schematic, worst ENC 107.2 e at sf_low, 85 C with 1 nA. The layout part is not yet built
+       schematic, worst ENC 108.9 e at sf_low, 85 C with 1 nA. The layout part is not yet built
        (pending row ``csa:spec:enc``).
    * - R11
      - The first cut measured the return to 10 mV, while the specification reads 1 % of the
@@ -180,7 +181,7 @@ from its section "Minor". What the review lists under "Found sound" needs no row
      - ``tests/test_csa_benches.py::test_return_at_a_constant_discharge`` and
        ``tests/test_csa_benches.py::test_return_is_the_last_fall_into_the_band`` (the hand
        return to 1 % of the step), and the recover bench in ``signoff run signoff/csa.toml``,
-       worst 1.32 us at ss_low, 85 C. The layout part is not yet built (pending row
+       worst 1.14 us at ss_low, 85 C. The layout part is not yet built (pending row
        ``csa:spec:return_to_baseline``).
 
 Second review
@@ -209,7 +210,7 @@ here.
        group part sits on the pixels' rails, and ``vfb`` is made in each pixel against its own
        ``in`` (B3), so the drop takes no gate drive from ``Mf``.
      - ``signoff run signoff/csa.toml``, all five benches and the mismatch rows (worst shift
-       15.57 mV at ss_low, 85 C, and 17.02 mV over 40 samples at tt, 85 C), and ``make mc``, on
+       13.87 mV at ss_low, 85 C, and 14.55 mV over 40 samples at tt, 85 C), and ``make mc``, on
        the schematic. ``tests/test_csa_benches.py::test_supply_current_is_the_load_with_its_sign``
        checks that the far pixel sits on 1.16 V of the foot's 1.2 V, and
        ``tests/test_csa_benches.py::test_shift_is_leakage_times_rf`` reads the baseline on the
@@ -224,7 +225,7 @@ here.
      - ``tests/test_csa_benches.py::test_gain_moving_with_charge_withholds_enc`` (1.1 % either
        way) and ``tests/test_csa_benches.py::test_gain_just_inside_one_percent_divides_enc_by_the_larger_gain``
        (0.9 %), and the noise bench in ``signoff run signoff/csa.toml`` on the schematic, which
-       printed ENC at all 30 corner, temperature and leakage points (worst 107.2 e at sf_low,
+       printed ENC at all 30 corner, temperature and leakage points (worst 108.9 e at sf_low,
        85 C, 1 nA). The supply bench divides by the 50 e gain of its own deck as well
        (``tests/test_csa_benches.py::test_supply_gain_is_q_over_cf``). The layout part is not yet
        built (pending row ``csa:spec:enc``).
@@ -312,10 +313,10 @@ layout, where most of these faults would show, is not built yet.
        column from thick-oxide NMOS sinks in the foot to the group part, which turns them into
        lines on the pixels' rails. No copy of the input node is left. The reference of ``Mf`` is
        made in each pixel against its own ``in`` by the replica ``Mfr`` (R4), fed by ``Mr``,
-       whose gate comes from a diode of ten units of ``Mr`` in the group part.
+       whose gate comes from a diode of seven units of ``Mr`` in the group part.
      - ``signoff run signoff/csa.toml``, all five benches with both drops and the mismatch rows
-       (17.02 mV and 1.40 us over 40 samples), and ``make mc``, on the schematic.
-       ``tests/test_csa_sizing.py::test_feedback_and_replica_are_of_one_construction`` (both
+       (14.55 mV and 1.09 us over 40 samples), and ``make mc``, on the schematic.
+       ``tests/test_csa_sizing.py::test_feedback_and_replica_are_of_one_unit`` (both
        sources on ``in``) and
        ``tests/test_csa_sizing.py::test_mismatch_shift_and_return_match_hand_values`` (the spread
        of Isat from ``Mf`` against ``Mfr`` and ``Mr`` against its diode). The layouts of
@@ -389,7 +390,7 @@ What it found sound (the phase margin, the bias loops and power-up from zero) ne
        also held in 40 mismatch samples (E3).
      - ``tests/test_csa_benches.py::test_gain_is_q_over_cf_at_every_injection`` reads the gain
        at all six charges and both leakages. In ``signoff run signoff/csa.toml`` the least gain
-       is 21.82 uV/e (ss_low, 85 C, 200 e), and 21.28 uV/e over 40 samples (sf_low, 85 C,
+       is 21.50 uV/e (sf_low, 85 C, 200 e), and 20.99 uV/e over 40 samples (sf_low, 85 C,
        sample 37, 200 e). ``make mc`` runs the inject bench on 500 samples, and its figures are
        in the CSA's design guide. The layout part is not yet built (pending rows
        ``csa:spec:charge_gain`` and ``csa:spec:charge_gain_mismatch``).
@@ -422,7 +423,7 @@ What it found sound (the phase margin, the bias loops and power-up from zero) ne
        either sign) and
        ``tests/test_csa_benches.py::test_supply_edge_takes_the_larger_excursion_with_its_sign``
        (an undershoot just inside and just past 100 e). The supply bench in
-       ``signoff run signoff/csa.toml`` gives at most 42.3 e (ss_low, 85 C) against the 100 e of
+       ``signoff run signoff/csa.toml`` gives at most 42.8 e (ss_low, 85 C) against the 100 e of
        the stretch row ``supply_edge``. The figure after extraction waits for the CSA layout,
        which the ``csa:spec`` rows of the pending list hold open.
    * - C4
@@ -463,15 +464,15 @@ What it found sound (the phase margin, the bias loops and power-up from zero) ne
        leak and recover benches at ss_low and sf_low, -40 and 85 C.
      - ``tests/test_csa_sizing.py::test_mismatch_shift_and_return_match_hand_values`` (the hand
        spread of ln Isat from ``Mf`` against ``Mfr`` and ``Mr`` against its diode). Over 40
-       samples in ``signoff run signoff/csa.toml`` the worst shift is 17.02 mV (tt, 85 C) and the
-       worst return 1.40 us (tt, -40 C). ``make mc`` prints its summary through
+       samples in ``signoff run signoff/csa.toml`` the worst shift is 14.55 mV (tt, 85 C) and the
+       worst return 1.09 us (tt, -40 C). ``make mc`` prints its summary through
        ``laypix/csa/mc.py`` (``tests/test_csa_mc.py::test_well_formed_file_gives_the_worked_figures``),
-       and its figures are in the CSA's design guide. Its run of 2026-12-21 on this schematic (500
-       samples at each of ss_low and sf_low, -40 and 85 C, every run converged) finds the
-       greatest shift 17.59 mV (ss_low, 85 C, sample 186) and the greatest return 1.67 us
-       (ss_low, -40 C, sample 405), the sample that
+       and its figures are in the CSA's design guide. Its run of 2026-12-21 on this schematic
+       (500 samples at each of ss_low and sf_low, -40 and 85 C) finds the greatest shift
+       15.18 mV (ss_low, 85 C, sample 168) and the greatest return 1.33 us (ss_low, -40 C,
+       sample 168), the sample that
        ``tests/test_csa_sizing.py::test_slowest_sample_returns_within_the_limit`` draws. The
-       baseline sigma over 40 samples in ``signoff run signoff/csa.toml``, 6.29 mV (tt, 85 C),
+       baseline sigma over 40 samples in ``signoff run signoff/csa.toml``, 6.32 mV (tt, 85 C),
        misses the stretch limit of 5 mV and stays open as ``csa-stretch:baseline_sigma``. No
        row samples the supply current. The layout part is not yet built (pending rows
        ``csa:spec:baseline_shift_mismatch`` and ``csa:spec:return_mismatch``).
@@ -579,8 +580,8 @@ plan". That round read the benches and the design as revised for C1 to C5, with 
      - ``tests/test_csa_benches.py::test_ground_edge_is_the_detector_charge`` ((Cdet + Ctest)
        x 1 mV, and a coupling capacitor that joins it) and
        ``tests/test_csa_benches.py::test_supply_gain_is_q_over_cf``. In
-       ``signoff run signoff/csa.toml`` the supply bench gives ``ground_edge_e`` of 694 to 715 e
-       over the corners with the column's wires, 6 to 9 % above (Cdet + Ctest) x 1 mV / q
+       ``signoff run signoff/csa.toml`` the supply bench gives ``ground_edge_e`` of 696 to 722 e
+       over the corners with the column's wires, 6 to 10 % above (Cdet + Ctest) x 1 mV / q
        (656 e). No row judges it, because it is the figure from which the column's ground
        impedance is budgeted.
    * - E3
@@ -589,7 +590,7 @@ plan". That round read the benches and the design as revised for C1 to C5, with 
      - serious
      - The locked row ``charge_gain_mismatch`` names sf_low and ss_low at 85 C, and
        ``make mc`` runs the inject bench too.
-     - ``signoff run signoff/csa.toml``, least 21.28 uV/e over 40 samples (sf_low, 85 C,
+     - ``signoff run signoff/csa.toml``, least 20.99 uV/e over 40 samples (sf_low, 85 C,
        sample 37, 200 e). ``make mc`` runs the inject, leak and recover benches on 500 samples at
        ss_low and sf_low, -40 and 85 C, and ``laypix/csa/mc.py`` takes the least gain of each
        sample (``tests/test_csa_mc.py::test_values_in_either_order_give_the_same_figures`` and
@@ -601,17 +602,18 @@ plan". That round read the benches and the design as revised for C1 to C5, with 
        pixels need about 580 um2 of MIM per pixel.
      - serious
      - The group part stays within 0.2 uA and 50 um2 of MIM per pixel. These and a drop of at
-       most 2 mV along a group set the group's size. The column's current stays within 2 mA,
-       and the far pixel's rails are taken at that current.
+       most 1 mV from the group part to its farthest pixel (G3) set the group's size. The
+       column's current stays within 2 mA, and the far pixel's rails are taken at that current.
      - ``make sizing`` prints the column's budget, which is 16 pixels a group, 0.035 uA and
-       46.6 um2 of MIM per pixel, 1.13 mV along a group and 565 pixels per column within 2 mA.
+       46.6 um2 of MIM per pixel, 0.57 mV from the group part to its farthest pixel and 565
+       pixels per column within 2 mA.
        ``tests/test_csa_sizing.py::test_column_budget_of_the_committed_sizing`` and
        ``tests/test_csa_sizing.py::test_pixels_per_column_matches_hand_value`` hold these
        figures, and ``tests/test_csa_sizing.py::test_group_budget_just_past_its_limit_fails``
        (current and MIM) and
-       ``tests/test_csa_sizing.py::test_drop_along_a_group_just_past_its_budget_fails`` refuse a
-       sizing just past each budget. The group's layout is not yet built (the ``csa:spec`` rows
-       of the pending list and ``pixel_tile:*``).
+       ``tests/test_csa_sizing.py::test_drop_to_the_farthest_pixel_just_past_its_budget_fails``
+       refuse a sizing just past each budget. The group's layout is not yet built (the
+       ``csa:spec`` rows of the pending list and ``pixel_tile:*``).
    * - E5
      - An inject run took about 30 s on one thread, so 80 gain samples take 20 minutes on 2
        cores, and the CSA sign-off grows to about 43 minutes and CI to about 74 against 60.
@@ -655,9 +657,9 @@ benches, G1 and G4 in the group part, the foot and the benches, all on the schem
        holds every deck's wires to the sizing. The ``vbp``, ``vbsf`` and ``vbfb`` lines reach
        their diodes through the cascodes ``Kbp``, ``Kbsf`` and ``Kbfb``, gated from the foot's
        ``ibias`` node. The supply bench steps the far pixel's supply down and up by 10 mV, and
-       ``signoff run signoff/csa.toml`` gives at most 42.3 e (ss_low, 85 C, a rise in 1 ns), which
+       ``signoff run signoff/csa.toml`` gives at most 42.8 e (ss_low, 85 C, a rise in 1 ns), which
        meets the stretch row ``supply_edge``. The same bench on a copy of the group with the
-       cascodes shorted gives 817 to 865 e (design guide of the CSA, "The column's lines").
+       cascodes shorted gives 823 to 876 e (design guide of the CSA, "The column's lines").
    * - G2
      - ``fmid`` sat one Vgs of ``Mfr`` and one of ``Mls`` above ``in``, which left ``Mr`` 61 mV
        from source to drain at ss_low, -40 C and 35.6 mV in the worst of 330 samples. ``Mr``
@@ -667,22 +669,21 @@ benches, G1 and G4 in the group part, the foot and the benches, all on the schem
        devices of one width on one source node (``Mls`` at a high current density, ``Mld`` at a
        low one), so it follows Ut and not the threshold. The leak bench prints ``mr_room_mv``,
        ``replica_vds_mv`` and ``level_shift_mv``.
-     - ``signoff run signoff/csa.toml``: ``Mr`` keeps at least 328.5 mV (ss_low, -40 C) and the
-       replica 243.7 mV (ff_high, 85 C), and ``python -m laypix.csa.room``, run by ``make
+     - ``signoff run signoff/csa.toml`` leaves ``Mr`` at least 350.3 mV (ss_low, -40 C) and the
+       replica 210.7 mV (ff_high, 85 C), and ``python -m laypix.csa.room``, run by ``make
        signoff``, holds both in every leak run of the sign-off (``tests/test_csa_room.py``). The
-       shift spreads by 11.1 mV over the corners at -40 C
+       shift spreads by 11.4 mV over the corners at -40 C
        (``tests/test_csa_sizing.py::test_level_shift_follows_temperature_and_not_the_corner``),
        ``tests/test_csa_sizing.py::test_reference_source_keeps_100_mv_of_room_when_cold`` holds
        ``Mr``'s room at every corner, and
        ``tests/test_csa_sizing.py::test_reference_figures_agree_with_the_hand_figures`` compares
        the three figures with ``make sizing``.
        ``tests/test_csa_sizing.py::test_slowest_sample_returns_within_the_limit`` holds the
-       slowest sample of ``make mc``, 405 at ss_low, -40 C, at 1.67 us. ``make mc`` of 2026-12-21
-       leaves ``Mr`` at least 274 mV in every sample (ss_low, -40 C, sample 406), and every run
-       found its operating point with the options of ``signoff/csa.toml``, sample 456 at ss_low,
-       -40 C included
-       (``tests/test_csa_sizing.py::test_cold_sample_456_finds_its_operating_point``), which
-       failed in the run of 2026-12-20 on the revision before the column's wires.
+       slowest sample of ``make mc``, 168 at ss_low, -40 C, at 1.33 us. ``make mc`` of 2026-12-21
+       leaves ``Mr`` at least 294.8 mV in every sample (ss_low, -40 C, sample 406), and every
+       one of its 6000 runs found its operating point with the options of ``signoff/csa.toml``.
+       ``tests/test_csa_sizing.py::test_cold_sample_456_finds_its_operating_point`` runs sample
+       456 at ss_low, -40 C with those options.
    * - G3
      - ``Mr``'s gate comes from the group's diode, so a pixel whose supply sits under its group
        part's loses ``iref``. No bench had that drop. At ss_low, 85 C, 1 nA the shift was
@@ -697,13 +698,10 @@ benches, G1 and G4 in the group part, the foot and the benches, all on the schem
        29 is refused
        (``tests/test_csa_sizing.py::test_drop_to_the_farthest_pixel_just_past_its_budget_fails``).
        ``tests/test_csa_benches.py::test_every_bench_puts_the_far_pixel_at_its_group_edge``
-       holds every deck's ``gdrop`` to the sizing's. With the drop, ``signoff run
-       signoff/csa.toml`` gave a worst shift of 15.48 mV (ss_low, 85 C) and 17.15 mV over 40
-       samples (tt, 85 C, sample 2) before the column's wires were added, of which the drop was
-       0.27 and 0.31 mV (the same bench with ``--at gdrop=0``). With the wires it gives 15.57 mV
-       (ss_low, 85 C) and 17.02 mV (tt, 85 C, sample 32). ``iref`` was raised from 1.3 to 1.4 nA
-       to win back the margin that the drop and the new shift took (design guide of the CSA,
-       trade study).
+       holds every deck's ``gdrop`` to the sizing's. With the drop and the column's wires,
+       ``signoff run signoff/csa.toml`` gives a worst shift of 13.87 mV (ss_low, 85 C) and
+       14.55 mV over 40 samples (tt, 85 C, sample 32). The replica's push sets the shift's
+       margin (design guide of the CSA, "The trade study").
    * - G4
      - The foot's ``ifb`` diode and its mirror gates (about 1.44 pF) are charged by the 1 nA
        reference alone, so the column takes about 0.6 ms to power up, with every output at the
@@ -713,9 +711,29 @@ benches, G1 and G4 in the group part, the foot and the benches, all on the schem
        bench on the schematic.
      - The periphery feeds ``ifb`` at 14 nA into four units of ``Nfr`` against four of ``Nfb``,
        and a thick-oxide start-up path kicks ``ifb`` until its copy ``Ns`` of ``Nfr`` conducts,
-       then latches off and draws at most 23 pA. ``benches/startup.sp`` ramps both supplies and
+       then latches off and draws at most 35 pA. ``benches/startup.sp`` ramps both supplies and
        the references from zero in 10 us and 1 ms at 0 and 1 nA, and ``signoff run
-       signoff/csa.toml`` gives at most 14.5 us after the 10 us ramp (ss_low, 85 C, 1 nA) and 0 us
+       signoff/csa.toml`` gives at most 13.2 us after the 10 us ramp (ss_low, 85 C, 1 nA) and 0 us
        after the 1 ms ramp, with every line at its rest current, which meets the stretch row
        ``startup``. The bench's measure and its withheld cases are held by the startup tests of
        ``tests/test_csa_benches.py``.
+
+Feedback current of the sized CSA
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - case
+     - failing case
+     - severity
+     - fix or rule
+     - covered by
+   * - F1
+     - The benches saturated ``Mf`` at 1.4 nA. At the specified 1 nA, shift and return rows
+       missed.
+     - serious
+     - ``Mf`` saturates at 1 nA against a replica of two fingers pushing 2 nA into ``in``.
+     - ``tests/test_csa_sizing.py::test_feedback_device_saturates_at_the_specified_feedback_current``,
+       ``signoff run signoff/csa.toml``

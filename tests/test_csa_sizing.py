@@ -894,7 +894,7 @@ def test_references_keep_300_mv_of_room_when_cold(netlists, tmp_path, process, v
 
 
 # Slowest return of make mc's samples: corner, temperature and sample
-SLOWEST_RETURN = ("ss_low", -40, 405)
+SLOWEST_RETURN = ("ss_low", -40, 168)
 
 
 def sample_models(name, temp, sample):

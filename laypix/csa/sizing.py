@@ -67,11 +67,11 @@ CHOICES = {
     "Msb": {"device": "sg13_lv_pmos", "l_um": 4.0, "w_um": 1.2, "fingers": 1},
 }
 
-# Feedback devices: Mf and its replica Mfr, of one unit and two series units each, which keep the drain's pull on
+# Feedback devices: Mf and its replica Mfr, each two series units of one size, which keep the drain's pull on
 # the current of the lower unit small; the source Mr; and the level shift from fmid down to vfb.
 # Mfr has two fingers where Mf has one, so Mf saturates at k = 1/2 of iref and the replica pushes iref into in.
-# Mf is not made of four series units instead, because such a chain gave Mf 30 % more noise on the schematic
-# (49 against 38 e at sf_low, 85 C).
+# An Mf of four series units would halve it too, but gives Mf a quarter more noise on the schematic (47 against 38 e
+# at sf_low, 85 C and 1 nA in make study).
 # The shift is a pair of one width on one source node xls: the follower Mls, three long series units at a high
 # current density, and the diode Mld at a low density, fed into vfb by Mlp, so that their thresholds nearly
 # cancel and fmid sits above vfb by a shift that follows Ut. Msk sinks both. Mls is narrow because its gate
@@ -434,8 +434,10 @@ def reference_room(table, devices, process, vdd, temp, design=DESIGN):
 
     rail = design["rail_drop_mv"] / 1000
     _, vin = vgs("Min", devices["Min"]["id_ua"])
+
+    # Raise Mfr's threshold by in over the pixel's ground, which is its bulk and Min's source
     curve, vfr = vgs("Mfr", devices["Mfr"]["id_ua"])
-    vfr += (curve.slope_factor() - 1) * (vin + rail)
+    vfr += (curve.slope_factor() - 1) * vin
     shift = vgs("Mls", devices["Mls"]["id_ua"])[1] - vgs("Mld", devices["Mld"]["id_ua"])[1]
     return {"level_shift_mv": shift * 1000, "replica_vds_mv": (vfr + shift) * 1000,
             "mr_room_mv": (vdd - 2 * rail - vin - vfr - shift) * 1000}

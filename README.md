@@ -152,18 +152,20 @@ The CSA is a folded cascode with an NMOS input (`Min`), a PMOS current source (`
 cascode (`Mp2`), an NMOS core load (`Mn3`), a weak-inversion NMOS feedback device (`Mf`) beside
 the feedback capacitor `Cf`, a core-node capacitor `Cc`, and a PMOS source follower (`Msf`, alone
 in its own n-well on `out`) with its current source (`Msb`, in the VDD well). Electrons collected
-on `in` give a positive step on `out`. `doc/csa_design.rst` explains the chosen point and the
-trade study behind it.
+on `in` give a positive step on `out`. The "Pixel CSA design guide" explains the chosen point
+and the trade study behind it.
 
-`Mf`'s gate is set against the pixel's own input node. A replica `Mfr` of `Mf` has its source on
-`in` and carries the pixel's own reference current `iref` (1.4 nA from the PMOS `Mr`). A level
-shift holds the replica's drain `fmid` above `Mf`'s gate `vfb`. It is a weak-inversion pair on one
-source node, the follower `Mls` at a high current density and the diode `Mld` at a low one (fed by
-`Mlp`, both sunk by `Msk`), so the thresholds cancel and the shift follows Ut. This keeps the
-replica's drain at least 150 mV above its source and leaves `Mr` at least 100 mV of room below
-VDD at every corner. `Mf` therefore saturates at `iref`, and the replica pushes `iref` into `in`,
-so that `Mf` has H = 2 iref less the leakage to spare at rest. No copy of the input node in a
-shared cell enters `Mf`'s saturation current.
+`Mf`'s gate is set against the pixel's own input node. The replica `Mfr` is two fingers of
+`Mf`'s unit (two series devices of W 1 um and L 4 um), with its gate on `Mf`'s gate `vfb` and its
+source on `in`. It carries the pixel's own reference current `iref` (2 nA from the PMOS `Mr`) and
+pushes it into `in`. A level shift holds the replica's drain `fmid` above `vfb`. It is a
+weak-inversion pair on one source node, the follower `Mls` at a high current density and the diode
+`Mld` at a low one (fed by `Mlp`, both sunk by `Msk`), so the thresholds cancel and the shift
+follows Ut. This keeps the replica's drain at least 150 mV above its source and leaves `Mr` at
+least 100 mV of room below VDD at every corner. `Mf` has half the replica's width on the same gate
+and source. It therefore saturates at half of `iref`, the specification's feedback current of
+1 nA, and has H = 3 nA less the leakage to spare at rest. No copy of the input node in a shared
+cell enters `Mf`'s saturation current.
 
 The bias is split in two cells. `csa_bias` is the column's foot, on the foot's rails: thick-oxide
 NMOS mirrors of `ibias` and `ifb` that sink one current for each bias line of a group (a column's
@@ -247,33 +249,36 @@ detector's capacitance, so `ground_edge_e` is about Cd times the step over q (62
 ### Results on the schematic
 
 `signoff run signoff/csa.toml` holds the schematics of `csa`, `csa_bias` and `csa_group` to every
-row until the layout exists. Its run of the committed sizing gave these worst figures over the five
-corners at -40, 27 and 85 C, every charge and both leakages, and over 40 mismatch samples (at tt
-for the shift and return rows, at sf_low and ss_low, 85 C for the gain row). The aim is 10 % inside
-each binding limit.
+row until the layout exists. Its run of 2026-12-21 on commit abf62b5 gave these worst figures over
+the five corners at -40, 27 and 85 C, every charge and both leakages, and over 40 mismatch samples
+(at tt for the shift and return rows, at sf_low and ss_low, 85 C for the gain row). The aim is 10 %
+inside each binding limit.
 
 | row | limit | aim | worst | where |
 |---|---|---|---|---|
-| charge gain | at least 20 uV/e | 22 | 21.82 uV/e | ss_low, 85 C, 200 e, no leakage |
-| charge gain, 40 samples | at least 20 uV/e | 22 | 21.28 uV/e | sf_low, 85 C, sample 37, 200 e |
-| ENC | at most 120 e | 108 | 107.2 e | sf_low, 85 C, 1 nA |
-| rise time | at most 25 ns | 22.5 | 21.69 ns | sf_low, 85 C, 10 ke |
+| charge gain | at least 20 uV/e | 22 | 21.50 uV/e | sf_low, 85 C, 200 e, no leakage |
+| charge gain, 40 samples | at least 20 uV/e | 22 | 20.99 uV/e | sf_low, 85 C, sample 37, 200 e |
+| ENC | at most 120 e | 108 | 108.9 e | sf_low, 85 C, 1 nA |
+| rise time | at most 25 ns | 22.5 | 21.74 ns | sf_low, 85 C, 10 ke, 1 nA |
 | supply current | at most 4 uA | 3.6 | 3.42 uA | ff_high, 85 C, near pixel |
-| baseline shift | at most 20 mV | 18 | 15.57 mV | ss_low, 85 C |
-| baseline shift, 40 samples | at most 20 mV | 18 | 17.02 mV | tt, 85 C, sample 32 |
-| return to baseline | at most 2.5 us | 2.25 | 1.32 us | ss_low, 85 C |
-| return, 40 samples | at most 2.5 us | 2.25 | 1.40 us | tt, -40 C, sample 32 |
-| supply edge (stretch) | at most 100 e | 50 | 42.3 e | ss_low, 85 C, a 10 mV rise in 1 ns |
-| baseline sigma (stretch) | at most 5 mV | | 6.29 mV | tt, 85 C, missed |
-| start-up (stretch) | at most 100 us | 20 | 14.5 us | ss_low, 85 C, 1 nA, 10 us ramp |
+| baseline shift | at most 20 mV | 18 | 13.87 mV | ss_low, 85 C |
+| baseline shift, 40 samples | at most 20 mV | 18 | 14.55 mV | tt, 85 C, sample 32 |
+| return to baseline | at most 2.5 us | 2.25 | 1.14 us | ss_low, 85 C |
+| return, 40 samples | at most 2.5 us | 2.25 | 1.09 us | tt, -40 C, sample 32 |
+| supply edge (stretch) | at most 100 e | 50 | 42.8 e | ss_low, 85 C, a 10 mV rise in 1 ns |
+| baseline sigma (stretch) | at most 5 mV | | 6.32 mV | tt, 85 C, missed |
+| start-up (stretch) | at most 100 us | 20 | 13.2 us | ss_low, 85 C, 1 nA, 10 us ramp |
 
-Every row holds its limit. The gain rows miss their aim by a little, because the gain at 200 e
-and the shift both fall as `Mf`'s spare current H rises, and `iref` is chosen to keep the shift's
-tail over 500 samples inside its aim (the trade study in `doc/csa_design.rst`). The column's
-start-up path brings the far pixel's output within 2 mV of its rest at most 14.5 us after a 10 us
-ramp of both supplies, and the cascodes keep a 10 mV supply step at 42.3 e with every line's wire
-in place. The leak bench's references keep at least 461 mV of room (`ibias`) and 540 mV (`ifb`) at
-every corner and temperature, against the 300 mV the bias cell must leave them. `Mr` keeps at
-least 328 mV from `fmid` to its supply, and the replica's drain stays at least 244 mV above its
-source. The rows stand in
-`signoff/pending` until the layout is built, because signoff signs off only the extracted netlist.
+Every binding row holds its limit. The two gain rows miss their aim by a little, and ENC misses
+its aim by 0.9 e. The gain at 200 e falls as `Mf`'s spare current at rest without leakage, H(0),
+rises, because `Mf`'s rest conductance H/Ut discharges Cf during the rise. H(0) is the feedback
+current plus `iref`. The shift falls as H(0) rises too, about as Ut ln(H(0)/H(1 nA)) with H taken
+at 0 and 1 nA of leakage. The specification fixes the feedback current, so the replica's push
+`iref` is what is chosen (the section "The trade study" of the "Pixel CSA design guide"). The
+column's start-up path brings the far pixel's output within 2 mV of its rest at most 13.2 us
+after a 10 us ramp of both supplies, and the cascodes keep a 10 mV supply step at 42.8 e with
+every line's wire in place. The leak bench's references keep at least 461 mV of room (`ibias`)
+and 540 mV (`ifb`) at every corner and temperature, against the 300 mV the bias cell must leave
+them. `Mr` keeps at least 350 mV from `fmid` to its supply (ss_low, -40 C), and the replica's
+drain stays at least 211 mV above its source (ff_high, 85 C). The rows stand in `signoff/pending`
+until the layout is built, because signoff signs off only the extracted netlist.
