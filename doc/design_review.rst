@@ -621,9 +621,9 @@ plan". That round read the benches and the design as revised for C1 to C5, with 
      - Transients end soon after what they measure, and ``.ci/run`` is timed on 2 cores
        whenever a bench, a sample row or a fault is added.
      - The inject bench's transients end 140 ns after the step (``benches/inject.sp``). ``.ci/run``
-       on a clean clone, pinned to 2 cores (``taskset -c 0,1``), took 35 minutes with the column's
-       wires of G1 in every bench, the supply bench stepping both ways and the ``startup`` bench of
-       G4, while ``make mc`` ran on the other six cores. The CSA's sign-off took 30 of them.
+       on a clean clone of commit 078b8cb, pinned to 2 cores (``taskset -c 0,1``) with nothing
+       else running, took 35 minutes with the column's wires of G1 in every bench, the supply bench
+       stepping both ways and the ``startup`` bench of G4. The CSA's sign-off took 30 of them.
 
 Review of the sized CSA at its limits
 -------------------------------------
