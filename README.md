@@ -234,7 +234,7 @@ source's current.
 | `benches/noise.sp` | `idd_ua`, `enc_e`, `vnoise_uv`, `share_*_e` | supply current of the far pixel and of a near pixel at the foot with its own group part, output noise from 100 Hz to 10 GHz over the gain of a 50 e injection, and each device's share, at 0 and 1 nA |
 | `benches/leak.sp` | `baseline_mv`, `shift_mv`, `replica_vds_mv`, `mr_room_mv`, `level_shift_mv`, `ibias_room_mv`, `ifb_room_mv`, `cascode_vds_mv`, `sink_vds_mv` | output at rest on the pixel's ground, its shift at 0.25 to 1 nA, the replica's drain above its source, `Mr`'s room, the level shift, the voltage left across each periphery mirror's output device, and the least drain-source voltage of the group's cascodes and of the foot's sinks |
 | `benches/recover.sp` | `return_us` | time from a 10 ke injection until the output is within 1 % of the step of its baseline, at 0 and 1 nA |
-| `benches/supply.sp` | `edge_e`, `ground_edge_e` | the far pixel's supply stepped down and up 10 mV in 1, 10 and 30 ns, and its ground stepped up 1 mV, at 0 and 1 nA; the largest output move on the pixel's ground over the 50 e gain of the same deck |
+| `benches/supply.sp` | `edge_e`, `ground_edge_e` | the far pixel's supply and its group part's, stepped together down and up 10 mV in 1, 10 and 30 ns, and their ground stepped up 1 mV together, at 0 and 1 nA; the largest output move on the pixel's ground over the 50 e gain of the same deck |
 | `benches/startup.sp` | `settle_us`, `line_*_na`, `ibias_na`, `ifb_na`, `foot_vdd_na`, `pixel_ua` | both supplies and the references ramped up from zero in 10 us and in 1 ms, at 0 and 1 nA; the time from the ramp's end until the output stays within 2 mV of its rest, and every line's current at the end |
 
 The noise bench prints `enc_e` only where the gain of a 25 e injection agrees with that of 50 e
@@ -276,9 +276,10 @@ current plus `iref`. The shift falls as H(0) rises too, about as Ut ln(H(0)/H(1 
 at 0 and 1 nA of leakage. The specification fixes the feedback current, so the replica's push
 `iref` is what is chosen (the section "The trade study" of the "Pixel CSA design guide"). The
 column's start-up path brings the far pixel's output within 2 mV of its rest at most 13.2 us
-after a 10 us ramp of both supplies, and the cascodes keep a 10 mV supply step at 42.8 e with
-every line's wire in place. The leak bench's references keep at least 461 mV of room (`ibias`)
-and 540 mV (`ifb`) at every corner and temperature, against the 300 mV the bias cell must leave
-them. `Mr` keeps at least 350 mV from `fmid` to its supply (ss_low, -40 C), and the replica's
-drain stays at least 211 mV above its source (ff_high, 85 C). The rows stand in `signoff/pending`
-until the layout is built, because signoff signs off only the extracted netlist.
+after a 10 us ramp of both supplies, and the cascodes keep a 10 mV step of the pixels' and their
+group part's supply at 42.8 e with every line's wire in place. The leak bench's references keep
+at least 461 mV of room (`ibias`) and 540 mV (`ifb`) at every corner and temperature, against
+the 300 mV the bias cell must leave them. `Mr` keeps at least 350 mV from `fmid` to its supply
+(ss_low, -40 C), and the replica's drain stays at least 211 mV above its source (ff_high, 85 C).
+The rows stand in `signoff/pending` until the layout is built, because signoff signs off only the
+extracted netlist.
